@@ -1,0 +1,59 @@
+# olhv library: `make` builds the cells and updates the committed LEF, `make check` runs the tests.
+
+PYTHON312 ?= /root/.pyenv/versions/3.12.1/bin/python
+IHP_GDSFACTORY := ihp-gdsfactory==2.0.1
+VENV := .venv
+PY := $(VENV)/bin/python
+export PDK_ROOT ?= /opt/pdk
+
+CELLS := $(sort $(basename $(notdir $(wildcard cells/*.cdl))))
+SOURCES := $(wildcard olhvsynth/*.py) template/olhv.toml
+BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/olhv_site.lef
+
+.PHONY: all venv cells lef test signoff pending check clean requirements
+
+all: lef
+
+venv: $(VENV)/done
+
+$(VENV)/done: requirements.txt pyproject.toml
+	uv venv --allow-existing -q -p $(PYTHON312) $(VENV)
+	VIRTUAL_ENV=$(VENV) uv pip install -q -r requirements.txt
+	# ihp-gdsfactory pins older versions of its own dependencies, so it goes in without them
+	VIRTUAL_ENV=$(VENV) uv pip install -q --no-deps $(IHP_GDSFACTORY)
+	VIRTUAL_ENV=$(VENV) uv pip install -q --no-deps -e .
+	touch $@
+
+requirements.txt: requirements.in
+	uv pip compile -q requirements.in -p $(PYTHON312) -o $@
+
+requirements: requirements.txt
+
+# cells into build/: GDS and LEF
+cells: build/cells.done
+
+build/cells.done: $(VENV)/done $(SOURCES) $(wildcard cells/*.cdl cells/*.toml)
+	mkdir -p build
+	$(PY) -m olhvsynth $(CELLS:%=cells/%.cdl) --gds build/gds --lef build/lef > build/width.txt
+	cat build/width.txt
+	touch $@
+
+# committed views
+lef: cells
+	mkdir -p lef
+	cp $(BUILT_LEF) lef/
+
+test: cells
+	$(PY) -m pytest -q
+
+signoff: cells
+	signoff run signoff/olhv.toml
+
+pending:
+	@echo "signoff/pending:"
+	@grep -v '^#' signoff/pending | sed '/^$$/d'
+
+check: signoff test pending
+
+clean:
+	rm -rf build

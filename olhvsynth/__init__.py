@@ -1,0 +1,1 @@
+"""olhvsynth: 3.3 V thick-oxide row cells for IHP SG13G2."""

@@ -1,0 +1,43 @@
+"""olhvsynth: build row cells from their netlists."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import lef
+from .netlist import NetlistError
+from .route import RouteError
+from .rules import RuleError, Rules
+from .synth import synthesise
+from .template import TemplateError, load
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="olhvsynth", description="Build olhv row cells from CDL netlists.")
+    parser.add_argument("netlists", nargs="+", help="cells/NAME.cdl")
+    parser.add_argument("--rules", help="rule table (default: the kit's sg13g2_tech_default.json)")
+    parser.add_argument("--template", default=None, help="row template (default: template/olhv.toml)")
+    parser.add_argument("--gds", default="build/gds", help="folder for the GDS")
+    parser.add_argument("--lef", default="lef", help="folder for the LEF")
+    arguments = parser.parse_args(argv)
+
+    try:
+        rules = Rules(arguments.rules)
+        template = load(rules, arguments.template) if arguments.template else load(rules)
+        built = [synthesise(path, template, arguments.gds) for path in arguments.netlists]
+    except (RuleError, TemplateError, NetlistError, RouteError, ValueError) as error:
+        print(f"olhvsynth: {error}", file=sys.stderr)
+        return 1
+
+    folder = Path(arguments.lef)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{template.site}.lef").write_text(lef.site(template))
+    print(f"{'cell':<12} {'sites':>5} {'width um':>9}")
+    for one in built:
+        (folder / f"{one.cell.name}.lef").write_text(one.lef)
+        print(f"{one.cell.name:<12} {one.width // template.site_width:>5} {one.width / 1000:>9.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

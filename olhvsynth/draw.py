@@ -1,0 +1,112 @@
+"""Cell drawing: the template's layers around the routed shapes, written as GDS through gdsfactory."""
+
+import klayout.db as db
+
+from .route import Shapes, contact_rows
+
+# Our names for the kit's layers: (layer name in ihp-gdsfactory, purpose)
+LAYERS = {
+    "Activ": "Activdrawing",
+    "GatPoly": "GatPolydrawing",
+    "Cont": "Contdrawing",
+    "Metal1": "Metal1drawing",
+    "pin": "Metal1pin",
+    "text": "Metal1text",
+    "pSD": "pSDdrawing",
+    "NWell": "NWelldrawing",
+    "ThickGateOx": "ThickGateOxdrawing",
+    "boundary": "prBoundaryboundary",
+}
+
+
+def layer_map():
+    """(layer, datatype) for each of our layer names, from ihp-gdsfactory's map."""
+    from ihp.tech import LAYER
+
+    return {name: (int(getattr(LAYER, kit).layer), int(getattr(LAYER, kit).datatype)) for name, kit in LAYERS.items()}
+
+
+def frame(shapes, template, width):
+    """Wells, implant, thick oxide and outline: the same bands in every cell, so rows merge."""
+    shapes.add("NWell", (0, template.nwell_bottom, width, template.nwell_top))
+    shapes.add("ThickGateOx", (0, template.tgo_bottom, width, template.tgo_top))
+    shapes.add("boundary", (0, 0, width, template.height))
+
+
+def implant(shapes, template, width, holes=()):
+    """pSD over the PMOS band, with a window around each N+ tie in the NWell."""
+    band = db.Region(db.Box(0, template.psd_bottom, width, template.psd_top))
+    spacing = template.rules["pSD_d1"]
+    for hole in holes:
+        band -= db.Region(db.Box(hole[0] - spacing, template.psd_bottom, hole[1] + spacing, template.psd_top))
+    for box in band.each():
+        box = box.bbox()
+        shapes.add("pSD", (box.left, box.bottom, box.right, box.top))
+
+
+def tap(shapes, template):
+    """An N+ tie in the NWell on the PMOS row and a P+ tie on the NMOS row, strapped to the rails."""
+    rules = template.rules
+    tie = rules["Cnt_a"] + 2 * rules["Cnt_c"]
+    width = template.sites(2 * rules["NW_e1"] + tie) * template.site_width
+    left = template.rules.snap_down((width - tie) // 2)
+    right = left + tie
+    centre = left + tie // 2
+    half, cap = rules["Cnt_a"] // 2, rules["M1_c1"]
+
+    half_rail = template.rail_width // 2
+    shapes.add("Metal1", (0, -half_rail, width, half_rail), "VSS")
+    shapes.add("Metal1", (0, template.height - half_rail, width, template.height + half_rail), "VDD")
+    # the substrate tie's pSD keeps pSD_b from its mirror in the row below, and pSD_j1 from gates there
+    patch = max(rules.snap_up(rules["pSD_b"] // 2), rules["pSD_j1"] - template.end)
+    low_tie = max(patch + rules["pSD_c1"], template.tgo_bottom + rules["TGO_a"])
+    for net, bottom, top in (("VDD", template.p_bottom, template.p_top), ("VSS", low_tie, template.n_top)):
+        shapes.add("Activ", (left, bottom, right, top))
+        rows = contact_rows(bottom, top, rules)
+        for low, high in rows:
+            shapes.add("Cont", (centre - half, low, centre + half, high), net)
+        low, high = (0, rows[-1][1] + cap) if net == "VSS" else (rows[0][0] - cap, template.height)
+        shapes.add("Metal1", (centre - half, low, centre + half, high), net)
+    enclosure = rules["pSD_c1"]
+    shapes.add("pSD", (left - enclosure, patch, right + enclosure, template.n_top + enclosure))
+    implant(shapes, template, width, holes=[(left, right)])
+    return width
+
+
+def component(name, shapes, labels):
+    """A gdsfactory component with every layer merged, and a text on each port."""
+    import gdsfactory as gf
+    from ihp import PDK
+
+    PDK.activate()
+    layers = layer_map()
+    cell = gf.Component(name=name)
+    for layer in sorted(shapes.boxes):
+        region = shapes.region(layer)
+        for polygon in region.each():
+            points = [(point.x / 1000, point.y / 1000) for point in polygon.each_point_hull()]
+            cell.add_polygon(points, layer=layers[layer])
+    for text, (x, y) in sorted(labels.items()):
+        cell.add_label(text, position=(x / 1000, y / 1000), layer=layers["text"])
+    return cell
+
+
+def write_gds(name, shapes, labels, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    component(name, shapes, labels).write_gds(str(path), with_metadata=False)
+    return path
+
+
+def labels(shapes, ports):
+    """Each port's text sits in its pin; a supply's on its rail."""
+    found = {}
+    for port in ports:
+        boxes = [box for box, net in shapes.boxes.get("pin", []) if net == port]
+        if not boxes:
+            raise ValueError(f"port {port} has no pin")
+        centre = boxes[0].center()
+        found[port] = (centre.x, centre.y)
+    return found
+
+
+__all__ = ["Shapes", "frame", "implant", "tap", "component", "write_gds", "labels", "layer_map"]

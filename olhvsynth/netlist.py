@@ -1,0 +1,205 @@
+"""Cell netlists: a CDL subcircuit of sg13_hv devices and the settings that the netlist cannot say."""
+
+import dataclasses
+import re
+import tomllib
+from pathlib import Path
+
+DEVICES = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
+LENGTH_RULE = {"n": "Gat_a3", "p": "Gat_a4"}
+SUPPLIES = ("VDD", "VSS")
+DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
+SCALE = {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+NUMBER = re.compile(r"^([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[munp]?)$", re.I)
+
+
+class NetlistError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str          # "n" or "p"
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    width: int         # nm, all fingers together
+    length: int        # nm
+    fingers: int
+    line: int
+
+
+@dataclasses.dataclass
+class Cell:
+    name: str
+    ports: list
+    directions: dict
+    devices: list
+    functions: dict
+    drive: str
+    settings: dict
+    source: Path
+
+    @property
+    def signals(self):
+        return [port for port in self.ports if port not in SUPPLIES]
+
+    def nets(self):
+        found = dict.fromkeys(self.ports)
+        for device in self.devices:
+            found.update(dict.fromkeys((device.drain, device.gate, device.source)))
+        return list(found)
+
+
+def metres_to_nm(text, where):
+    found = NUMBER.match(text)
+    if not found:
+        raise NetlistError(f"{where}: '{text}' is not a size")
+    suffix = found.group(2).lower()
+    scale = 1e6 if suffix == "meg" else SCALE[suffix]
+    return float(found.group(1)) * scale * 1e9
+
+
+def logical_lines(path):
+    """(line number, text) with '+' continuations joined; comments other than *.PININFO dropped."""
+    joined = []
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
+        text = raw.strip()
+        if text.startswith("+") and joined:
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + text[1:].strip())
+        elif text and (not text.startswith("*") or text.upper().startswith("*.PININFO")):
+            joined.append((number, text))
+    return joined
+
+
+def read(path, rules, settings=None):
+    """Read cells/NAME.cdl and its NAME.toml beside it (or the settings path given)."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: no such netlist")
+    settings_path = Path(settings) if settings else path.with_suffix(".toml")
+    lines = logical_lines(path)
+    if not lines:
+        raise NetlistError(f"{path.stem} ({path}): the netlist is empty")
+    where = lambda line: f"{path.stem} ({path}:{line})"
+
+    name, ports, directions, devices, ended = None, [], {}, [], False
+    for line, text in lines:
+        words = text.split()
+        head = words[0].upper()
+        if head == ".SUBCKT":
+            if name is not None:
+                raise NetlistError(f"{where(line)}: one subcircuit per file")
+            if len(words) < 2:
+                raise NetlistError(f"{where(line)}: .SUBCKT without a name")
+            name, ports = words[1], words[2:]
+        elif head == "*.PININFO":
+            for item in words[1:]:
+                port, _, direction = item.partition(":")
+                if direction.upper() not in DIRECTIONS:
+                    raise NetlistError(f"{where(line)}: pin '{item}' has no direction I, O or B")
+                directions[port] = DIRECTIONS[direction.upper()]
+        elif head == ".ENDS":
+            ended = True
+        elif name is None or ended:
+            raise NetlistError(f"{where(line)}: '{text}' lies outside the subcircuit")
+        elif head[0] in "MX":
+            devices.append(device(words, rules, where(line), line))
+        else:
+            raise NetlistError(f"{where(line)}: '{words[0]}' is not a device this reader knows")
+    if name is None:
+        raise NetlistError(f"{path.stem} ({path}): no .SUBCKT")
+    if not ended:
+        raise NetlistError(f"{where(lines[-1][0])}: the subcircuit has no .ENDS")
+    if name != path.stem:
+        raise NetlistError(f"{where(lines[0][0])}: subcircuit {name} is in a file named {path.name}")
+
+    for port in directions:
+        if port not in ports:
+            raise NetlistError(f"{where(lines[0][0])}: *.PININFO names {port}, which is not a port")
+    for port in ports:
+        if port not in directions:
+            raise NetlistError(f"{where(lines[0][0])}: port {port} has no *.PININFO direction")
+    for supply in SUPPLIES:
+        if supply not in ports:
+            raise NetlistError(f"{where(lines[0][0])}: supply port {supply} is missing")
+
+    cell = Cell(name, ports, directions, devices, {}, "", {}, path)
+    check_connections(cell, where)
+    read_settings(cell, settings_path)
+    return cell
+
+
+def device(words, rules, where, line):
+    if len(words) < 6:
+        raise NetlistError(f"{where}: a device needs drain, gate, source, bulk and a model")
+    name, drain, gate, source, bulk, model = words[:6]
+    if model not in DEVICES:
+        raise NetlistError(f"{where}: unknown device '{model}' (only {' and '.join(DEVICES)})")
+    kind = DEVICES[model]
+    values = {}
+    for item in words[6:]:
+        key, equals, value = item.partition("=")
+        if not equals:
+            raise NetlistError(f"{where}: '{item}' is not a parameter")
+        values[key.lower()] = value
+    for key in ("w", "l"):
+        if key not in values:
+            raise NetlistError(f"{where}: {name} has no {key}")
+    if values.get("m", "1") not in ("1", "1.0"):
+        raise NetlistError(f"{where}: {name} has m={values['m']}; give the width and ng instead")
+    width, length = metres_to_nm(values["w"], where), metres_to_nm(values["l"], where)
+    grid = rules.grid
+    for what, value in (("width", width), ("length", length)):
+        if abs(value - round(value)) > 1e-3 or round(value) % grid:
+            raise NetlistError(f"{where}: {name} {what} {value / 1000:g} um is off the {grid} nm grid")
+    least = rules[LENGTH_RULE[kind]]
+    if round(length) < least:
+        raise NetlistError(f"{where}: {name} length {length / 1000:g} um is below {LENGTH_RULE[kind]} ({least / 1000:g} um)")
+    try:
+        fingers = int(values.get("ng", "1"))
+    except ValueError:
+        raise NetlistError(f"{where}: {name} has ng={values['ng']}") from None
+    if fingers < 1:
+        raise NetlistError(f"{where}: {name} has ng={fingers}")
+    expected_bulk = "VSS" if kind == "n" else "VDD"
+    if bulk != expected_bulk:
+        raise NetlistError(f"{where}: {name} bulk is {bulk}; row cells tie it to {expected_bulk}")
+    if {drain, source} == set(SUPPLIES):
+        raise NetlistError(f"{where}: {name} shorts VDD to VSS")
+    return Device(name, kind, drain, gate, source, bulk, round(width), round(length), fingers, line)
+
+
+def check_connections(cell, where):
+    channel = {net for device in cell.devices for net in (device.drain, device.source)}
+    for device in cell.devices:
+        if device.gate not in channel and device.gate not in cell.ports:
+            raise NetlistError(f"{where(device.line)}: gate net {device.gate} of {device.name} floats")
+    used = set(channel) | {device.gate for device in cell.devices}
+    for port in cell.signals:
+        if port not in used and cell.devices:
+            raise NetlistError(f"{where(1)}: port {port} connects to no device")
+
+
+def read_settings(cell, path):
+    where = f"{cell.name} ({path})"
+    try:
+        settings = tomllib.loads(path.read_text())
+    except OSError:
+        raise NetlistError(f"{where}: the settings file is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise NetlistError(f"{where}: {error}") from None
+    functions = settings.get("function", {})
+    if not isinstance(functions, dict):
+        raise NetlistError(f"{where}: [function] must map each output to its expression")
+    for output in functions:
+        if output not in cell.ports:
+            raise NetlistError(f"{where}: function of {output}, which is not a port of the netlist")
+        if cell.directions[output] != "output":
+            raise NetlistError(f"{where}: function of {output}, which is not an output")
+    for port in cell.signals:
+        if cell.directions[port] == "output" and port not in functions:
+            raise NetlistError(f"{where}: output {port} has no function")
+    cell.functions, cell.drive, cell.settings = functions, settings.get("drive", ""), settings

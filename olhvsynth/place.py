@@ -1,0 +1,191 @@
+"""Placement: a gate order shared by P and N, with diffusion shared between neighbours wherever it can be."""
+
+import dataclasses
+import itertools
+
+SUPPLIES = ("VDD", "VSS")
+
+
+@dataclasses.dataclass(frozen=True)
+class Side:
+    """One finger in a column, turned so that left and right name its diffusion nets."""
+
+    finger: object
+    left: str
+    right: str
+
+
+@dataclasses.dataclass
+class Column:
+    n: Side = None
+    p: Side = None
+    x: int = 0          # gate centre, nm
+    length: int = 0     # drawn pitch length: the longest gate in the column
+
+    def side(self, kind):
+        return self.n if kind == "n" else self.p
+
+    @property
+    def gate(self):
+        return (self.n or self.p).finger.gate
+
+
+@dataclasses.dataclass(frozen=True)
+class Node:
+    """A source or drain region of one diffusion strip."""
+
+    kind: str
+    x: int              # contact centre, nm
+    net: str
+    contacted: bool
+
+
+@dataclasses.dataclass(frozen=True)
+class Strip:
+    kind: str
+    left: int           # diffusion edges, nm
+    right: int
+    sides: tuple
+    nodes: tuple
+
+
+@dataclasses.dataclass
+class Placement:
+    columns: list
+    breaks: int
+    width: int          # nm from the left edge to the last diffusion margin, before rounding to sites
+    strips: list
+
+
+def pair_columns(fingers):
+    """Columns by gate net: an N and a P finger with the same gate share one column."""
+    by_gate = {}
+    for finger in fingers:
+        by_gate.setdefault(finger.gate, {"n": [], "p": []})[finger.kind].append(finger)
+    columns = []
+    for gate in sorted(by_gate):
+        n, p = by_gate[gate]["n"], by_gate[gate]["p"]
+        for a, b in itertools.zip_longest(n, p):
+            columns.append((a, b))
+    return columns
+
+
+def orientations(finger):
+    if finger is None:
+        return [None]
+    turns = [Side(finger, finger.source, finger.drain)]
+    if finger.source != finger.drain:
+        turns.append(Side(finger, finger.drain, finger.source))
+    return turns
+
+
+def place(fingers, cell, template):
+    """The order with fewest breaks, then the narrowest; ties go to the first found in a fixed order."""
+    pairs = pair_columns(fingers)
+    if not pairs:
+        return Placement([], 0, 0, [])
+    degree = net_degrees(fingers, cell)
+    best = None
+    for order in itertools.permutations(range(len(pairs))):
+        choices = [list(itertools.product(orientations(pairs[i][0]), orientations(pairs[i][1]))) for i in order]
+        for turned in itertools.product(*choices):
+            columns = [Column(n=n, p=p) for n, p in turned]
+            breaks = count_breaks(columns)
+            if best and breaks > best[0]:
+                continue
+            width = lay_out(columns, degree, template)
+            if not best or (breaks, width) < best[:2]:
+                best = (breaks, width, columns)
+    breaks, width, columns = best
+    return Placement(columns, breaks, width, strips(columns, degree, template))
+
+
+def count_breaks(columns):
+    breaks = 0
+    for kind in "np":
+        previous = None
+        for column in columns:
+            side = column.side(kind)
+            if side is None:
+                previous = None
+                continue
+            if previous is not None and previous.right != side.left:
+                breaks += 1
+            previous = side
+    return breaks
+
+
+def net_degrees(fingers, cell):
+    """How many terminals each net has; a gate or a port counts as many."""
+    degree = {}
+    for finger in fingers:
+        for net in (finger.drain, finger.source):
+            degree[net] = degree.get(net, 0) + 1
+    for net in [finger.gate for finger in fingers] + list(cell.ports):
+        degree[net] = degree.get(net, 0) + 10
+    return degree
+
+
+def shares(left, right):
+    return left is not None and right is not None and left.right == right.left
+
+
+def series(net, degree):
+    """A net that only joins two fingers in series needs no contact where they share diffusion."""
+    return degree.get(net, 0) == 2
+
+
+def lay_out(columns, degree, template):
+    """Set the gate centres from the left edge and return the width up to the right margin."""
+    rules = template.rules
+    margin = rules.snap_up(rules["Act_b"] // 2)
+    end = rules["Cnt_c"] + rules["Cnt_a"] + rules["Cnt_f"]
+    contacted = 2 * rules["Cnt_f"] + rules["Cnt_a"]
+    x, previous = margin + end, None
+    for column in columns:
+        column.length = template.column_length([side.finger.length for side in (column.n, column.p) if side])
+        if previous is not None:
+            space = 0
+            for kind in "np":
+                left, right = previous.side(kind), column.side(kind)
+                if shares(left, right):
+                    space = max(space, rules["Gat_b1"] if series(left.right, degree) else contacted)
+                elif left and right:
+                    space = max(space, 2 * end + rules["Act_b"])
+                elif left or right:
+                    space = max(space, end)
+            x += previous.length - previous.length // 2 + space
+        x += column.length // 2
+        column.x = x
+        previous = column
+    return x + previous.length - previous.length // 2 + end + margin
+
+
+def strips(columns, degree, template):
+    """The diffusion strips of each type, with the contact position and net of every node."""
+    rules = template.rules
+    reach = rules["Cnt_f"] + rules["Cnt_a"] // 2
+    found = []
+    for kind in "np":
+        run = []
+        for index, column in enumerate(columns + [None]):
+            side = column.side(kind) if column else None
+            if run and not shares(run[-1][1], side):
+                found.append(strip(kind, run, degree, reach, rules))
+                run = []
+            if side:
+                run.append((column, side))
+    return found
+
+
+def strip(kind, run, degree, reach, rules):
+    first, last = run[0][0], run[-1][0]
+    left_x = first.x - first.length // 2 - reach
+    right_x = last.x + last.length - last.length // 2 + reach
+    nodes = [Node(kind, left_x, run[0][1].left, True)]
+    for (a, side_a), (b, _) in zip(run, run[1:]):
+        middle = (a.x + a.length - a.length // 2 + b.x - b.length // 2) // 2
+        nodes.append(Node(kind, middle, side_a.right, not series(side_a.right, degree)))
+    nodes.append(Node(kind, right_x, run[-1][1].right, True))
+    edge = rules["Cnt_a"] // 2 + rules["Cnt_c"]
+    return Strip(kind, left_x - edge, right_x + edge, tuple(side for _, side in run), tuple(nodes))

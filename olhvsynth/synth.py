@@ -1,0 +1,60 @@
+"""One cell from its netlist to GDS and LEF."""
+
+import dataclasses
+from pathlib import Path
+
+from . import draw, lef
+from .fold import fold_all
+from .netlist import read
+from .place import place
+from .route import route
+
+
+@dataclasses.dataclass
+class Built:
+    cell: object
+    width: int
+    shapes: object
+    placement: object
+    gds: Path
+    lef: str
+
+
+def synthesise(netlist, template, gds_folder):
+    cell = read(netlist, template.rules)
+    kind = cell.settings.get("kind", "logic")
+    placement = None
+    if kind == "tap":
+        if cell.devices:
+            raise ValueError(f"{cell.name}: a tap cell has no devices")
+        shapes = draw.Shapes()
+        width = draw.tap(shapes, template)
+        for port in cell.ports:
+            box = next(box for box, net in shapes.boxes["Metal1"] if net == port and box.width() == width)
+            shapes.add("pin", (box.left, box.bottom, box.right, box.top), port)
+    elif kind == "logic":
+        placement = place(fold_all(cell, template), cell, template)
+        width = template.sites(placement.width) * template.site_width
+        shift = (width - placement.width) // 2 // template.rules.grid * template.rules.grid
+        for column in placement.columns:
+            column.x += shift
+        placement = place_shifted(placement, shift)
+        shapes = route(cell, placement, template, width)
+        draw.implant(shapes, template, width)
+        for supply in ("VDD", "VSS"):
+            box = next(box for box, net in shapes.boxes["Metal1"] if net == supply and box.width() == width)
+            shapes.add("pin", (box.left, box.bottom, box.right, box.top), supply)
+    else:
+        raise ValueError(f"{cell.name}: unknown kind '{kind}'")
+    draw.frame(shapes, template, width)
+    gds = draw.write_gds(cell.name, shapes, draw.labels(shapes, cell.ports), Path(gds_folder) / f"{cell.name}.gds")
+    text = lef.macro(cell, shapes, template, width, f"cells/{cell.name}.cdl", kind)
+    return Built(cell, width, shapes, placement, gds, text)
+
+
+def place_shifted(placement, shift):
+    """The placement moved right by shift nm, so the cell's spare width is split between its sides."""
+    strips = [dataclasses.replace(strip, left=strip.left + shift, right=strip.right + shift,
+                                  nodes=tuple(dataclasses.replace(node, x=node.x + shift) for node in strip.nodes))
+              for strip in placement.strips]
+    return dataclasses.replace(placement, strips=strips)
