@@ -24,7 +24,7 @@ def main(argv=None):
     try:
         rules = Rules(arguments.rules)
         template = load(rules, arguments.template) if arguments.template else load(rules)
-        built = [synthesise(path, template, arguments.gds) for path in arguments.netlists]
+        built = [synthesise(path, template) for path in arguments.netlists]
     except (RuleError, TemplateError, NetlistError, RouteError, ValueError) as error:
         print(f"olhvsynth: {error}", file=sys.stderr)
         return 1
@@ -34,7 +34,7 @@ def main(argv=None):
     (folder / f"{template.site}.lef").write_text(lef.site(template))
     print(f"{'cell':<12} {'sites':>5} {'width um':>9}")
     for one in built:
-        (folder / f"{one.cell.name}.lef").write_text(one.lef)
+        one.write(arguments.gds, folder)
         print(f"{one.cell.name:<12} {one.width // template.site_width:>5} {one.width / 1000:>9.2f}")
     return 0
 

@@ -1,5 +1,7 @@
 """Cell drawing: the template's layers around the routed shapes, written as GDS through gdsfactory."""
 
+from pathlib import Path
+
 import klayout.db as db
 
 from .route import Shapes, contact_rows
@@ -20,10 +22,20 @@ LAYERS = {
 
 
 def layer_map():
-    """(layer, datatype) for each of our layer names, from ihp-gdsfactory's map."""
-    from ihp.tech import LAYER
+    """(layer, datatype) for each of our layer names, from ihp-gdsfactory's layer table.
 
-    return {name: (int(getattr(LAYER, kit).layer), int(getattr(LAYER, kit).datatype)) for name, kit in LAYERS.items()}
+    The table is read from the package's files: importing the package loads its circuit models
+    as well, which takes about 20 s.
+    """
+    import importlib.util
+
+    import yaml
+
+    spec = importlib.util.find_spec("ihp")
+    if spec is None or not spec.origin:
+        raise RuntimeError("ihp-gdsfactory is not installed, so the kit's layer map is missing")
+    views = yaml.safe_load((Path(spec.origin).parent / "layers.yaml").read_text())["LayerViews"]
+    return {name: tuple(views[kit]["layer"]) for name, kit in LAYERS.items()}
 
 
 def frame(shapes, template, width):
@@ -76,9 +88,9 @@ def tap(shapes, template):
 def component(name, shapes, labels):
     """A gdsfactory component with every layer merged, and a text on each port."""
     import gdsfactory as gf
-    from ihp import PDK
 
-    PDK.activate()
+    # our own layer map is used, so gdsfactory's generic PDK is enough
+    gf.gpdk.PDK.activate()
     layers = layer_map()
     cell = gf.Component(name=name)
     for layer in sorted(shapes.boxes):

@@ -16,11 +16,15 @@ class Built:
     width: int
     shapes: object
     placement: object
-    gds: Path
+    labels: dict
     lef: str
 
+    def write(self, gds_folder, lef_folder):
+        draw.write_gds(self.cell.name, self.shapes, self.labels, Path(gds_folder) / f"{self.cell.name}.gds")
+        (Path(lef_folder) / f"{self.cell.name}.lef").write_text(self.lef)
 
-def synthesise(netlist, template, gds_folder):
+
+def synthesise(netlist, template):
     cell = read(netlist, template.rules)
     kind = cell.settings.get("kind", "logic")
     placement = None
@@ -47,9 +51,8 @@ def synthesise(netlist, template, gds_folder):
     else:
         raise ValueError(f"{cell.name}: unknown kind '{kind}'")
     draw.frame(shapes, template, width)
-    gds = draw.write_gds(cell.name, shapes, draw.labels(shapes, cell.ports), Path(gds_folder) / f"{cell.name}.gds")
     text = lef.macro(cell, shapes, template, width, f"cells/{cell.name}.cdl", kind)
-    return Built(cell, width, shapes, placement, gds, text)
+    return Built(cell, width, shapes, placement, draw.labels(shapes, cell.ports), text)
 
 
 def place_shifted(placement, shift):

@@ -1,0 +1,6 @@
+* INV_NMOS_SHORT: NMOS at the PMOS length, below its own rule
+.SUBCKT INV_NMOS_SHORT A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.4u ng=1
+MP0 Y A VDD VDD sg13_hv_pmos w=1.8u l=0.4u ng=1
+.ENDS

@@ -1,0 +1,6 @@
+* INV_PMOS_LONG: PMOS drawn at the NMOS length, which the library does not use
+.SUBCKT INV_PMOS_LONG A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
+MP0 Y A VDD VDD sg13_hv_pmos w=1.8u l=0.45u ng=1
+.ENDS

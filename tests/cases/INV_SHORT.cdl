@@ -1,0 +1,7 @@
+* INV_SHORT: an NMOS from VDD to VSS
+.SUBCKT INV_SHORT A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
+MN1 VDD A VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
+MP0 Y A VDD VDD sg13_hv_pmos w=1.8u l=0.4u ng=1
+.ENDS

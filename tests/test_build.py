@@ -1,0 +1,88 @@
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from olhvsynth.fold import fold_all
+from olhvsynth.netlist import read
+from olhvsynth.place import place
+from olhvsynth.synth import synthesise
+
+from conftest import CASES, ROOT
+
+
+@pytest.fixture(scope="module")
+def inverter(template):
+    return synthesise(ROOT / "cells/INV_X1.cdl", template)
+
+
+def test_inverter_is_three_sites(inverter, template):
+    assert inverter.width == 3 * template.site_width
+
+
+def test_tap_is_four_sites(template):
+    assert synthesise(ROOT / "cells/TAP.cdl", template).width == 4 * template.site_width
+
+
+def test_inverter_places_in_one_column(inverter):
+    assert len(inverter.placement.columns) == 1
+    assert inverter.placement.breaks == 0
+
+
+def test_every_port_has_one_pin_under_a_metal2_track(inverter, template):
+    pins = {}
+    for box, net in inverter.shapes.boxes["pin"]:
+        pins.setdefault(net, []).append(box)
+    assert sorted(pins) == sorted(inverter.cell.ports)
+    assert all(len(boxes) == 1 for boxes in pins.values())
+    tracks = template.metal2_tracks(inverter.width)
+    for port in inverter.cell.signals:
+        box = pins[port][0]
+        assert any(box.left < x < box.right for x in tracks), port
+        rows = [y for y in template.metal1_tracks() if box.bottom < y < box.top]
+        assert len(rows) >= template.pin_rows, port
+
+
+def test_gates_are_drawn_at_the_netlist_length(rules, template):
+    built = synthesise(CASES / "INV_PMOS_LONG.cdl", template)
+    gate = (built.shapes.region("GatPoly") & built.shapes.region("Activ")).merged()
+    assert sorted(polygon.bbox().width() for polygon in gate.each()) == [450, 450]
+
+
+def test_pmos_narrower_than_nmos_gate(inverter):
+    gate = (inverter.shapes.region("GatPoly") & inverter.shapes.region("Activ")).merged()
+    assert sorted(polygon.bbox().width() for polygon in gate.each()) == [400, 450]
+
+
+def test_two_builds_write_identical_lef(template):
+    for name in ("INV_X1", "TAP"):
+        first, second = (synthesise(ROOT / f"cells/{name}.cdl", template) for _ in range(2))
+        assert first.lef == second.lef
+
+
+def test_committed_lef_matches_a_fresh_build(tmp_path):
+    # a separate process, so hash order or state left by the tests cannot hide a difference
+    command = [sys.executable, "-m", "olhvsynth", "cells/INV_X1.cdl", "cells/TAP.cdl",
+               "--gds", str(tmp_path / "gds"), "--lef", str(tmp_path / "lef")]
+    subprocess.run(command, check=True, cwd=ROOT, capture_output=True)
+    for path in sorted((tmp_path / "lef").glob("*.lef")):
+        assert path.read_bytes() == (ROOT / "lef" / path.name).read_bytes(), path.name
+
+
+def test_series_pair_shares_diffusion(rules, template, tmp_path):
+    # two NMOS in series under two parallel PMOS: one strip each, no break
+    (tmp_path / "NAND.cdl").write_text(
+        ".SUBCKT NAND A B Y VDD VSS\n*.PININFO A:I B:I Y:O VDD:B VSS:B\n"
+        "MN0 Y A X VSS sg13_hv_nmos w=1.2u l=0.45u\nMN1 X B VSS VSS sg13_hv_nmos w=1.2u l=0.45u\n"
+        "MP0 Y A VDD VDD sg13_hv_pmos w=1.0u l=0.4u\nMP1 Y B VDD VDD sg13_hv_pmos w=1.0u l=0.4u\n.ENDS\n")
+    (tmp_path / "NAND.toml").write_text('[function]\nY = "!(A & B)"\n')
+    cell = read(tmp_path / "NAND.cdl", rules)
+    placement = place(fold_all(cell, template), cell, template)
+    assert placement.breaks == 0
+    assert len(placement.strips) == 2
+    series_node = [node for strip in placement.strips if strip.kind == "n" for node in strip.nodes if node.net == "X"]
+    assert len(series_node) == 1 and not series_node[0].contacted
+    # X needs no contact, but the PMOS pair meets at the output Y, which does
+    gaps = placement.columns[1].x - placement.columns[0].x
+    assert gaps == 450 + 2 * rules["Cnt_f"] + rules["Cnt_a"]
