@@ -1,6 +1,7 @@
 # olhv library: `make` builds the cells and updates the committed LEF, `make check` runs the tests.
 
 PYTHON312 ?= /root/.pyenv/versions/3.12.1/bin/python
+UV ?= $(PYTHON312) -m uv
 IHP_GDSFACTORY := ihp-gdsfactory==2.0.1
 VENV := .venv
 PY := $(VENV)/bin/python
@@ -17,15 +18,15 @@ all: lef
 venv: $(VENV)/done
 
 $(VENV)/done: requirements.txt pyproject.toml
-	uv venv --allow-existing -q -p $(PYTHON312) $(VENV)
-	VIRTUAL_ENV=$(VENV) uv pip install -q -r requirements.txt
+	$(UV) venv --allow-existing -q -p $(PYTHON312) $(VENV)
+	VIRTUAL_ENV=$(VENV) $(UV) pip install -q -r requirements.txt
 	# ihp-gdsfactory pins older versions of its own dependencies, so it goes in without them
-	VIRTUAL_ENV=$(VENV) uv pip install -q --no-deps $(IHP_GDSFACTORY)
-	VIRTUAL_ENV=$(VENV) uv pip install -q --no-deps -e .
+	VIRTUAL_ENV=$(VENV) $(UV) pip install -q --no-deps $(IHP_GDSFACTORY)
+	VIRTUAL_ENV=$(VENV) $(UV) pip install -q --no-deps -e .
 	touch $@
 
 requirements.txt: requirements.in
-	uv pip compile -q requirements.in -p $(PYTHON312) -o $@
+	$(UV) pip compile -q requirements.in -p $(PYTHON312) -o $@
 
 requirements: requirements.txt
 
@@ -53,7 +54,13 @@ pending:
 	@echo "signoff/pending:"
 	@grep -v '^#' signoff/pending | sed '/^$$/d'
 
-check: signoff test pending
+# each step's time goes to the log, for the budget in doc/spec.md
+check:
+	@for step in venv cells signoff test pending; do \
+	    start=$$(date +%s); \
+	    $(MAKE) --no-print-directory $$step || exit 1; \
+	    echo "check: $$step took $$(( $$(date +%s) - start )) s"; \
+	done
 
 clean:
 	rm -rf build

@@ -1,0 +1,65 @@
+import pytest
+
+from olhvsynth.deliverables import Deliverable, DeliverableError, check, compare, read_pending, read_table
+
+from conftest import ROOT
+
+TABLE = """## Deliverables
+
+| Deliverable | Kind | Evidence | What it is |
+|---|---|---|---|
+| INV_X1 | cell | cells/INV_X1.cdl | inverter |
+| width_bound | study | doc/studies/width_bound.md | bound |
+"""
+
+
+def test_the_project_keeps_pending_in_step():
+    deliverables, built, problems = check(ROOT)
+    assert problems == []
+    assert built["project:cell:INV_X1"] and built["project:cell:TAP"]
+    assert not built["project:cell:XOR2_X1"]
+
+
+def test_table_rows():
+    rows = read_table(TABLE)
+    assert rows == [Deliverable("cell", "INV_X1", "cells/INV_X1.cdl"), Deliverable("study", "width_bound", "doc/studies/width_bound.md")]
+
+
+def test_missing_section_fails():
+    with pytest.raises(DeliverableError, match="no '## Deliverables' section"):
+        read_table("# Spec\n")
+
+
+def test_garbled_row_fails():
+    with pytest.raises(DeliverableError, match="cannot read the row"):
+        read_table(TABLE + "| XOR2_X1 | cell |\n")
+
+
+def test_unknown_kind_fails():
+    with pytest.raises(DeliverableError, match="kind 'gadget'"):
+        read_table(TABLE + "| XOR2_X1 | gadget | cells/XOR2_X1.cdl | xor |\n")
+
+
+def test_row_without_reason_fails():
+    with pytest.raises(DeliverableError, match="needs a reason"):
+        read_pending("project:cell:XOR2_X1 not built\n")
+
+
+def test_unbuilt_without_row_and_built_with_row_both_fail():
+    rows = read_table(TABLE)
+    built = {"project:cell:INV_X1": True, "project:study:width_bound": False}
+    assert compare(rows, {}, built) == ["project:study:width_bound is not built and has no pending row"]
+    pending = {"project:cell:INV_X1": "x y z", "project:study:width_bound": "x y z"}
+    assert compare(rows, pending, built) == ["project:cell:INV_X1 is built but still has a pending row"]
+
+
+def test_row_for_an_unknown_deliverable_fails():
+    rows = read_table(TABLE)
+    built = {"project:cell:INV_X1": True, "project:study:width_bound": False}
+    pending = {"project:study:width_bound": "x y z", "project:cell:NOPE": "x y z"}
+    assert compare(rows, pending, built) == ["project:cell:NOPE in signoff/pending is no deliverable of doc/spec.md"]
+
+
+def test_missing_files_fail(tmp_path):
+    with pytest.raises(DeliverableError, match="cannot read"):
+        check(tmp_path)

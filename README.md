@@ -1,0 +1,41 @@
+# olhvsynth
+
+olhvsynth turns a transistor netlist into a 3.3 V thick-oxide row cell for IHP SG13G2, and olhv is the library of cells built with it. A cell starts as a hand-written CDL subcircuit of `sg13_hv_nmos` and `sg13_hv_pmos` devices (`cells/NAME.cdl`) with a short settings file (`cells/NAME.toml`). olhvsynth reads the kit's design rule table, folds wide devices, orders the gates so that neighbours share diffusion, wires the cell on GatPoly and Metal1 and writes its GDS and LEF abstract. The library is meant for parity, CRC and counter logic next to the I/O ring.
+
+The row template, the cell list and the deliverables are in `doc/spec.md`. The design review table is in `doc/design_review.rst`.
+
+## Building
+
+On a fresh machine, from the repository root:
+
+```
+make          # builds the library: every cell's GDS into build/gds, and the LEF into lef/
+make check    # runs the tests: venv, cells, signoff run, the project's tests, and the open items
+```
+
+`make` creates a Python 3.12 virtual environment in `.venv` with uv and the versions pinned in `requirements.txt` (generated from `requirements.in` by `make requirements`), then installs `ihp-gdsfactory==2.0.1` without its dependencies. Install uv into that interpreter first if it is missing (`/root/.pyenv/versions/3.12.1/bin/python -m pip install uv`). `PDK_ROOT` must point at the folder that holds `ihp-sg13g2` (default `/opt/pdk`).
+
+One cell can be built by hand with `.venv/bin/python -m olhvsynth cells/INV_X1.cdl`. A copy of the rule table can be given with `--rules FILE`.
+
+## Layer map
+
+Drawing goes through gdsfactory with the layer table of ihp-gdsfactory (`layers.yaml` in its package). olhvsynth reads that table from the installed package's files rather than importing the package, because the import also loads its circuit models and takes about 20 s. If ihp-gdsfactory is not installed, the build stops with that message.
+
+## Sign-off
+
+The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `make check` runs `signoff run signoff/olhv.toml` on what it has just built. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make check` prints at the end. That list also holds a row for every cell, fault, study and view of the specification that is not built yet.
+
+`signoff/olhv.limits.toml` is a copy of the locked limits, made with `rsync -rl --exclude pending ../shared/lock/ .` and never edited here.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | netlists and settings, written by hand |
+| `olhvsynth/` | the synthesiser |
+| `template/` | the row template's choices |
+| `lef/` | generated LEF abstracts, committed |
+| `signoff/` | sign-off configuration, locked limits and the open items |
+| `benches/` | ngspice benches |
+| `doc/` | specification, design review and studies |
+| `tests/` | tests; `tests/cases/` holds the inputs we wrote for them |

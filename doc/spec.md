@@ -1,0 +1,140 @@
+# olhv library specification
+
+olhv is a library of 3.3 V row cells for IHP SG13G2, built from `sg13_hv_nmos` and `sg13_hv_pmos` devices by olhvsynth. It serves control logic beside the I/O ring (parity, CRC, small counters). It has its own site and does not abut `sg13g2_stdcell`. The corners are locked in `signoff/olhv.limits.toml`:
+
+| Corner | Process | VDD | Temperature |
+|---|---|---|---|
+| tt | tt | 3.3 V | 25 C |
+| ss | ss | 3.0 V | 125 C |
+| ff | ff | 3.6 V | -40 C |
+
+Only `signoff run signoff/olhv.toml` ending in SIGNOFF PASS counts as signed off.
+
+## Row template
+
+Every number below is computed by `olhvsynth/template.py` from the kit's rule table (`sg13g2_tech_default.json`), the kit's technology LEF and the choices in `template/olhv.toml`. The test `tests/test_template.py` repeats the height budget as a hand calculation. Heights are measured from the VSS rail edge (y = 0) of an unflipped row.
+
+| Item | Value | Rule or source |
+|---|---|---|
+| Site | `olhv_site`, 0.48 um wide, CLASS CORE, SYMMETRY Y | Metal2 PITCH of the technology LEF |
+| Height | 5.04 um, 12 Metal1 tracks | 12 x Metal1 PITCH (0.42 um) |
+| Metal1 track rows | y = 0.42 k; rows 0 and 12 are the rail centres | technology LEF |
+| Metal2 tracks | x = 0.24 + 0.48 k, through the middle of each site | template setting |
+| Rails | Metal1, 0.30 um wide, centred on y = 0 (VSS) and y = 5.04 (VDD) | `M1_e_w`: the widest line that keeps the 0.18 um spacing (M1.e applies above it) |
+| NMOS gate length | 0.45 um | `Gat_a3` |
+| PMOS gate length | 0.40 um | `Gat_a4` |
+| End cap at each rail | 0.27 um from the rail edge to the diffusion | `Gat_b` / 2 + `Gat_c`: the flipped row mirrors the gate end caps |
+| NMOS diffusion row | y = 0.27 to 1.57 um (1.30 um) | template setting `nmos_row` |
+| N to P gap | 1.24 um | `NW_d1` + `NW_c1` |
+| PMOS diffusion row | y = 2.81 to 4.77 um (1.96 um) | the rest of the 3.26 um budget |
+| NWell | y = 2.19 to 5.39 um, full width, 0.35 um past the VDD edge | `NW_c1` below the PMOS row and `NW_c1` minus the end cap above it |
+| pSD | y = 2.41 to 5.17 um, full width, 0.13 um past the VDD edge | `pSD_i1` from the PMOS gates, at least `pSD_j1` (0.40 um) from the NMOS gates |
+| ThickGateOx | y = -0.07 to 5.11 um, full width | `TGO_c` minus the end cap past both rail edges |
+| Gate contacts | on the Metal1 row at y = 2.10 um in the gap | the lowest row that keeps `Cnt_e` from both diffusions |
+| Contacted gate pitch | 0.83 um | longest gate in the column + 2 `Cnt_f` + `Cnt_a` |
+| Uncontacted gate pitch | 0.70 um | longest gate in the column + `Gat_b1` |
+| Side margin of diffusion | 0.105 um | `Act_b` / 2 |
+| Pins | Metal1 under a Metal2 track, 0.29 um wide, crossing 2 Metal1 track rows | a Via1 landing: `V1_a` + 2 `V1_c1` wide, `V1_a` + 2 `V1_c` high |
+
+A column's pitch uses the longest gate in it, whichever type that is, and never assumes that the NMOS rule is the larger. Where P and N share a column, the GatPoly line narrows from the NMOS to the PMOS length in the gap, `Gat_d` below the PMOS diffusion.
+
+The row is drawn so that a cell placed alone between two taps, with nothing above or below it, meets every enclosure within its own drawing. That is why NWell, pSD and ThickGateOx overhang the rail edges. In a block the overhangs of flipped rows overlap and merge.
+
+## Tap policy
+
+Row cells have no ties. `TAP` (4 sites, 1.92 um) holds an N+ tie in the NWell on the PMOS row and a P+ tie on the NMOS row, both under ThickGateOx and both strapped to their rails.
+
+| Item | Value | Rule |
+|---|---|---|
+| N+ tie | x = 0.81 to 1.11 um, y = 2.81 to 4.77 um | `NW_e1` from every NWell edge, so the cell is 2 `NW_e1` + 0.30 um wide, rounded up to sites |
+| pSD window around the N+ tie | 0.03 um each side | `pSD_d1` |
+| P+ tie | y = 0.20 to 1.57 um | `NW_f1` from the NWell; `TGO_a` inside the ThickGateOx overhang |
+| pSD over the P+ tie | 0.03 um around it, from y = 0.155 um | `pSD_c1`; `pSD_b` / 2 from its mirror in the flipped row and `pSD_j1` from NMOS gates there |
+| Tap distance | TAP at both row ends and at most every 37.92 um (start to start) | 2 x min(`LU_a`, `LU_b`) - the TAP width, down to whole sites |
+
+A TAP at a row end also gives ThickGateOx its `TGO_a` extension past the last diffusion.
+
+## Cells
+
+| Cell | Function | Kind | Status |
+|---|---|---|---|
+| INV_X1 | Y = !A | static | drawn, 3 sites |
+| INV_X4 | Y = !A | static | not built |
+| BUF_X2 | Y = A | static, two stages | not built |
+| TIEHI, TIELO | Y = 1, Y = 0 | static | not built |
+| TAP | well and substrate ties | no logic | drawn, 4 sites |
+| FILL1, FILL4 | none | no logic | not built |
+| XOR2_X1, XNOR2_X1 | Y = A ^ B, Y = !(A ^ B) | static | not built |
+| MAJ3_X1 | Y = AB + AC + BC | mirror carry | not built |
+| FA_X1 | S = A ^ B ^ CI, CO = MAJ(A, B, CI) | mirror adder | not built |
+| DOMCARRY_X1 | Y = MAJ(A, B, C) while CLK is high, 0 in precharge | domino | not built |
+| DFFR_X1 | Q = D on the rising CLK, Q = 0 while RN is low | static register | not built |
+
+DFFR_X1 joins the list because counters and CRC registers need a register, and none of the other cells stores a bit. Its clocked stages put CLK on the NMOS and the inverted clock on the PMOS of the same column, so placement needs split-gate columns, the settings need a state function, and the characteriser needs setup, hold, recovery and removal.
+
+### INV_X1 sizing
+
+INV_X1 uses Wn = 0.60 um and Wp = 1.80 um, one finger each. In the fanout-of-4 testbench `benches/inv_sizing.sp` at tt (schematic, no extraction), that point gives tplh = 163.8 ps and tphl = 161.7 ps, so rise and fall agree within 1.3%. A wider NMOS would need a PMOS wider than the 1.96 um row to stay balanced, and the FO4 delay moves only from 151 to 166 ps over the whole sweep (Wn 0.60 to 0.90 um, Wp 1.20 to 1.96 um). The smallest balanced point is therefore X1. The figures come from `ngspice -b inv_sizing.sp` run as `benches/README.md` describes, on the deck as committed in 97236eb.
+
+## Dynamic cells
+
+DOMCARRY_X1 precharges while CLK is low (`precharge = "!CLK"`) and evaluates while CLK is high. Its inputs may rise at most once during evaluation and must never fall while CLK is high, because nothing recharges the dynamic node until CLK falls. The views must enforce both halves of that rule:
+
+- A falling input while CLK is high is a violation in Liberty and in the Verilog model, over the whole high phase and not only near an edge. With a 20 ns clock high from 0 to 10 ns and A launched by the rising edge, A = B = 1 and C = 0 at 0 ns and A falling at 1 ns must be flagged, although ordinary setup to the next rising edge and hold to the previous falling edge both pass.
+- A rising input during evaluation is a timed arc, with a setup of the rising input to the falling CLK.
+- The charge-sharing bench drives the sequence that a chained domino stage produces: one cycle with A = B = 1 and C = 0 (the node below C discharges), then A = B = 0 with C rising during evaluation. Y must stay low.
+- The leakage bench runs with CLK stopped high, at the three corners and at ff, 3.6 V, 125 C. Either a keeper holds the node indefinitely, or the datasheet states a longest CLK-high time and the bench measures the margin at that time.
+
+## Timing views
+
+For every arc, the characteriser writes a `when` arc for each sensitising side state, for unate cells too, and a default arc with the slowest of them. Minimum-delay analysis then sees the fastest state and maximum-delay analysis the slowest. In MAJ3_X1, A to Y is sensitised by B = 1, C = 0 and by B = 0, C = 1, which use different stacks. FA_X1's carry and sum are the same.
+
+## Limits of the checks
+
+LVS compares widths within 1%. A finger width rounded down by one 5 nm grid step loses less than 5 nm over a whole 1.30 or 1.96 um row (0.26% to 0.38%), which LVS cannot see. The fold's own tests (`tests/test_fold.py`) catch that case: the drawn total must be at least the netlist width and below it plus one grid step a finger, including a device one grid step past a fold boundary.
+
+## Deliverables
+
+`signoff/pending` holds a `project:KIND:NAME` row for every deliverable below that is not built, and none for a built one. `tests/test_deliverables.py` keeps the two in step: a deliverable counts as built when its evidence path exists (a cell must also be listed in `signoff/olhv.toml`, a fault must have its `[[fault]]` entry there).
+
+| Deliverable | Kind | Evidence | What it is |
+|---|---|---|---|
+| INV_X1 | cell | cells/INV_X1.cdl | inverter, X1 |
+| TAP | cell | cells/TAP.cdl | well and substrate ties |
+| INV_X4 | cell | cells/INV_X4.cdl | inverter, X4 |
+| BUF_X2 | cell | cells/BUF_X2.cdl | buffer, X2 |
+| TIEHI | cell | cells/TIEHI.cdl | constant 1 |
+| TIELO | cell | cells/TIELO.cdl | constant 0 |
+| FILL1 | cell | cells/FILL1.cdl | filler, 1 site |
+| FILL4 | cell | cells/FILL4.cdl | filler, 4 sites |
+| XOR2_X1 | cell | cells/XOR2_X1.cdl | exclusive OR |
+| XNOR2_X1 | cell | cells/XNOR2_X1.cdl | exclusive NOR |
+| MAJ3_X1 | cell | cells/MAJ3_X1.cdl | mirror carry |
+| FA_X1 | cell | cells/FA_X1.cdl | mirror full adder |
+| DOMCARRY_X1 | cell | cells/DOMCARRY_X1.cdl | domino carry |
+| DFFR_X1 | cell | cells/DFFR_X1.cdl | D flip-flop with active-low reset |
+| gate_spacing | fault | tests/faults/gate_spacing.patch | placer spaces two gates one grid step below `Gat_b1`; must fail drc |
+| xor_inner_contact | fault | tests/faults/xor_inner_contact.patch | router drops the only contact on the XOR2 inner node; must fail lvs |
+| domcarry_swap | fault | tests/faults/domcarry_swap.patch | CLK and A exchange places in DOMCARRY_X1; must fail logic |
+| fold_rounding | fault | tests/faults/fold_rounding.patch | folding rounds the finger count down; must fail lvs |
+| track_demand | study | doc/studies/track_demand.md | Metal1 track demand of MAJ3_X1, FA_X1 and DFFR_X1 against the 12-track row |
+| transistor_counts | study | doc/studies/transistor_counts.md | our netlists against 2N and N+1 |
+| width_bound | study | doc/studies/width_bound.md | which cells reach their lower bound in sites |
+| rule_change | study | doc/studies/rule_change.md | how the layout follows a changed rule value |
+| kit_comparison | study | doc/studies/kit_comparison.md | XOR2, XNOR2 and the carry against the kit's cells |
+| lef | view | lef/olhv_site.lef | LEF abstracts and the site |
+| liberty | view | lib/olhv_*.lib | Liberty at tt, ss and ff |
+| verilog | view | verilog/*.v | Verilog models with specify blocks |
+| datasheet | view | doc/datasheet.md | datasheet with layout pictures |
+| block | view | platform/olhv | placed and routed block of every row cell |
+| domcarry_evaluate_drop | bench | benches/domcarry_evaluate_drop.sp | A falls in mid-evaluation and the cell fails as the constraints predict |
+| domcarry_charge_sharing | bench | benches/domcarry_charge_sharing.sp | C rises during evaluation after a cycle that emptied the node below it |
+| domcarry_leakage | bench | benches/domcarry_leakage.sp | CLK stopped high, at the corners and at ff, 3.6 V, 125 C |
+| domcarry_phases | bench | benches/domcarry_phases.sp | precharge and evaluate times for the datasheet |
+| domcarry_falling_input | timing | lib/olhv_*.lib | Liberty and Verilog flag a falling DOMCARRY_X1 input while CLK is high |
+| side_state_arcs | timing | lib/olhv_*.lib | a `when` arc for every sensitising side state |
+| compressor_4to2 | release | cells/CMP42_X1.cdl | 4:2 compressors |
+| drives_x2_x4 | release | cells/XOR2_X2.cdl | X2 and X4 drives of the logic cells |
+| pseudo_nmos | release | cells/MAJ3_PN_X1.cdl | pseudo-NMOS versions of the same functions |
+| two_phase_dynamic | release | cells/MAJ3_D2_X1.cdl | two-phase dynamic versions of the same functions |
+| family_comparison | release | doc/studies/family_comparison.md | area and power of the families after extraction |
