@@ -19,10 +19,10 @@ venv: $(VENV)/done
 
 $(VENV)/done: requirements.txt pyproject.toml
 	$(UV) venv --allow-existing -q -p $(PYTHON312) $(VENV)
-	VIRTUAL_ENV=$(VENV) $(UV) pip install -q -r requirements.txt
+	$(UV) pip install --python $(VENV)/bin/python -q -r requirements.txt
 	# ihp-gdsfactory pins older versions of its own dependencies, so it goes in without them
-	VIRTUAL_ENV=$(VENV) $(UV) pip install -q --no-deps $(IHP_GDSFACTORY)
-	VIRTUAL_ENV=$(VENV) $(UV) pip install -q --no-deps -e .
+	$(UV) pip install --python $(VENV)/bin/python -q --no-deps $(IHP_GDSFACTORY)
+	$(UV) pip install --python $(VENV)/bin/python -q --no-deps -e .
 	touch $@
 
 requirements.txt: requirements.in

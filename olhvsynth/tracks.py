@@ -294,7 +294,8 @@ def options(net, places, slot):
 
     Over NMOS: the wire reaches its gate contacts by jogging up and each PMOS contact by a strip through
     the gap. Over PMOS likewise. In the gap: the wire reaches both diffusions by jogs. Split: one wire
-    over each diffusion, joined by a single strip through the gap at one of the net's own terminals.
+    over each diffusion, joined by a single strip through the gap at any cut where no other net has a
+    contact.
     Every strip through the gap takes the whole gap at its cut and must not pass another net's contact.
     The NMOS gate net of a split column has the lower contact, so it never comes from the PMOS side,
     and the PMOS gate net never from the NMOS side.
@@ -327,7 +328,7 @@ def options(net, places, slot):
         for shared_side in "np":
             n_side = lower | (at["g"] if shared_side == "n" else set())
             p_side = upper | (at["g"] if shared_side == "p" else set())
-            for crossing in sorted(everything - taken):
+            for crossing in sorted(set(slot) - taken):
                 n_rows = rows(*hull(n_side | {crossing}))
                 p_rows = rows(*hull(p_side | {crossing}))
                 key = (tuple(n_rows), tuple(p_rows), crossing)

@@ -1,0 +1,157 @@
+Design review
+=============
+
+The plan of olhvsynth was reviewed before any design work, and the change to per-type gate lengths
+was reviewed again afterwards. Each finding below keeps its number (DR1 to DR11), the case that
+showed it, its severity, the fix now in the design and the test or run that covers it. A finding
+whose part is not built yet names the deliverable that will cover it, which stands in
+``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 30 7 30 27
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Well, implant and thick-oxide edges fail in a lone row
+     - INV_X1 alone between two taps, with diffusion 0.27 um from the rail edges and the layers ending at the
+       outline, fails TGO.c (0.27 against 0.34), NW.c1 (0.27 against 0.62) and pSD.i1 (0.27 against 0.40).
+     - high
+     - NWell overhangs the VDD edge by ``NW_c1`` minus the end cap (0.35 um), pSD by ``pSD_i1`` minus the end
+       cap (0.13 um), ThickGateOx both rail edges by ``TGO_c`` minus the end cap (0.07 um), all computed in
+       ``olhvsynth/template.py``. TAP keeps ``NW_e1``, ``NW_f1``, ``pSD_c1``, ``pSD_b`` and ``TGO_a`` inside
+       its own drawing.
+     - ``tests/test_template.py`` (overhangs); signoff's drc and abutment on INV_X1 and TAP in ``make check``
+   * - DR2
+     - Fold-rounding fault invisible to LVS at one grid step
+     - INV_X4 with Wp = 7.015 um loses 15 nm (0.21%) when the finger width is rounded down, so LVS passes and
+       a fault built on it is never caught.
+     - high
+     - The planted fault rounds the finger count down instead (6.0 um in a 1.96 um row: three fingers, 2%
+       short). The one-step case is a stated limit of the LVS check (``doc/spec.md``, Limits of the checks)
+       and is caught by the fold's own tests.
+     - ``tests/test_fold.py`` (drawn total within one grid step a finger, one step past a fold boundary);
+       the fault itself is the deliverable ``fold_rounding``, which comes with INV_X4
+   * - DR3
+     - Rule-change study never reaches the DRC deck
+     - The main deck merges a given table under its own default, and the thick-oxide rules are numbers in the
+       extra deck, so a grown ``Gat_b1`` passes whether or not the copy was read.
+     - high
+     - Run the main deck with ``drc_json_default`` and ``drc_json`` both set to the copy, print the loaded value,
+       fail on the fallback warning, use ``Act_b``, and check that the kit-table layout fails a grown copy. For an
+       extra-deck rule, edit a copy of that deck by command and show the line.
+     - not built yet: the deliverable ``rule_change``
+   * - DR4
+     - Characterisation over budget
+     - 45 arcs with side states at 7 by 7 points and three corners make 6,615 transients, about 17 minutes on 2
+       cores, with the budget already full.
+     - high
+     - 5 by 5 tables, 2 by 2 constraint tables with at most ten bisection steps, a 10 ps largest step, and a
+       50 minute total.
+     - not built yet: the deliverable ``liberty``; the measured CI time is recorded in ``doc/spec.md``
+   * - DR5
+     - DOMCARRY inputs constrained to the wrong edge
+     - With A = B = 1 and C = 0 the node discharges and Y rises; A falling during evaluation leaves Y high while
+       the model gives 0, and setup and hold to the rising edge never flag it.
+     - medium
+     - ``precharge = "!CLK"``, setup to the rising and hold to the falling CLK edge, CLK to Y arcs for both edges,
+       rising input arcs, a bench that drops A in mid-evaluation, and a keeper bench.
+     - not built yet: ``DOMCARRY_X1``, ``domcarry_evaluate_drop``, ``domcarry_leakage``
+   * - DR6
+     - Width bound prices every gap as uncontacted
+     - MAJ3_X1 and XOR2_X1 need contacts on their shared nodes, so the bound gave 11 sites against the 12 that a
+       layout needs.
+     - medium
+     - A gap is uncontacted only where both its N and P nets are internal series nets, at most the smaller count
+       of such nets; every other gap costs 2 ``Cnt_f`` + ``Cnt_a``. The placer already prices gaps this way.
+     - ``tests/test_build.py::test_series_pair_shares_diffusion`` (a series N node beside a contacted P node
+       takes the contacted pitch); the bound itself is the deliverable ``width_bound``
+   * - DR7
+     - Too few Metal1 tracks in the N to P gap
+     - The 1.24 um gap leaves room for two tracks beside the gate contacts, while MAJ3_X1 needs three and FA_X1
+       about five in their shared orders.
+     - medium
+     - Supply contacts sit at the rail side and other contacts at the gap side, so Metal1 also runs over the
+       diffusions, and the height was confirmed by a track count before it was fixed.
+     - ``doc/studies/track_demand.md`` and ``tests/test_tracks.py``
+   * - DR8
+     - Mirror circuits placed in split columns
+     - Separate P and N columns nearly double MAJ3_X1 (about 22 sites instead of 12).
+     - medium
+     - A mirror pull-up has the same graph and gate labels as its pull-down, so every column is shared; only a
+       transistor without a partner of the other type leaves a column open on one side.
+     - the placer pairs P and N by gate net (``olhvsynth/place.py``); the six-column MAJ3_X1 test comes with
+       ``MAJ3_X1``
+   * - DR9
+     - Rule table holds areas, maxima and strings
+     - A reader that snaps every value up and stops on any non-number fails on the kit's own file
+       (``LBE_h`` is "No value").
+     - medium
+     - A typed list of the keys we use, checked and snapped on first use: a minimum up, a maximum down, an exact
+       value off the grid is an error.
+     - ``tests/test_rules.py`` (kit table loads, junk in an unused and a used key, 0.2475 to 0.250, 19.9975 to
+       19.995, off-grid exact)
+   * - DR10
+     - Gate pitch assumed the NMOS length is the larger
+     - With ``Gat_a3`` = 0.35 a PMOS contact lands 0.085 um from its 0.40 um gate against ``Cnt_f`` 0.11.
+     - medium
+     - Each column's pitch uses the longest gate in it.
+     - ``tests/test_rules.py::test_pitch_follows_the_longer_gate`` (lengths unequal in both orders)
+   * - DR11
+     - Reader accepted a length that the template would not draw
+     - An INV_X1 netlist with a 0.45 um PMOS would be drawn at 0.40 um and fail LVS by 11% on every PMOS.
+     - low
+     - Every device is drawn at the length its netlist gives, and a library test checks that the cells use the
+       template's two lengths.
+     - ``tests/test_netlist.py`` (PMOS at 0.45 um read and refused by the library check, NMOS at 0.40 um
+       refused); ``tests/test_build.py::test_gates_are_drawn_at_the_netlist_length``
+
+Second review
+-------------
+
+A second reading of the plan raised five cases (SR1 to SR5). Each held for the plan as written. None
+of the parts they concern is built yet, so each rule is now part of the specification
+(``doc/spec.md``) and each case is an open row in ``signoff/pending``. No simulation was run for them,
+because the cells and the characteriser they need do not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - No.
+     - Case
+     - Fix in the specification
+     - Open row
+   * - SR1
+     - DOMCARRY_X1 with A launched by the rising CLK: A falls 1 ns into evaluation, Y stays 1, and setup to the
+       next rising edge and hold to the previous falling edge both pass.
+     - A falling input while CLK is high is a violation over the whole high phase, in Liberty and in Verilog.
+     - ``project:timing:domcarry_falling_input``
+   * - SR2
+     - Rising input arcs and a rule that inputs are stable while CLK is high contradict each other, and a bench
+       that sets C before CLK rises hides charge sharing with the node below C.
+     - Inputs may rise once during evaluation and never fall; a setup of rising inputs to the falling CLK; the
+       charge-sharing bench drives C rising after a cycle that emptied the node below it.
+     - ``project:bench:domcarry_charge_sharing``
+   * - SR3
+     - MAJ3_X1's A to Y has two sensitising side states with different stacks; keeping only the slower one
+       hides the faster path from hold analysis.
+     - A ``when`` arc for every sensitising side state, unate cells too.
+     - ``project:timing:side_state_arcs``
+   * - SR4
+     - No cell stores a bit, so counters and CRC registers cannot be built, and the row height was about to be
+       fixed without a register in the track count.
+     - DFFR_X1 is in the cell list, with split-gate columns, a state function and register constraints; it is
+       in the track-demand study.
+     - ``project:cell:DFFR_X1``
+   * - SR5
+     - No corner pairs fast devices with high temperature, and no longest CLK-high time is given, so a keeper
+       could be left out that a fast hot die needs.
+     - The leakage bench also runs at ff, 3.6 V, 125 C, with CLK stopped high, and either a keeper holds or the
+       datasheet states a longest CLK-high time.
+     - ``project:bench:domcarry_leakage``
