@@ -114,44 +114,58 @@ whose part is not built yet names the deliverable that will cover it, which stan
 Second review
 -------------
 
-A second reading of the plan raised five cases (SR1 to SR5). Each held for the plan as written. None
-of the parts they concern is built yet, so each rule is now part of the specification
-(``doc/spec.md``) and each case is an open row in ``signoff/pending``. No simulation was run for them,
-because the cells and the characteriser they need do not exist yet.
+A second reading of the plan raised five cases (SR1 to SR5). None of the cells they concern is built
+yet, so each rule went into the specification (``doc/spec.md``) and each case is an open row in
+``signoff/pending``. Cases 1, 2, 3 and 5 were also run at schematic level on draft netlists written
+inside the decks of ``benches/review/`` (commit ce6f932, ``PDK=ihp-sg13g2 ngspice -b DECK`` in a run
+folder as ``benches/review/README.md`` describes). The drafts are not the library's cells, so these runs
+say whether a case can happen, not what the final cells will do.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 30 34
+   :widths: 6 26 24 26 18
 
    * - No.
      - Case
+     - Schematic run
      - Fix in the specification
      - Open row
    * - SR1
      - DOMCARRY_X1 with A launched by the rising CLK: A falls 1 ns into evaluation, Y stays 1, and setup to the
        next rising edge and hold to the previous falling edge both pass.
+     - Holds. At tt, Y is 3.300 V at 5 ns and at 9.9 ns and falls only after CLK does
+       (``sr1_falling_input.sp``).
      - A falling input while CLK is high is a violation over the whole high phase, in Liberty and in Verilog.
      - ``project:timing:domcarry_falling_input``
    * - SR2
      - Rising input arcs and a rule that inputs are stable while CLK is high contradict each other, and a bench
        that sets C before CLK rises hides charge sharing with the node below C.
+     - Y does not pulse at the draft sizes (at most 9.4 mV, at ss). The dynamic node loses 0.30 V at ss when C
+       rises after CLK and nothing when C is set before it, so the early-C bench does hide the droop
+       (``sr2_charge_sharing.sp``).
      - Inputs may rise once during evaluation and never fall; a setup of rising inputs to the falling CLK; the
        charge-sharing bench drives C rising after a cycle that emptied the node below it.
      - ``project:bench:domcarry_charge_sharing``
    * - SR3
      - MAJ3_X1's A to Y has two sensitising side states with different stacks; keeping only the slower one
        hides the faster path from hold analysis.
+     - Holds. At ff, 3.6 V, -40 C the side states B = 1, C = 0 and B = 0, C = 1 give 129.8 and 115.1 ps
+       rising and 167.7 and 183.6 ps falling (``sr3_side_states.sp``).
      - A ``when`` arc for every sensitising side state, unate cells too.
      - ``project:timing:side_state_arcs``
    * - SR4
      - No cell stores a bit, so counters and CRC registers cannot be built, and the row height was about to be
        fixed without a register in the track count.
+     - not a simulation case
      - DFFR_X1 is in the cell list, with split-gate columns, a state function and register constraints; it is
        in the track-demand study.
      - ``project:cell:DFFR_X1``
    * - SR5
      - No corner pairs fast devices with high temperature, and no longest CLK-high time is given, so a keeper
        could be left out that a fast hot die needs.
-     - The leakage bench also runs at ff, 3.6 V, 125 C, with CLK stopped high, and either a keeper holds or the
-       datasheet states a longest CLK-high time.
+     - Does not hold as stated. With CLK stopped high for 100 s, the dynamic node ends at 3.517 V at ff,
+       3.6 V, 125 C but at 2.058 V at the locked ff corner (-40 C), where Y reaches 0.30 V. The longest
+       CLK-high time is still unbounded (``sr5_leakage.sp``).
+     - The leakage bench runs with CLK stopped high at the three corners and at ff, 3.6 V, 125 C, and either a
+       keeper holds or the datasheet states a longest CLK-high time.
      - ``project:bench:domcarry_leakage``

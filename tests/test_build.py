@@ -86,3 +86,19 @@ def test_series_pair_shares_diffusion(rules, template, tmp_path):
     # X needs no contact, but the PMOS pair meets at the output Y, which does
     gaps = placement.columns[1].x - placement.columns[0].x
     assert gaps == 450 + 2 * rules["Cnt_f"] + rules["Cnt_a"]
+
+
+def test_device_order_in_the_netlist_does_not_change_the_placement(rules, template, tmp_path):
+    # a pull-down of A in series with B beside a pull-up of A parallel to B: one order shares every node
+    devices = ["MN0 Y A X VSS sg13_hv_nmos w=1.2u l=0.45u", "MN1 X B VSS VSS sg13_hv_nmos w=1.2u l=0.45u",
+               "MP0 Y A VDD VDD sg13_hv_pmos w=1.0u l=0.4u", "MP1 Y B VDD VDD sg13_hv_pmos w=1.0u l=0.4u"]
+    orders = []
+    for name, lines in (("FWD", devices), ("REV", devices[::-1])):
+        (tmp_path / f"{name}.cdl").write_text(f".SUBCKT {name} A B Y VDD VSS\n*.PININFO A:I B:I Y:O VDD:B VSS:B\n"
+                                              + "\n".join(lines) + "\n.ENDS\n")
+        (tmp_path / f"{name}.toml").write_text('[function]\nY = "!(A & B)"\n')
+        cell = read(tmp_path / f"{name}.cdl", rules)
+        placement = place(fold_all(cell, template), cell, template)
+        orders.append(([column.gate for column in placement.columns], placement.breaks, placement.width))
+    assert orders[0] == orders[1]
+    assert orders[0][1] == 0

@@ -25,7 +25,7 @@ Drawing goes through gdsfactory with the layer table of ihp-gdsfactory (`layers.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `make check` runs `signoff run signoff/olhv.toml` on what it has just built. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make check` prints at the end. That list also holds a row for every cell, fault, study and view of the specification that is not built yet.
 
-`signoff/olhv.limits.toml` is a copy of the locked limits, made with `rsync -rl --exclude pending ../shared/lock/ .` and never edited here.
+`signoff/olhv.limits.toml` is an unchanged copy of the locked limits, which set the kit and the corners. It is never edited here, and `signoff lock` compares it with the lock.
 
 ## Layout of the repository
 

@@ -46,6 +46,8 @@ Each run takes about 1 s.
 
 ## Results
 
+The figures below came from the runs above on the decks as committed in ce6f932.
+
 | Deck | Corner | Printed values |
 |---|---|---|
 | sr1 | tt | Y = 3.300 V at 5 ns and 9.9 ns, X = -0.350 V at 9.9 ns, Y = 0.000 V at 12 ns |
