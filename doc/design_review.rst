@@ -32,8 +32,8 @@ whose part is not built yet names the deliverable that will cover it, which stan
      - INV_X4 with Wp = 7.015 um loses 15 nm (0.21%) when the finger width is rounded down, so LVS passes and
        a fault built on it is never caught.
      - high
-     - The planted fault rounds the finger count down instead (6.0 um in a 1.96 um row: three fingers, 2%
-       short). The one-step case is a stated limit of the LVS check (``doc/spec.md``, Limits of the checks)
+     - The planted fault rounds the finger count down instead. In the 2.54 um PMOS row of the 14-track template,
+       6.0 um takes three fingers of 2.0 um, and two fingers of 2.54 um fall 15% short. The one-step case is a stated limit of the LVS check (``doc/spec.md``, Limits of the checks)
        and is caught by the fold's own tests.
      - ``tests/test_fold.py`` (drawn total within one grid step a finger, one step past a fold boundary);
        the fault itself is the deliverable ``fold_rounding``, which comes with INV_X4
@@ -77,8 +77,9 @@ whose part is not built yet names the deliverable that will cover it, which stan
        about five in their shared orders.
      - medium
      - Supply contacts sit at the rail side and other contacts at the gap side, so Metal1 also runs over the
-       diffusions, and the height was confirmed by a track count before it was fixed.
-     - ``doc/studies/track_demand.md`` and ``tests/test_tracks.py``
+       diffusions. The track count, with DFFR_X1 added (SR4), moved the row to 14 tracks and a 1.56 um NMOS
+       row before the height was fixed.
+     - ``doc/studies/track_demand.md``; ``tests/test_tracks.py::test_the_template_row_holds_every_study_cell``
    * - DR8
      - Mirror circuits placed in split columns
      - Separate P and N columns nearly double MAJ3_X1 (about 22 sites instead of 12).

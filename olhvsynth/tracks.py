@@ -10,8 +10,8 @@ SUPPLIES = ("VDD", "VSS")
 GROUPS = ("n", "gap", "p")
 CONTACT_GROUPS = ("n_supply", "n_signal", "p_supply", "p_signal")
 
-# Positions along the cell, in quarter half-pitches: node i sits at 8 i and column i at 8 i + 4.
-# At a break the two contacts sit at 8 i - 2 and 8 i + 2, so the strips' nets never share a cut.
+# Positions count eighths of a column step: node i sits at 8 i and column i at 8 i + 4. At a break
+# the two contacts sit at 8 i - 2 and 8 i + 2, so the nets either side never share a cut.
 NODE, COLUMN, SIDE = 8, 4, 2
 
 
@@ -42,11 +42,7 @@ class Row:
 
     @classmethod
     def from_template(cls, template, tracks=None, nmos_row=None):
-        """The template's row, or the same row at another track count or NMOS row height.
-
-        The diffusion ends and the gap are the template's own, and the PMOS row takes the rest,
-        as in olhvsynth.template.build.
-        """
+        # other heights keep the template's end caps and gap, and PMOS takes the rest as in template.build
         rules = template.rules
         tracks = tracks or template.tracks
         nmos_row = nmos_row or template.n_top - template.n_bottom
@@ -76,7 +72,6 @@ def contact_counts(contacts):
 
 
 def contact_blocks(row, counts):
-    """Metal1 over the source and drain contacts, (bottom, top) in y. Supply groups run on into their rail."""
     def stack(count):
         return count * row.contact + (count - 1) * row.contact_space
 
@@ -86,6 +81,7 @@ def contact_blocks(row, counts):
             if need > top - bottom:
                 raise ValueError(f"{counts[f'{kind}_{side}']} contacts need {need} nm, the {kind.upper()} row is {top - bottom} nm")
 
+    # Metal1 over each contact group, (bottom, top); supply groups run into their rail
     enclosure, end, rail = row.active_enclosure, row.metal_end, row.rail_width // 2
     return [
         (-rail, row.n_bottom + enclosure + stack(counts["n_supply"]) + end),
@@ -96,11 +92,11 @@ def contact_blocks(row, counts):
 
 
 def free_rows(row, contacts=1):
-    """Track rows that a horizontal Metal1 wire can use, as {"n": [...], "gap": [...], "p": [...]}.
+    """Track rows open to a horizontal Metal1 wire, as {"n": [...], "gap": [...], "p": [...]}.
 
-    Supply contacts sit at the rail side of their diffusion and all others at the gap side.
-    `contacts` is the number of contact rows in every group, or a count per group (n_supply, n_signal,
-    p_supply, p_signal). A gap row counts only if a gate contact centred on it keeps Cnt_e to both rows.
+    Supply contacts sit at the rail side of their diffusion and all others at the gap side, with
+    `contacts` rows of contacts in every group (or a count per group name). A gap row counts only if
+    a gate contact centred on it also keeps Cnt_e to both diffusions.
     """
     if not isinstance(row, Row):
         row = Row.from_template(row)
@@ -125,8 +121,7 @@ def free_rows(row, contacts=1):
 
 @dataclasses.dataclass(frozen=True)
 class Order:
-    """A shared gate order. Gates are (NMOS net, PMOS net) per column, and every diffusion node holds
-    one net, or (left, right) where the strip breaks."""
+    """Gates are (NMOS net, PMOS net) per column. A node holds one net, or (left, right) at a break."""
 
     name: str
     gates: tuple
@@ -148,7 +143,6 @@ class Order:
                     raise ValueError(f"{self.name}: {kind.upper()} node {index} is an end and cannot break")
 
     def devices(self, kind):
-        """Transistors as (gate, sorted source and drain), in column order."""
         nodes = getattr(self, kind)
         found = []
         for index, pair in enumerate(self.gates):
@@ -158,7 +152,7 @@ class Order:
 
 
 def parse_order(name, gates, n, p, ports=()):
-    """Order from the study's strings: "CLKB/CLK" is a split column (NMOS gate first), "P1|P3" a break."""
+    # "CLKB/CLK" is a split column with the NMOS gate first, "P1|P3" a break
     def column(text):
         parts = text.split("/")
         if len(parts) == 1:
@@ -176,15 +170,15 @@ def parse_order(name, gates, n, p, ports=()):
 
 def where(position):
     index, rest = divmod(position + SIDE, NODE)
-    return {0: f"node {index} left", SIDE: f"node {index}", COLUMN: f"node {index} right", 6: f"column {index}"}[rest]
+    return {0: f"node {index} left", 2: f"node {index}", 4: f"node {index} right", 6: f"column {index}"}[rest]
 
 
 def terminals(order):
-    """Metal1 terminals of every signal net, as (position, kind).
+    """Metal1 terminals per signal net as (position, kind): n or p for a source or drain contact, g for
+    the gate contact of a shared column, gn and gp for the two of a split column.
 
-    Kind n or p is a source or drain contact, g a gate contact of a shared column, and gn or gp the NMOS
-    or PMOS gate contact of a split column. A node held by a net that appears nowhere else (an internal
-    series net) stays uncontacted, and supply nets are left out because their rail is their wire.
+    An internal series net (on one node and nowhere else) has no contact. Supply nets are left out,
+    because their rail is their wire.
     """
     seen = {}
     for kind in "np":
@@ -240,9 +234,8 @@ def demand(order, free=None):
 
     Every signal net runs from its leftmost to its rightmost terminal. The total counts these wires and
     the gate contacts of nets without one, since a lone gate contact still holds a gap row. The groups
-    come from giving each wire a side (see `options`) so that the rows fit best: given `free` (rows or
-    counts per group), the least overflow wins, then the fewest rows in all, then the first found.
-    Which row a wire takes inside its group, and the jogs between rows, are left to the router.
+    come from giving every wire a side (see `options`). Given `free`, the least overflow wins, then the
+    fewest rows in all. Rows inside a group and the jogs between them are left to the router.
     """
     places = terminals(order)
     cuts = sorted({NODE * index for index in range(len(order.gates) + 1)}
@@ -275,7 +268,8 @@ def demand(order, free=None):
 
     choices = {net: options(net, places, slot) for net in wires}
     limits = counts_of(free) if free is not None else None
-    best = search(wires, choices, base, owners, order_pairs(order), limits)
+    cover = {net: [slot[position] for position in cuts if left <= position <= right] for net, (left, right) in wires.items()}
+    best = search(wires, cover, choices, base, owners, order_pairs(order), limits)
     if best is None:
         return Demand(total, total_cut, None, None, {}, wires)
     loads, assignment = best
@@ -285,17 +279,17 @@ def demand(order, free=None):
 
 
 def order_pairs(order):
-    """(lower, upper) gate nets of every split column: their gap wires cannot swap rows."""
+    # lower and upper gate net of each split column; two gap wires cannot swap rows on one layer
     return {(n_gate, p_gate) for n_gate, p_gate in order.gates if n_gate != p_gate}
 
 
 def options(net, places, slot):
-    """The sides a net may take, as (label, rows it loads per group, gap crossings, gap span or None).
+    """The sides a net may take, as (label, rows loaded per group, fixed gap crossings, gap span or None,
+    crossings to choose one from or None).
 
     Over NMOS: the wire reaches its gate contacts by jogging up and each PMOS contact by a strip through
     the gap. Over PMOS likewise. In the gap: the wire reaches both diffusions by jogs. Split: one wire
-    over each diffusion, joined by a single strip through the gap at any cut where no other net has a
-    contact.
+    over each diffusion, joined by one strip through the gap at a cut where no other net has a contact.
     Every strip through the gap takes the whole gap at its cut and must not pass another net's contact.
     The NMOS gate net of a split column has the lower contact, so it never comes from the PMOS side,
     and the PMOS gate net never from the NMOS side.
@@ -317,49 +311,73 @@ def options(net, places, slot):
     everything = {position for position, _ in spots}
     found = []
     if "gp" not in kinds and not at["p"] & others["n"]:
-        found.append(("n", {"n": rows(*hull(everything)), "gap": [slot[position] for position in gates]}, at["p"], None))
+        found.append(("n", {"n": rows(*hull(everything)), "gap": [slot[position] for position in gates]}, at["p"], None, None))
     if "gn" not in kinds and not at["n"] & others["p"]:
-        found.append(("p", {"p": rows(*hull(everything)), "gap": [slot[position] for position in gates]}, at["n"], None))
-    found.append(("gap", {"gap": rows(*hull(everything))}, at["n"] & at["p"], hull(everything)))
+        found.append(("p", {"p": rows(*hull(everything)), "gap": [slot[position] for position in gates]}, at["n"], None, None))
+    found.append(("gap", {"gap": rows(*hull(everything))}, at["n"] & at["p"], hull(everything), None))
 
+    # The strip of a split net goes where its two wires overlap, or between them if they do not.
+    # Crossings that give the same rows are kept together and the search picks one at the end.
     lower, upper = at["n"] | at["gn"], at["p"] | at["gp"]
     if lower and upper:
-        seen = set()
+        split = {}
         for shared_side in "np":
             n_side = lower | (at["g"] if shared_side == "n" else set())
             p_side = upper | (at["g"] if shared_side == "p" else set())
-            for crossing in sorted(set(slot) - taken):
-                n_rows = rows(*hull(n_side | {crossing}))
-                p_rows = rows(*hull(p_side | {crossing}))
-                key = (tuple(n_rows), tuple(p_rows), crossing)
-                if key in seen:
-                    continue
-                seen.add(key)
-                load = {"n": n_rows, "p": p_rows, "gap": [slot[position] for position in gates]}
-                found.append((f"n+p at {where(crossing)}", load, {crossing}, None))
-    return found
+            (n_left, n_right), (p_left, p_right) = hull(n_side), hull(p_side)
+            left, right = sorted((max(n_left, p_left), min(n_right, p_right)))
+            for crossing in sorted(position for position in set(slot) - taken if left <= position <= right):
+                key = (tuple(rows(*hull(n_side | {crossing}))), tuple(rows(*hull(p_side | {crossing}))))
+                split.setdefault(key, set()).add(crossing)
+        for (n_rows, p_rows), crossings in split.items():
+            load = {"n": list(n_rows), "p": list(p_rows), "gap": [slot[position] for position in gates]}
+            found.append(("n+p", load, set(), None, frozenset(crossings)))
+
+    # cheapest first, so that the search meets a good assignment early
+    return sorted(found, key=lambda option: sum(len(indices) for indices in option[1].values()))
 
 
-def search(spans, choices, base, owners, pairs, limits):
-    """Branch and bound over the nets' sides. Returns (loads, assignment) or None."""
+def search(spans, cover, choices, base, owners, pairs, limits):
+    """(loads, assignment), or None if the gap crossings leave no way at all.
+
+    The least overflow is found by trying the free rows plus k extra rows spread over the groups as
+    hard caps, for k = 0, 1 and so on. A branch and bound then lowers the rows in all. Every net still
+    to place adds a row at each cut of its span, which bounds both from below.
+    """
     nets = sorted(spans, key=lambda net: (spans[net], net))
     loads = {group: list(values) for group, values in base.items()}
+    size = len(loads["gap"])
+    totals = [sum(loads[group][index] for group in GROUPS) for index in range(size)]
     peaks = {group: max(values, default=0) for group, values in loads.items()}
+
+    # wires not yet placed, per cut, before each net in turn
+    ahead = [[0] * size for _ in range(len(nets) + 1)]
+    for index in range(len(nets) - 1, -1, -1):
+        ahead[index] = list(ahead[index + 1])
+        for item in cover[nets[index]]:
+            ahead[index][item] += 1
+
     owners = dict(owners)
     in_gap = {}
+    flexible = {}
     assignment = {}
-    best = [None, None]
 
-    def score():
-        over = 0 if limits is None else sum(max(0, peaks[group] - limits[group]) for group in GROUPS)
-        return over, sum(peaks.values())
+    def overflow():
+        return 0 if limits is None else sum(max(0, peaks[group] - limits[group]) for group in GROUPS)
 
-    def allowed(net, crossings, span):
-        for position in crossings:
-            if owners.get(position, net) != net:
-                return False
-            if any(left <= position <= right for left, right in in_gap.values()):
-                return False
+    def crowded(index):
+        return max((total + extra for total, extra in zip(totals, ahead[index])), default=0)
+
+    def open_for(net, position):
+        if owners.get(position, net) != net:
+            return False
+        return not any(other != net and left <= position <= right for other, (left, right) in in_gap.items())
+
+    def allowed(net, crossings, span, choice):
+        if not all(open_for(net, position) for position in crossings):
+            return False
+        if choice is not None and not any(open_for(net, position) for position in choice):
+            return False
         if span:
             if any(owner != net and span[0] <= position <= span[1] for position, owner in owners.items()):
                 return False
@@ -367,18 +385,51 @@ def search(spans, choices, base, owners, pairs, limits):
                 overlap = left <= span[1] and span[0] <= right
                 if overlap and (net, other) in pairs and (other, net) in pairs:
                     return False
+        for other, candidates in flexible.items():
+            left_over = candidates - set(crossings)
+            if span:
+                left_over = {position for position in left_over if not span[0] <= position <= span[1]}
+            if not left_over:
+                return False
         return True
 
-    def step(index):
-        if best[0] is not None and score() >= best[0]:
-            return
+    # a crossing of its own for every split net
+    def matching():
+        taken = {}
+
+        def place(net, seen):
+            for position in sorted(flexible[net]):
+                if position in seen or not open_for(net, position):
+                    continue
+                seen.add(position)
+                if position not in taken or place(taken[position], seen):
+                    taken[position] = net
+                    return True
+            return False
+
+        for net in flexible:
+            if not place(net, set()):
+                return None
+        return {net: position for position, net in taken.items()}
+
+    def walk(index, caps, best):
+        if any(peaks[group] > caps[group] for group in GROUPS) or crowded(index) > sum(caps.values()):
+            return False
+        if best["score"] is not None and (overflow(), max(sum(peaks.values()), crowded(index))) >= best["score"]:
+            return False
         if index == len(nets):
-            best[0] = score()
-            best[1] = ({group: list(values) for group, values in loads.items()}, dict(assignment))
-            return
+            chosen = matching()
+            if chosen is None:
+                return False
+            best["score"] = (overflow(), sum(peaks.values()))
+            labels = dict(assignment)
+            for net, position in chosen.items():
+                labels[net] = f"n+p at {where(position)}"
+            best["found"] = ({group: list(values) for group, values in loads.items()}, labels)
+            return best["first"]
         net = nets[index]
-        for label, load, crossings, span in choices[net]:
-            if not allowed(net, crossings, span):
+        for label, load, crossings, span, choice in choices[net]:
+            if not allowed(net, crossings, span, choice):
                 continue
             kept = dict(peaks)
             added = [position for position in crossings if position not in owners]
@@ -387,24 +438,54 @@ def search(spans, choices, base, owners, pairs, limits):
             for group, indices in load.items():
                 for item in indices:
                     loads[group][item] += 1
+                    totals[item] += 1
                     peaks[group] = max(peaks[group], loads[group][item])
             if span:
                 in_gap[net] = span
+            if choice is not None:
+                flexible[net] = choice
             assignment[net] = label
 
-            step(index + 1)
+            done = walk(index + 1, caps, best)
 
             del assignment[net]
+            flexible.pop(net, None)
             in_gap.pop(net, None)
             for group, indices in load.items():
                 for item in indices:
                     loads[group][item] -= 1
+                    totals[item] -= 1
             for position in added:
                 del owners[position]
             peaks.update(kept)
+            if done:
+                return True
+        return False
 
-    step(0)
-    return best[1]
+    unlimited = dict.fromkeys(GROUPS, float("inf"))
+    best = {"score": None, "found": None, "first": True}
+    walk(0, unlimited, best)
+    if best["found"] is None:
+        return None
+
+    if limits is not None:
+        for extra in range(best["score"][0]):
+            trial = {"score": None, "found": None, "first": True}
+            for n_extra in range(extra + 1):
+                for gap_extra in range(extra + 1 - n_extra):
+                    spread = (n_extra, gap_extra, extra - n_extra - gap_extra)
+                    caps = {group: limits[group] + more for group, more in zip(GROUPS, spread)}
+                    if walk(0, caps, trial):
+                        break
+                if trial["found"] is not None:
+                    break
+            if trial["found"] is not None:
+                best = trial
+                break
+
+    best["first"] = False
+    walk(0, unlimited, best)
+    return best["found"]
 
 
 @dataclasses.dataclass
@@ -418,7 +499,7 @@ class Result:
 
 
 def kit_rows(variants):
-    """Rows for (tracks, nmos_row or None) from the kit's template. Reads the PDK through olhvsynth.template."""
+    # the kit's rule table and technology LEF, read by olhvsynth.template
     from . import template as kit
 
     base = kit.load()
@@ -426,7 +507,6 @@ def kit_rows(variants):
 
 
 def read_study(path=STUDY):
-    """Orders, contact counts and row variants of the study file."""
     path = Path(path)
     try:
         settings = tomllib.loads(path.read_text())
@@ -457,7 +537,6 @@ def read_study(path=STUDY):
 
 
 def check_devices(order, cell):
-    """The order must realise the cell's transistor list exactly, each given as "gate source drain"."""
     for kind, key in (("n", "nmos"), ("p", "pmos")):
         listed = []
         for text in cell[key]:
@@ -473,10 +552,8 @@ def check_devices(order, cell):
 
 
 def study(path=STUDY, rows=None):
-    """Demand, free rows and fit for every cell of the study at every row variant.
-
-    `rows` maps (tracks, nmos_row in nm or None) to a Row. Without it the rows come from the kit.
-    """
+    """Demand, free rows and fit per cell and row. `rows` maps (tracks, nmos_row in nm or None) to a Row,
+    and without it the rows come from the kit."""
     orders, contacts, variants = read_study(path)
     if rows is None:
         rows = kit_rows(variants)
@@ -491,7 +568,6 @@ def study(path=STUDY, rows=None):
 
 
 def report(results):
-    """The study as a Markdown table."""
     lines = ["| Cell | Tracks | NMOS row (um) | Demand N / gap / P | Total | Free N / gap / P | Fits |",
              "|---|---|---|---|---|---|---|"]
     for result in results:

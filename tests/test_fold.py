@@ -13,8 +13,8 @@ def drawn(fingers):
     return sum(finger.width for finger in fingers)
 
 
-@pytest.mark.parametrize("kind, width", [("n", 600), ("n", 1300), ("n", 1305), ("p", 1960), ("p", 1965),
-                                         ("p", 6000), ("p", 7015), ("n", 5205)])
+@pytest.mark.parametrize("kind, width", [("n", 600), ("n", 1560), ("n", 1565), ("p", 2540), ("p", 2545),
+                                         ("p", 6000), ("p", 7015), ("n", 6245)])
 def test_drawn_total_within_one_grid_step_a_finger(template, kind, width):
     fingers = fold(device(kind, width), template)
     row = template.nmos_row if kind == "n" else template.pmos_row
@@ -26,13 +26,13 @@ def test_one_grid_step_past_a_fold_boundary(template):
     at = fold(device("p", template.pmos_row), template)
     past = fold(device("p", template.pmos_row + 5), template)
     assert len(at) == 1 and len(past) == 2
-    assert [finger.width for finger in past] == [985, 985]
+    assert [finger.width for finger in past] == [1275, 1275]
 
 
 def test_count_is_the_smallest_that_fits(template):
-    # 6.0 um in a 1.96 um row: three fingers hold 5.88 um, so four of 1.5 um
-    fingers = fold(device("p", 6000), template)
-    assert [finger.width for finger in fingers] == [1500] * 4
+    # 8.0 um in a 2.54 um row: three fingers hold 7.62 um, so four of 2.0 um
+    fingers = fold(device("p", 8000), template)
+    assert [finger.width for finger in fingers] == [2000] * 4
 
 
 def test_netlist_finger_count_is_kept_when_larger(template):
@@ -41,5 +41,5 @@ def test_netlist_finger_count_is_kept_when_larger(template):
 
 
 def test_fingers_alternate_so_neighbours_share(template):
-    fingers = fold(device("p", 6000), template)
+    fingers = fold(device("p", 8000), template)
     assert [(finger.source, finger.drain) for finger in fingers] == [("VDD", "Y"), ("Y", "VDD")] * 2

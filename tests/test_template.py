@@ -5,16 +5,16 @@ from olhvsynth.template import TemplateError, build, tech_pitch
 
 def test_height_budget_by_hand(template):
     # Hand count from the kit's rule values (um):
-    #   height  = 12 tracks x 0.42 (Metal1 pitch)      = 5.04
+    #   height  = 14 tracks x 0.42 (Metal1 pitch)      = 5.88
     #   end cap = Gat_b / 2 + Gat_c = 0.09 + 0.18     = 0.27 at each rail
     #   gap     = NW_d1 + NW_c1 = 0.62 + 0.62          = 1.24
-    #   Wn + Wp = 5.04 - 2 x 0.27 - 1.24               = 3.26
-    assert template.height == 5040
+    #   Wn + Wp = 5.88 - 2 x 0.27 - 1.24               = 4.10, of which NMOS takes 1.56
+    assert template.height == 5880
     assert template.end == 270
     assert template.gap == 1240
-    assert template.budget == 3260
-    assert template.nmos_row + template.pmos_row == 3260
-    assert (template.n_bottom, template.n_top, template.p_bottom, template.p_top) == (270, 1570, 2810, 4770)
+    assert template.budget == 4100
+    assert (template.nmos_row, template.pmos_row) == (1560, 2540)
+    assert (template.n_bottom, template.n_top, template.p_bottom, template.p_top) == (270, 1830, 3070, 5610)
 
 
 def test_overhangs_past_the_rails(template):

@@ -17,19 +17,19 @@ Every number below is computed by `olhvsynth/template.py` from the kit's rule ta
 | Item | Value | Rule or source |
 |---|---|---|
 | Site | `olhv_site`, 0.48 um wide, CLASS CORE, SYMMETRY Y | Metal2 PITCH of the technology LEF |
-| Height | 5.04 um, 12 Metal1 tracks | 12 x Metal1 PITCH (0.42 um) |
-| Metal1 track rows | y = 0.42 k; rows 0 and 12 are the rail centres | technology LEF |
+| Height | 5.88 um, 14 Metal1 tracks | 14 x Metal1 PITCH (0.42 um); 12 tracks cannot hold DFFR_X1 (Track demand below) |
+| Metal1 track rows | y = 0.42 k; rows 0 and 14 are the rail centres | technology LEF |
 | Metal2 tracks | x = 0.24 + 0.48 k, through the middle of each site | template setting |
-| Rails | Metal1, 0.30 um wide, centred on y = 0 (VSS) and y = 5.04 (VDD) | `M1_e_w`: the widest line that keeps the 0.18 um spacing (M1.e applies above it) |
+| Rails | Metal1, 0.30 um wide, centred on y = 0 (VSS) and y = 5.88 (VDD) | `M1_e_w`: the widest line that keeps the 0.18 um spacing (M1.e applies above it) |
 | NMOS gate length | 0.45 um | `Gat_a3` |
 | PMOS gate length | 0.40 um | `Gat_a4` |
 | End cap at each rail | 0.27 um from the rail edge to the diffusion | `Gat_b` / 2 + `Gat_c`: the flipped row mirrors the gate end caps |
-| NMOS diffusion row | y = 0.27 to 1.57 um (1.30 um) | template setting `nmos_row` |
+| NMOS diffusion row | y = 0.27 to 1.83 um (1.56 um) | template setting `nmos_row`, the middle of the range that gives DFFR_X1 two Metal1 rows over NMOS |
 | N to P gap | 1.24 um | `NW_d1` + `NW_c1` |
-| PMOS diffusion row | y = 2.81 to 4.77 um (1.96 um) | the rest of the 3.26 um budget |
-| NWell | y = 2.19 to 5.39 um, full width, 0.35 um past the VDD edge | `NW_c1` below the PMOS row and `NW_c1` minus the end cap above it |
-| pSD | y = 2.41 to 5.17 um, full width, 0.13 um past the VDD edge | `pSD_i1` from the PMOS gates, at least `pSD_j1` (0.40 um) from the NMOS gates |
-| ThickGateOx | y = -0.07 to 5.11 um, full width | `TGO_c` minus the end cap past both rail edges |
+| PMOS diffusion row | y = 3.07 to 5.61 um (2.54 um) | the rest of the 4.10 um budget |
+| NWell | y = 2.45 to 6.23 um, full width, 0.35 um past the VDD edge | `NW_c1` below the PMOS row and `NW_c1` minus the end cap above it |
+| pSD | y = 2.67 to 6.01 um, full width, 0.13 um past the VDD edge | `pSD_i1` from the PMOS gates, at least `pSD_j1` (0.40 um) from the NMOS gates |
+| ThickGateOx | y = -0.07 to 5.95 um, full width | `TGO_c` minus the end cap past both rail edges |
 | Gate contacts | on the Metal1 row at y = 2.10 um in the gap | the lowest row that keeps `Cnt_e` from both diffusions |
 | Contacted gate pitch | 0.83 um | longest gate in the column + 2 `Cnt_f` + `Cnt_a` |
 | Uncontacted gate pitch | 0.70 um | longest gate in the column + `Gat_b1` |
@@ -40,15 +40,27 @@ A column's pitch uses the longest gate in it, whichever type that is, and never 
 
 The row is drawn so that a cell placed alone between two taps, with nothing above or below it, meets every enclosure within its own drawing. That is why NWell, pSD and ThickGateOx overhang the rail edges. In a block the overhangs of flipped rows overlap and merge.
 
+## Track demand
+
+The height was fixed by counting the horizontal Metal1 that MAJ3_X1, FA_X1 and DFFR_X1 need in their shared gate orders against the Metal1 rows that the row leaves free, over each diffusion and in the gap (`doc/studies/track_demand.md`). One contact row per source or drain group is assumed, supply contacts at the rail side and all others at the gap side.
+
+| Cell | Demand N / gap / P | 12 tracks, NMOS row 1.30 um (free 1 / 2 / 3) | 14 tracks, NMOS row 1.56 um (free 2 / 2 / 4) |
+|---|---|---|---|
+| MAJ3_X1 | 2 / 1 / 2 or 1 / 1 / 3 | fits | fits |
+| FA_X1 | 2 / 2 / 2 or 1 / 2 / 3 | fits, no spare row | fits |
+| DFFR_X1 | 2 / 2 / 4 | does not fit | fits, no spare row |
+
+DFFR_X1 fits 12 tracks with neither NMOS row that was tried (1.30 and 1.53 um), so the row has 14 tracks, and the NMOS row grows to 1.56 um so that its clock nets get two rows over the NMOS diffusion. The count is a necessary condition, not a routing. The figures come from `.venv/bin/python -c 'import olhvsynth.tracks as t; print(t.report(t.study()))'`, and `tests/test_tracks.py` fails if the template's own row stops holding any of the three cells.
+
 ## Tap policy
 
 Row cells have no ties. `TAP` (4 sites, 1.92 um) holds an N+ tie in the NWell on the PMOS row and a P+ tie on the NMOS row, both under ThickGateOx and both strapped to their rails.
 
 | Item | Value | Rule |
 |---|---|---|
-| N+ tie | x = 0.81 to 1.11 um, y = 2.81 to 4.77 um | `NW_e1` from every NWell edge, so the cell is 2 `NW_e1` + 0.30 um wide, rounded up to sites |
+| N+ tie | x = 0.81 to 1.11 um, y = 3.07 to 5.61 um | `NW_e1` from every NWell edge, so the cell is 2 `NW_e1` + 0.30 um wide, rounded up to sites |
 | pSD window around the N+ tie | 0.03 um each side | `pSD_d1` |
-| P+ tie | y = 0.20 to 1.57 um | `NW_f1` from the NWell; `TGO_a` inside the ThickGateOx overhang |
+| P+ tie | y = 0.20 to 1.83 um | `NW_f1` from the NWell; `TGO_a` inside the ThickGateOx overhang |
 | pSD over the P+ tie | 0.03 um around it, from y = 0.155 um | `pSD_c1`; `pSD_b` / 2 from its mirror in the flipped row and `pSD_j1` from NMOS gates there |
 | Tap distance | TAP at both row ends and at most every 37.92 um (start to start) | 2 x min(`LU_a`, `LU_b`) - the TAP width, down to whole sites |
 
@@ -74,7 +86,7 @@ DFFR_X1 joins the list because counters and CRC registers need a register, and n
 
 ### INV_X1 sizing
 
-INV_X1 uses Wn = 0.60 um and Wp = 1.80 um, one finger each. In the fanout-of-4 testbench `benches/inv_sizing.sp` at tt (schematic, no extraction), that point gives tplh = 163.8 ps and tphl = 161.7 ps, so rise and fall agree within 1.3%. A wider NMOS would need a PMOS wider than the 1.96 um row to stay balanced, and the FO4 delay moves only from 151 to 166 ps over the whole sweep (Wn 0.60 to 0.90 um, Wp 1.20 to 1.96 um). The smallest balanced point is therefore X1. The figures come from `ngspice -b inv_sizing.sp` run as `benches/README.md` describes, on the deck as committed in 97236eb.
+INV_X1 uses Wn = 0.60 um and Wp = 1.80 um, one finger each. In the fanout-of-4 testbench `benches/inv_sizing.sp` at tt (schematic, no extraction), that point gives tplh = 163.8 ps and tphl = 161.7 ps, so rise and fall agree within 1.3%. The FO4 delay moves only from 151 to 166 ps over the whole sweep (Wn 0.60 to 0.90 um, Wp 1.20 to 1.96 um), so a larger X1 would mostly add input capacitance, and the smallest balanced point is X1. The sweep was run when the PMOS row was 1.96 um, which is why it stops there. The PMOS row is now 2.54 um, and both widths still fit in one finger. The figures come from `ngspice -b inv_sizing.sp` run as `benches/README.md` describes, on the deck as committed in 97236eb.
 
 ## Dynamic cells
 
@@ -91,7 +103,7 @@ For every arc, the characteriser writes a `when` arc for each sensitising side s
 
 ## Limits of the checks
 
-LVS compares widths within 1%. A finger width rounded down by one 5 nm grid step loses less than 5 nm over a whole 1.30 or 1.96 um row (0.26% to 0.38%), which LVS cannot see. The fold's own tests (`tests/test_fold.py`) catch that case: the drawn total must be at least the netlist width and below it plus one grid step a finger, including a device one grid step past a fold boundary.
+LVS compares widths within 1%. A finger width rounded down by one 5 nm grid step loses less than 5 nm over a whole 1.56 or 2.54 um row (0.20% to 0.32%), which LVS cannot see. The fold's own tests (`tests/test_fold.py`) catch that case: the drawn total must be at least the netlist width and below it plus one grid step a finger, including a device one grid step past a fold boundary.
 
 ## Deliverables
 
