@@ -32,8 +32,8 @@ whose part is not built yet names the deliverable that will cover it, which stan
      - INV_X4 with Wp = 7.015 um loses 15 nm (0.21%) when the finger width is rounded down, so LVS passes and
        a fault built on it is never caught.
      - high
-     - The planted fault rounds the finger count down instead. In the 2.54 um PMOS row of the 14-track template,
-       6.0 um takes three fingers of 2.0 um, and two fingers of 2.54 um fall 15% short. The one-step case is a stated limit of the LVS check (``doc/spec.md``, Limits of the checks)
+     - The planted fault rounds the finger count down instead (see DR12 for the form it takes in the 14-track
+       row). The one-step case is a stated limit of the LVS check (``doc/spec.md``, Limits of the checks)
        and is caught by the fold's own tests.
      - ``tests/test_fold.py`` (drawn total within one grid step a finger, one step past a fold boundary);
        the fault itself is the deliverable ``fold_rounding``, which comes with INV_X4
@@ -111,6 +111,70 @@ whose part is not built yet names the deliverable that will cover it, which stan
        template's two lengths.
      - ``tests/test_netlist.py`` (PMOS at 0.45 um read and refused by the library check, NMOS at 0.40 um
        refused); ``tests/test_build.py::test_gates_are_drawn_at_the_netlist_length``
+
+Review of the 14-track template
+-------------------------------
+
+The track count moved the row from the plan's 12 tracks to 14 and the NMOS row from 1.30 to 1.56 um.
+That change was reviewed by one reviewer who had the plan, the earlier review and the changed files.
+The reviewer ran the track study, a rebuild of INV_X1 and TAP, the project's tests, signoff's drc and
+abutment on the built cells, and scratch scripts on ``fold``, ``free_rows`` and ``demand``, and read the
+rest. The TAP geometry, the row bands, the tap distance, the NMOS row range and the one-step LVS limit
+were found to hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 30 7 30 27
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR12
+     - Fold-rounding fault crashes or changes nothing
+     - Rounding the count down alone asks for two fingers of 3.0 um for a 6.0 um PMOS, which the fold refuses
+       against the 2.54 um row, and a crash is no catch. With ``ng=3`` in the netlist the fold keeps three
+       fingers and the layout does not change. Capped at the row, 5.10 um becomes 2 x 2.54 um, only 0.39% short.
+     - high
+     - The patch rounds the count down and caps the finger width at the row, on INV_X4's PMOS written with
+       ``ng=1``: 7.2 um in three fingers of 2.40 um becomes two of 2.54 um, 29% short.
+     - not built yet: the deliverable ``fold_rounding`` with ``INV_X4``; the rule is in its description in
+       ``doc/spec.md``
+   * - DR13
+     - Free rows assume every finger fills its row
+     - A narrower finger sits at the rail side, so its gap-side contact lands inside the row. With
+       INV_X1-sized inverters (0.60 and 1.80 um) beside full-row clocked stacks, the 14-track row leaves
+       N {3}, gap {5, 6}, P {11, 12}, and neither DFFR_X1 nor FA_X1 fits.
+     - high
+     - Narrower fingers only raise the demand, so 12 tracks stay ruled out. The count is run again on each
+       cell's own finger spans and the placer's orders before DFFR_X1 and FA_X1 are drawn; if they do not fit,
+       their fingers fill their rows or the row grows.
+     - not run yet: the deliverable ``track_demand_widths``; the assumption is stated in ``doc/spec.md`` and
+       ``doc/studies/track_demand.md``
+   * - DR14
+     - The synthesiser fills every contact position
+     - ``contact_rows`` puts 4 contacts on a full 1.56 um finger and 7 on a full 2.54 um one, which leaves
+       0 / 2 / 0 free rows. The XOR2 inner-contact fault drops one contact of several and LVS still passes.
+     - medium
+     - One contact row per node, at the rail side for supplies and at the gap side otherwise, wherever a cell
+       needs Metal1 rows over its diffusion, with a test that counts contacts per node. The XOR2 inner node is
+       drawn with one contact.
+     - not built yet: the general router with ``XOR2_X1`` and the deliverable ``xor_inner_contact``; the
+       current policy is stated in ``doc/spec.md``
+   * - DR15
+     - Split-column gate contacts collide on adjacent rows
+     - In DFFR_X1's split columns, NMOS and PMOS gate contacts on rows 5 and 6 (2.10 and 2.52 um) leave their
+       poly pads 0.12 um apart against ``Gat_b`` 0.18 and their Metal1 0.16 um apart against ``M1_b`` 0.18.
+       Row 7 is 0.05 um from the PMOS diffusion against ``Cnt_e`` 0.14.
+     - medium
+     - The PMOS gate contact of a split column sits 0.48 um (``Cnt_a`` + 2 ``Cnt_d`` + ``Gat_b``) above the
+       NMOS one, at 2.58 um, keeping 0.41 um ``Cnt_e`` to the PMOS row.
+     - not built yet: ``DFFR_X1``; the position is in the row template table of ``doc/spec.md``
+
+The same review found the study's file header, its assumptions and the deliverables table still giving the
+12-track finger limits; they now describe fingers that fill the template's rows.
 
 Second review
 -------------

@@ -31,10 +31,13 @@ Every number below is computed by `olhvsynth/template.py` from the kit's rule ta
 | pSD | y = 2.67 to 6.01 um, full width, 0.13 um past the VDD edge | `pSD_i1` from the PMOS gates, at least `pSD_j1` (0.40 um) from the NMOS gates |
 | ThickGateOx | y = -0.07 to 5.95 um, full width | `TGO_c` minus the end cap past both rail edges |
 | Gate contacts | on the Metal1 row at y = 2.10 um in the gap | the lowest row that keeps `Cnt_e` from both diffusions |
+| Second gate contact of a split column | y = 2.58 um, for the PMOS gate | 0.48 um above the first: `Cnt_a` + 2 `Cnt_d` + `Gat_b` between the poly pads |
 | Contacted gate pitch | 0.83 um | longest gate in the column + 2 `Cnt_f` + `Cnt_a` |
 | Uncontacted gate pitch | 0.70 um | longest gate in the column + `Gat_b1` |
 | Side margin of diffusion | 0.105 um | `Act_b` / 2 |
 | Pins | Metal1 under a Metal2 track, 0.29 um wide, crossing 2 Metal1 track rows | a Via1 landing: `V1_a` + 2 `V1_c1` wide, `V1_a` + 2 `V1_c` high |
+
+The cells drawn so far fill every contact position of a source or drain node. The track count assumes one contact row per node, supply contacts at the rail side and all others at the gap side, and that is the policy wherever a cell needs Metal1 rows over its diffusion.
 
 A column's pitch uses the longest gate in it, whichever type that is, and never assumes that the NMOS rule is the larger. Where P and N share a column, the GatPoly line narrows from the NMOS to the PMOS length in the gap, `Gat_d` below the PMOS diffusion.
 
@@ -50,7 +53,7 @@ The height was fixed by counting the horizontal Metal1 that MAJ3_X1, FA_X1 and D
 | FA_X1 | 2 / 2 / 2 or 1 / 2 / 3 | fits, no spare row | fits |
 | DFFR_X1 | 2 / 2 / 4 | does not fit | fits, no spare row |
 
-DFFR_X1 fits 12 tracks with neither NMOS row that was tried (1.30 and 1.53 um), so the row has 14 tracks, and the NMOS row grows to 1.56 um so that its clock nets get two rows over the NMOS diffusion. The count is a necessary condition, not a routing. The figures come from `.venv/bin/python -c 'import olhvsynth.tracks as t; print(t.report(t.study()))'` at commit 824c259, and `tests/test_tracks.py` fails if the template's own row stops holding any of the three cells.
+DFFR_X1 fits 12 tracks with neither NMOS row that was tried (1.30 and 1.53 um), so the row has 14 tracks, and the NMOS row grows to 1.56 um so that its clock nets get two rows over the NMOS diffusion. The count is a necessary condition, not a routing. It assumes that every finger fills its row. A narrower finger sits at the rail side, so its gap-side contact lands inside the row and takes more rows. That can only raise the demand, so 12 tracks stay ruled out, but DFFR_X1 and FA_X1 fit 14 tracks only if their fingers fill the rows or the count, run again with their own spans, says so (`track_demand_widths`). The figures come from `.venv/bin/python -c 'import olhvsynth.tracks as t; print(t.report(t.study()))'` at commit 824c259, and `tests/test_tracks.py` fails if the template's own row stops holding any of the three cells.
 
 ## Tap policy
 
@@ -81,6 +84,8 @@ A TAP at a row end also gives ThickGateOx its `TGO_a` extension past the last di
 | FA_X1 | S = A ^ B ^ CI, CO = MAJ(A, B, CI) | mirror adder | not built |
 | DOMCARRY_X1 | Y = MAJ(A, B, C) while CLK is high, 0 in precharge | domino | not built |
 | DFFR_X1 | Q = D on the rising CLK, Q = 0 while RN is low | static register | not built |
+
+The widths above are those that `make cells` printed in the CI run on commit 260c55e: INV_X1 is 3 sites (1.44 um) and TAP 4 sites (1.92 um), both 5.88 um high.
 
 DFFR_X1 joins the list because counters and CRC registers need a register, and none of the other cells stores a bit. Its clocked stages put CLK on the NMOS and the inverted clock on the PMOS of the same column, so placement needs split-gate columns, the settings need a state function, and the characteriser needs setup, hold, recovery and removal.
 
@@ -126,10 +131,11 @@ LVS compares widths within 1%. A finger width rounded down by one 5 nm grid step
 | DOMCARRY_X1 | cell | cells/DOMCARRY_X1.cdl | domino carry |
 | DFFR_X1 | cell | cells/DFFR_X1.cdl | D flip-flop with active-low reset |
 | gate_spacing | fault | tests/faults/gate_spacing.patch | placer spaces two gates one grid step below `Gat_b1`; must fail drc |
-| xor_inner_contact | fault | tests/faults/xor_inner_contact.patch | router drops the only contact on the XOR2 inner node; must fail lvs |
+| xor_inner_contact | fault | tests/faults/xor_inner_contact.patch | router drops the contact on the XOR2 inner node, which is drawn with one contact; must fail lvs |
 | domcarry_swap | fault | tests/faults/domcarry_swap.patch | CLK and A exchange places in DOMCARRY_X1; must fail logic |
-| fold_rounding | fault | tests/faults/fold_rounding.patch | folding rounds the finger count down; must fail lvs |
-| track_demand | study | doc/studies/track_demand.md | Metal1 track demand of MAJ3_X1, FA_X1 and DFFR_X1 against the 12-track row |
+| fold_rounding | fault | tests/faults/fold_rounding.patch | folding rounds the finger count down and caps the finger width at the row, on INV_X4's PMOS written with ng=1 (7.2 um in three fingers of 2.40 um becomes two of 2.54 um, 29% short); must fail lvs |
+| track_demand | study | doc/studies/track_demand.md | Metal1 track demand of MAJ3_X1, FA_X1 and DFFR_X1, with fingers that fill their rows |
+| track_demand_widths | study | doc/studies/track_demand_widths.md | the same count on the placer's orders and each cell's own finger spans |
 | transistor_counts | study | doc/studies/transistor_counts.md | our netlists against 2N and N+1 |
 | width_bound | study | doc/studies/width_bound.md | which cells reach their lower bound in sites |
 | rule_change | study | doc/studies/rule_change.md | how the layout follows a changed rule value |
@@ -150,3 +156,18 @@ LVS compares widths within 1%. A finger width rounded down by one 5 nm grid step
 | pseudo_nmos | release | cells/MAJ3_PN_X1.cdl | pseudo-NMOS versions of the same functions |
 | two_phase_dynamic | release | cells/MAJ3_D2_X1.cdl | two-phase dynamic versions of the same functions |
 | family_comparison | release | doc/studies/family_comparison.md | area and power of the families after extraction |
+
+## CI time
+
+Each step of `make check`, as `bash .ci/run` printed it on a clean clone of commit 260c55e with an empty HOME, on an 8-core machine:
+
+| Step | Time | Share of the plan's budget on 2 cores |
+|---|---|---|
+| Virtual environment (uv, pinned versions) | 5 s | 2 min |
+| Regenerate all cells (INV_X1, TAP) | 8 s | 1 min |
+| `signoff run signoff/olhv.toml` | 7 s | 20 min |
+| Project tests and studies (90 tests) | 11 s | 5 min |
+| Print `signoff/pending` | 0 s | |
+| Whole `make check` | 31 s | 50 min |
+
+Extraction, characterisation and the block are not built yet, so they take no time here. The specification allows 60 minutes.

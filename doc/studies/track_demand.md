@@ -51,7 +51,8 @@ The row therefore moves to 14 tracks (5.88 um), and `nmos_row` moves with it to 
 
 ## Assumptions
 
-- Every device is a single finger (Wn up to 1.30 um, Wp up to 1.96 um). Folding adds columns and changes the orders.
+- Every device is a single finger that fills its row, so that its gap-side contact sits at the row's gap edge. The synthesiser puts a narrower finger against the rail, and its gap-side contact then lands inside the row and takes more rows: with INV_X1-sized inverters (0.60 and 1.80 um) beside full-row clocked stacks, the template's row leaves N {3}, gap {5, 6}, P {11, 12}, and neither DFFR_X1 nor FA_X1 fits. Narrower fingers can only raise the demand, so 12 tracks stay ruled out, but whether 14 tracks hold DFFR_X1 depends on its widths. The count is to be run again with each cell's own finger spans (design review DR13).
+- Folding adds columns and changes the orders.
 - The orders have the fewest breaks. The placer ranks by breaks and then width, so its order may differ, and the study should be run again on the placer's orders once they exist.
 - The count is a necessary condition only. Which row a wire takes inside its group, the jogs between rows and the pins are left to the router, so a cell with no spare row (FA_X1 at 12 tracks, DFFR_X1 at 14) may still need Metal2 somewhere.
 - The strip that joins the two halves of a split net sits where the two wires overlap, or between them if they do not.
