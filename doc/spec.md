@@ -91,7 +91,7 @@ DFFR_X1 joins the list because counters and CRC registers need a register, and n
 
 ### INV_X1 sizing
 
-INV_X1 uses Wn = 0.60 um and Wp = 1.80 um, one finger each. In the fanout-of-4 testbench `benches/inv_sizing.sp` at tt (schematic, no extraction), that point gives tplh = 163.8 ps and tphl = 161.7 ps, so rise and fall agree within 1.3%. The FO4 delay moves only from 151 to 166 ps over the whole sweep (Wn 0.60 to 0.90 um, Wp 1.20 to 1.96 um), so a larger X1 would mostly add input capacitance, and the smallest balanced point is X1. The sweep was run when the PMOS row was 1.96 um, which is why it stops there. The PMOS row is now 2.54 um, and both widths still fit in one finger. The figures come from `ngspice -b inv_sizing.sp` run as `benches/README.md` describes, on the deck as committed in 97236eb. As a second simulation of the same figure, `benches/inv_fo4_extracted.sp` runs the same bench with every inverter replaced by the netlist that `signoff extract` writes for the drawn INV_X1 (5.88 um row). It gives tplh = 145.2 ps and tphl = 150.6 ps, within 12% of the schematic and with the same order of the two edges within 4%. The cause of the difference was not looked into.
+INV_X1 uses Wn = 0.60 um and Wp = 1.80 um, one finger each. In the fanout-of-4 testbench `benches/inv_sizing.sp` at tt (schematic, no extraction), that point gives tplh = 163.8 ps and tphl = 161.7 ps, so rise and fall agree within 1.3%. The FO4 delay moves only from 151 to 166 ps over the whole sweep (Wn 0.60 to 0.90 um, Wp 1.20 to 1.96 um), so a larger X1 would mostly add input capacitance, and the smallest balanced point is X1. The sweep was run when the PMOS row was 1.96 um, which is why it stops there. The PMOS row is now 2.54 um, and both widths still fit in one finger. The figures come from `ngspice -b inv_sizing.sp` run as `benches/README.md` describes, on the deck as committed in 97236eb. As a second simulation of the same figure, `benches/inv_fo4_extracted.sp` runs the same bench with every inverter replaced by the netlist that `signoff extract` writes for the drawn INV_X1 (5.88 um row). Run on commit 2d9aaa3 as `benches/README.md` describes, it gives tplh = 145.2 ps and tphl = 150.6 ps, 11% and 7% below the schematic figures, and in both runs the two edges lie within 4% of each other. The cause of the difference was not looked into.
 
 ## Dynamic cells
 
