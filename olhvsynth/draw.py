@@ -89,8 +89,8 @@ def component(name, shapes, labels):
     """A gdsfactory component with every layer merged, and a text on each port."""
     import gdsfactory as gf
 
-    # our own layer map is used, so gdsfactory's generic PDK is enough
-    gf.gpdk.PDK.activate()
+    # gdsfactory wants an active PDK; the layers come from our own map, so an empty one serves
+    gf.Pdk(name="olhv").activate()
     layers = layer_map()
     cell = gf.Component(name=name)
     for layer in sorted(shapes.boxes):
