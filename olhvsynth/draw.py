@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .route import Shapes, contact_rows
+from .route import Shapes, contact_rows, rails
 
 # Our names for the kit's layers: (layer name in ihp-gdsfactory, purpose)
 LAYERS = {
@@ -66,9 +66,7 @@ def tap(shapes, template):
     centre = left + tie // 2
     half, cap = rules["Cnt_a"] // 2, rules["M1_c1"]
 
-    half_rail = template.rail_width // 2
-    shapes.add("Metal1", (0, -half_rail, width, half_rail), "VSS")
-    shapes.add("Metal1", (0, template.height - half_rail, width, template.height + half_rail), "VDD")
+    rails(shapes, template, width)
     # the substrate tie's pSD keeps pSD_b from its mirror in the row below, and pSD_j1 from gates there
     patch = max(rules.snap_up(rules["pSD_b"] // 2), rules["pSD_j1"] - template.end)
     low_tie = max(patch + rules["pSD_c1"], template.tgo_bottom + rules["TGO_a"])

@@ -66,16 +66,20 @@ def gate_row(template):
     raise RouteError("the N to P gap holds no gate contact on a Metal1 track")
 
 
+def rails(shapes, template, width):
+    """VSS and VDD on Metal1, centred on the cell's bottom and top edges."""
+    half = template.rail_width // 2
+    shapes.add("Metal1", (0, -half, width, half), "VSS")
+    shapes.add("Metal1", (0, template.height - half, width, template.height + half), "VDD")
+
+
 def route(cell, placement, template, width):
     rules = template.rules
     shapes = Shapes()
     half_contact = rules["Cnt_a"] // 2
     cap = rules["M1_c1"]
 
-    # rails
-    half_rail = template.rail_width // 2
-    shapes.add("Metal1", (0, -half_rail, width, half_rail), "VSS")
-    shapes.add("Metal1", (0, template.height - half_rail, width, template.height + half_rail), "VDD")
+    rails(shapes, template, width)
 
     # diffusion, contacts and their Metal1
     terminals = {}

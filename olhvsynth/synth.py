@@ -33,9 +33,6 @@ def synthesise(netlist, template):
             raise ValueError(f"{cell.name}: a tap cell has no devices")
         shapes = draw.Shapes()
         width = draw.tap(shapes, template)
-        for port in cell.ports:
-            box = next(box for box, net in shapes.boxes["Metal1"] if net == port and box.width() == width)
-            shapes.add("pin", (box.left, box.bottom, box.right, box.top), port)
     elif kind == "logic":
         placement = place(fold_all(cell, template), cell, template)
         width = template.sites(placement.width) * template.site_width
@@ -45,11 +42,13 @@ def synthesise(netlist, template):
         placement = place_shifted(placement, shift)
         shapes = route(cell, placement, template, width)
         draw.implant(shapes, template, width)
-        for supply in ("VDD", "VSS"):
-            box = next(box for box, net in shapes.boxes["Metal1"] if net == supply and box.width() == width)
-            shapes.add("pin", (box.left, box.bottom, box.right, box.top), supply)
     else:
         raise ValueError(f"{cell.name}: unknown kind '{kind}'")
+
+    # the rails are the supply pins
+    for supply in ("VDD", "VSS"):
+        box = next(box for box, net in shapes.boxes["Metal1"] if net == supply and box.width() == width)
+        shapes.add("pin", (box.left, box.bottom, box.right, box.top), supply)
     draw.frame(shapes, template, width)
     text = lef.macro(cell, shapes, template, width, f"cells/{cell.name}.cdl", kind)
     return Built(cell, width, shapes, placement, draw.labels(shapes, cell.ports), text)
