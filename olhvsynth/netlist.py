@@ -85,7 +85,7 @@ def read(path, rules, settings=None):
         raise NetlistError(f"{path.stem} ({path}): the netlist is empty")
     where = lambda line: f"{path.stem} ({path}:{line})"
 
-    name, ports, directions, devices, ended = None, [], {}, [], False
+    name, ports, directions, devices, ended, header = None, [], {}, [], False, lines[0][0]
     for line, text in lines:
         words = text.split()
         head = words[0].upper()
@@ -94,7 +94,7 @@ def read(path, rules, settings=None):
                 raise NetlistError(f"{where(line)}: one subcircuit per file")
             if len(words) < 2:
                 raise NetlistError(f"{where(line)}: .SUBCKT without a name")
-            name, ports = words[1], words[2:]
+            name, ports, header = words[1], words[2:], line
         elif head == "*.PININFO":
             for item in words[1:]:
                 port, _, direction = item.partition(":")
@@ -127,7 +127,7 @@ def read(path, rules, settings=None):
             raise NetlistError(f"{where(lines[0][0])}: supply port {supply} is missing")
 
     cell = Cell(name, ports, directions, devices, {}, "", {}, path)
-    check_connections(cell, where)
+    check_connections(cell, where, header)
     read_settings(cell, settings_path)
     return cell
 
@@ -172,7 +172,7 @@ def device(words, rules, where, line):
     return Device(name, kind, drain, gate, source, bulk, round(width), round(length), fingers, line)
 
 
-def check_connections(cell, where):
+def check_connections(cell, where, header):
     channel = {net for device in cell.devices for net in (device.drain, device.source)}
     for device in cell.devices:
         if device.gate not in channel and device.gate not in cell.ports:
@@ -180,7 +180,7 @@ def check_connections(cell, where):
     used = set(channel) | {device.gate for device in cell.devices}
     for port in cell.signals:
         if port not in used and cell.devices:
-            raise NetlistError(f"{where(1)}: port {port} connects to no device")
+            raise NetlistError(f"{where(header)}: port {port} connects to no device")
 
 
 def read_settings(cell, path):

@@ -168,7 +168,7 @@ def strips(columns, degree, template):
     found = []
     for kind in "np":
         run = []
-        for index, column in enumerate(columns + [None]):
+        for column in columns + [None]:
             side = column.side(kind) if column else None
             if run and not shares(run[-1][1], side):
                 found.append(strip(kind, run, degree, reach, rules))

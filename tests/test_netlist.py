@@ -89,3 +89,37 @@ def test_bad_netlist_writes_no_view(tmp_path):
     assert run.returncode == 1
     assert "INV_FLOATING_GATE" in run.stderr and ":5)" in run.stderr
     assert not gds.exists() and not lef.exists()
+
+
+def write_inverter(folder, name, nmos="w=0.6u l=0.45u", pmos="w=1.8u l=0.4u", extra=""):
+    (folder / f"{name}.cdl").write_text(
+        f"* {name}\n.SUBCKT {name} A Y VDD VSS\n*.PININFO A:I Y:O VDD:B VSS:B\n{extra}"
+        f"MN0 Y A VSS VSS sg13_hv_nmos {nmos}\nMP0 Y A VDD VDD sg13_hv_pmos {pmos}\n.ENDS\n")
+    (folder / f"{name}.toml").write_text('[function]\nY = "!A"\n')
+    return folder / f"{name}.cdl"
+
+
+def test_length_one_grid_step_below_the_rule_fails(rules, tmp_path):
+    with pytest.raises(NetlistError, match=r"MN0 length 0.445 um is below Gat_a3"):
+        read(write_inverter(tmp_path, "INV", nmos="w=0.6u l=0.445u"), rules)
+    with pytest.raises(NetlistError, match=r"MP0 length 0.395 um is below Gat_a4"):
+        read(write_inverter(tmp_path, "INV", pmos="w=1.8u l=0.395u"), rules)
+
+
+def test_length_at_the_rule_passes(rules, tmp_path):
+    cell = read(write_inverter(tmp_path, "INV", nmos="w=0.6u l=450n", pmos="w=1.8u l=0.4u"), rules)
+    assert [device.length for device in cell.devices] == [450, 400]
+
+
+def test_garbled_size_fails(rules, tmp_path):
+    with pytest.raises(NetlistError, match="'0.6uu' is not a size"):
+        read(write_inverter(tmp_path, "INV", nmos="w=0.6uu l=0.45u"), rules)
+
+
+def test_unused_port_names_the_subckt_line(rules, tmp_path):
+    path = tmp_path / "INV.cdl"
+    path.write_text("* INV\n\n.SUBCKT INV A B Y VDD VSS\n*.PININFO A:I B:I Y:O VDD:B VSS:B\n"
+                    "MN0 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.45u\nMP0 Y A VDD VDD sg13_hv_pmos w=1.8u l=0.4u\n.ENDS\n")
+    (tmp_path / "INV.toml").write_text('[function]\nY = "!A"\n')
+    with pytest.raises(NetlistError, match=r"INV\.cdl:3\): port B connects to no device"):
+        read(path, rules)

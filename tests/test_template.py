@@ -71,3 +71,13 @@ def test_nmos_row_off_grid_fails(rules):
     row = {"site": "s", "tracks": 12, "rail_width": "M1_e_w", "nmos_length": "Gat_a3", "pmos_length": "Gat_a4", "nmos_row": 1.302}
     with pytest.raises(TemplateError, match="off the 5 nm grid"):
         build(rules, row, {"metal2_offset": 0.24, "rows": 2}, {"cell": "TAP"}, lef)
+
+
+def test_psd_edge_just_past_its_rules_fails(table_copy):
+    from olhvsynth.rules import Rules
+    from olhvsynth.template import load
+
+    # the gap is 1.24 um and pSD_i1 takes 0.40, so pSD_j1 may be at most 0.84
+    assert load(Rules(table_copy(pSD_j1=0.84))).psd_bottom == 3070 - 400
+    with pytest.raises(TemplateError, match="pSD edge"):
+        load(Rules(table_copy(pSD_j1=0.845)))
