@@ -85,7 +85,7 @@ A TAP at a row end also gives ThickGateOx its `TGO_a` extension past the last di
 | DOMCARRY_X1 | Y = MAJ(A, B, C) while CLK is high, 0 in precharge | domino | not built |
 | DFFR_X1 | Q = D on the rising CLK, Q = 0 while RN is low | static register | not built |
 
-The widths above are those that `make cells` printed in the CI run on commit 7c6dcfa: INV_X1 is 3 sites (1.44 um) and TAP 4 sites (1.92 um), both 5.88 um high.
+The widths above are those that `make cells` printed in the CI run on commit 9a4c51c: INV_X1 is 3 sites (1.44 um) and TAP 4 sites (1.92 um), both 5.88 um high.
 
 DFFR_X1 joins the list because counters and CRC registers need a register, and none of the other cells stores a bit. Its clocked stages put CLK on the NMOS and the inverted clock on the PMOS of the same column, so placement needs split-gate columns, the settings need a state function, and the characteriser needs setup, hold, recovery and removal.
 
@@ -159,15 +159,15 @@ LVS compares widths within 1%. A finger width rounded down by one 5 nm grid step
 
 ## CI time
 
-Each step of `make check`, as `bash .ci/run` printed it on a clean clone of commit 7c6dcfa with an empty HOME, on an 8-core machine:
+Each step of `make check`, as `bash .ci/run` printed it on a clean clone of commit 9a4c51c with an empty HOME, on an 8-core machine:
 
 | Step | Time | Share of the plan's budget on 2 cores |
 |---|---|---|
 | Virtual environment (uv, pinned versions) | 5 s | 2 min |
 | Regenerate all cells (INV_X1, TAP) | 8 s | 1 min |
-| `signoff run signoff/olhv.toml` | 7 s | 20 min |
-| Project tests and studies (90 tests) | 10 s | 5 min |
+| `signoff run signoff/olhv.toml` | 6 s | 20 min |
+| Project tests and studies (98 tests) | 10 s | 5 min |
 | Print `signoff/pending` | 0 s | |
-| Whole `make check` | 30 s | 50 min |
+| Whole `make check` | 29 s | 50 min |
 
 Extraction, characterisation and the block are not built yet, so they take no time here. The specification allows 60 minutes.
