@@ -10,8 +10,11 @@ export PDK_ROOT ?= /opt/pdk
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.cdl))))
 SOURCES := $(wildcard olhvsynth/*.py) template/olhv.toml
 BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/olhv_site.lef
+LAYOUT_CASES := $(sort $(wildcard tests/cases/layout/*.cdl))
+# signoff/cases.toml has no Verilog, Liberty or routed block, so only the drawn checks are run
+CASE_CHECKS := lock,drc,abutment,lvs,pex,lef
 
-.PHONY: all venv cells lef test signoff pending check clean requirements
+.PHONY: all venv cells cases lef test signoff signoff-cases pending check clean requirements
 
 all: lef
 
@@ -39,6 +42,16 @@ build/cells.done: $(VENV)/done $(SOURCES) $(wildcard cells/*.cdl cells/*.toml)
 	cat build/width.txt
 	touch $@
 
+# layout cases into build/cases/: every netlist of tests/cases/layout, TAP and the arrays of tests/cases/arrays
+cases: build/cases.done
+
+build/cases.done: $(VENV)/done $(SOURCES) $(LAYOUT_CASES) $(wildcard tests/cases/layout/*.toml tests/cases/arrays/*) cells/TAP.cdl cells/TAP.toml
+	rm -rf build/cases
+	mkdir -p build/cases
+	$(PY) -m olhvsynth $(LAYOUT_CASES) cells/TAP.cdl --gds build/cases/gds --lef build/cases/lef
+	$(PY) tests/cases/arrays/arrays.py build/cases/gds build/cases/lef/olhv_site.lef
+	touch $@
+
 # committed views
 lef: cells
 	mkdir -p lef
@@ -50,13 +63,16 @@ test: cells
 signoff: cells
 	signoff run signoff/olhv.toml
 
+signoff-cases: cases
+	signoff run signoff/cases.toml --only $(CASE_CHECKS)
+
 pending:
 	@echo "signoff/pending:"
 	@grep -v '^#' signoff/pending | sed '/^$$/d'
 
 # each step's time goes to the log, for the budget in doc/spec.md
 check:
-	@for step in venv cells signoff test pending; do \
+	@for step in venv cells signoff signoff-cases test pending; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$step || exit 1; \
 	    echo "check: $$step took $$(( $$(date +%s) - start )) s"; \

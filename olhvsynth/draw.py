@@ -46,17 +46,29 @@ def frame(shapes, template, width):
 
 
 def implant(shapes, template, width, holes=()):
-    """pSD over the PMOS band, with a window around each N+ tie in the NWell."""
+    """pSD over the PMOS band, with a window around each N+ tie (left, bottom, right, top) in the NWell.
+
+    A window ends pSD_d1 past its tie, unless that would leave a strip of pSD narrower than pSD_a
+    at the band's edge. A window through the whole band would meet the window of a mirrored TAP in
+    the next row and leave slivers where the two are offset.
+    """
+    rules = template.rules
     band = db.Region(db.Box(0, template.psd_bottom, width, template.psd_top))
-    spacing = template.rules["pSD_d1"]
-    for hole in holes:
-        band -= db.Region(db.Box(hole[0] - spacing, template.psd_bottom, hole[1] + spacing, template.psd_top))
-    for box in band.each():
-        box = box.bbox()
-        shapes.add("pSD", (box.left, box.bottom, box.right, box.top))
+    spacing = rules["pSD_d1"]
+    for left, bottom, right, top in holes:
+        low, high = bottom - spacing, top + spacing
+        if low - template.psd_bottom < rules["pSD_a"]:
+            low = template.psd_bottom
+        if template.psd_top - high < rules["pSD_a"]:
+            high = template.psd_top
+        band -= db.Region(db.Box(left - spacing, low, right + spacing, high))
+    for polygon in band.merged().each():
+        for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            box = piece.bbox()
+            shapes.add("pSD", (box.left, box.bottom, box.right, box.top))
 
 
-def tap(shapes, template):
+def tap(shapes, template, name="TAP"):
     """An N+ tie in the NWell on the PMOS row and a P+ tie on the NMOS row, strapped to the rails."""
     rules = template.rules
     tie = rules["Cnt_a"] + 2 * rules["Cnt_c"]
@@ -72,14 +84,14 @@ def tap(shapes, template):
     low_tie = max(patch + rules["pSD_c1"], template.tgo_bottom + rules["TGO_a"])
     for net, bottom, top in (("VDD", template.p_bottom, template.p_top), ("VSS", low_tie, template.n_top)):
         shapes.add("Activ", (left, bottom, right, top))
-        rows = contact_rows(bottom, top, rules)
+        rows = contact_rows(bottom, top, rules, f"{name}: {net} tie")
         for low, high in rows:
             shapes.add("Cont", (centre - half, low, centre + half, high), net)
         low, high = (0, rows[-1][1] + cap) if net == "VSS" else (rows[0][0] - cap, template.height)
         shapes.add("Metal1", (centre - half, low, centre + half, high), net)
     enclosure = rules["pSD_c1"]
     shapes.add("pSD", (left - enclosure, patch, right + enclosure, template.n_top + enclosure))
-    implant(shapes, template, width, holes=[(left, right)])
+    implant(shapes, template, width, holes=[(left, template.p_bottom, right, template.p_top)])
     return width
 
 
@@ -94,8 +106,11 @@ def component(name, shapes, labels):
     for layer in sorted(shapes.boxes):
         region = shapes.region(layer)
         for polygon in region.each():
-            points = [(point.x / 1000, point.y / 1000) for point in polygon.each_point_hull()]
-            cell.add_polygon(points, layer=layers[layer])
+            # a hull alone would fill a hole (pSD round an N+ tie), so such a shape goes in pieces
+            pieces = [polygon] if polygon.holes() == 0 else [db.Polygon(piece) for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids)]
+            for piece in pieces:
+                points = [(point.x / 1000, point.y / 1000) for point in piece.each_point_hull()]
+                cell.add_polygon(points, layer=layers[layer])
     for text, (x, y) in sorted(labels.items()):
         cell.add_label(text, position=(x / 1000, y / 1000), layer=layers["text"])
     return cell

@@ -86,6 +86,7 @@ def read(path, rules, settings=None):
     where = lambda line: f"{path.stem} ({path}:{line})"
 
     name, ports, directions, devices, ended, header = None, [], {}, [], False, lines[0][0]
+    named = {}
     for line, text in lines:
         words = text.split()
         head = words[0].upper()
@@ -95,6 +96,10 @@ def read(path, rules, settings=None):
             if len(words) < 2:
                 raise NetlistError(f"{where(line)}: .SUBCKT without a name")
             name, ports, header = words[1], words[2:], line
+            folded = [port.upper() for port in ports]
+            for index, port in enumerate(ports):
+                if folded.index(port.upper()) < index:
+                    raise NetlistError(f"{where(line)}: port {port} is listed twice (port names ignore case)")
         elif head == "*.PININFO":
             for item in words[1:]:
                 port, _, direction = item.partition(":")
@@ -106,6 +111,9 @@ def read(path, rules, settings=None):
         elif name is None or ended:
             raise NetlistError(f"{where(line)}: '{text}' lies outside the subcircuit")
         elif head[0] in "MX":
+            first = named.setdefault(head, line)
+            if first != line:
+                raise NetlistError(f"{where(line)}: device {words[0]} is named twice (first at line {first})")
             devices.append(device(words, rules, where(line), line))
         else:
             raise NetlistError(f"{where(line)}: '{words[0]}' is not a device this reader knows")
@@ -164,11 +172,16 @@ def device(words, rules, where, line):
         raise NetlistError(f"{where}: {name} has ng={values['ng']}") from None
     if fingers < 1:
         raise NetlistError(f"{where}: {name} has ng={fingers}")
+    narrowest = rules["Act_a"]
+    if round(width) < narrowest * fingers:
+        raise NetlistError(f"{where}: {name} finger width {width / fingers / 1000:g} um is below Act_a ({narrowest / 1000:g} um)")
     expected_bulk = "VSS" if kind == "n" else "VDD"
     if bulk != expected_bulk:
         raise NetlistError(f"{where}: {name} bulk is {bulk}; row cells tie it to {expected_bulk}")
     if {drain, source} == set(SUPPLIES):
         raise NetlistError(f"{where}: {name} shorts VDD to VSS")
+    if gate in SUPPLIES:
+        raise NetlistError(f"{where}: {name} gate is on the supply {gate}; the router does not strap gates to rails")
     return Device(name, kind, drain, gate, source, bulk, round(width), round(length), fingers, line)
 
 

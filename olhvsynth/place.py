@@ -135,57 +135,88 @@ def series(net, degree):
     return degree.get(net, 0) == 2
 
 
+def landing(rules):
+    """The least diffusion height that holds a contact."""
+    return rules["Cnt_a"] + 2 * rules["Cnt_c"]
+
+
+def contact_gap(finger, rules):
+    """Gate edge to contact edge beside a finger.
+
+    A finger narrower than a contact landing gets its diffusion widened around the contact, and
+    that step must keep Gat_d from the gate, as the kit's own narrow devices do.
+    """
+    if finger.width >= landing(rules):
+        return rules["Cnt_f"]
+    return max(rules["Cnt_f"], rules["Gat_d"] + rules["Cnt_c"])
+
+
+def column_gap(column, rules):
+    """The contact distance of a whole column, so that its N and P contacts of one net line up."""
+    return max(contact_gap(side.finger, rules) for side in (column.n, column.p) if side)
+
+
+def end_reach(column, rules):
+    """Gate edge to the end of the diffusion past a contact."""
+    return column_gap(column, rules) + rules["Cnt_a"] + rules["Cnt_c"]
+
+
 def lay_out(columns, degree, template):
     """Set the gate centres from the left edge and return the width up to the right margin."""
     rules = template.rules
     margin = rules.snap_up(rules["Act_b"] // 2)
-    end = rules["Cnt_c"] + rules["Cnt_a"] + rules["Cnt_f"]
-    contacted = 2 * rules["Cnt_f"] + rules["Cnt_a"]
-    x, previous = margin + end, None
+    x, previous = margin, None
     for column in columns:
         column.length = template.column_length([side.finger.length for side in (column.n, column.p) if side])
+        space = 0
+        for kind in "np":
+            left, right = previous.side(kind) if previous else None, column.side(kind)
+            if shares(left, right):
+                contacted = column_gap(previous, rules) + rules["Cnt_a"] + column_gap(column, rules)
+                space = max(space, rules["Gat_b1"] if series(left.right, degree) else contacted)
+            elif left and right:
+                space = max(space, end_reach(previous, rules) + rules["Act_b"] + end_reach(column, rules))
+            elif left:
+                space = max(space, end_reach(previous, rules))
+            elif right:
+                space = max(space, end_reach(column, rules))
         if previous is not None:
-            space = 0
-            for kind in "np":
-                left, right = previous.side(kind), column.side(kind)
-                if shares(left, right):
-                    space = max(space, rules["Gat_b1"] if series(left.right, degree) else contacted)
-                elif left and right:
-                    space = max(space, 2 * end + rules["Act_b"])
-                elif left or right:
-                    space = max(space, end)
-            x += previous.length - previous.length // 2 + space
-        x += column.length // 2
+            x += previous.length - previous.length // 2
+        x += space + column.length // 2
         column.x = x
         previous = column
-    return x + previous.length - previous.length // 2 + end + margin
+    return x + previous.length - previous.length // 2 + end_reach(previous, rules) + margin
 
 
 def strips(columns, degree, template):
     """The diffusion strips of each type, with the contact position and net of every node."""
-    rules = template.rules
-    reach = rules["Cnt_f"] + rules["Cnt_a"] // 2
     found = []
     for kind in "np":
         run = []
         for column in columns + [None]:
             side = column.side(kind) if column else None
             if run and not shares(run[-1][1], side):
-                found.append(strip(kind, run, degree, reach, rules))
+                found.append(strip(kind, run, degree, template.rules))
                 run = []
             if side:
                 run.append((column, side))
     return found
 
 
-def strip(kind, run, degree, reach, rules):
-    first, last = run[0][0], run[-1][0]
-    left_x = first.x - first.length // 2 - reach
-    right_x = last.x + last.length - last.length // 2 + reach
-    nodes = [Node(kind, left_x, run[0][1].left, True)]
+def strip(kind, run, degree, rules):
+    half = rules["Cnt_a"] // 2
+    (first, first_side), (last, last_side) = run[0], run[-1]
+    left_x = first.x - first.length // 2 - column_gap(first, rules) - half
+    right_x = last.x + last.length - last.length // 2 + column_gap(last, rules) + half
+    nodes = [Node(kind, left_x, first_side.left, True)]
     for (a, side_a), (b, _) in zip(run, run[1:]):
-        middle = (a.x + a.length - a.length // 2 + b.x - b.length // 2) // 2
-        nodes.append(Node(kind, middle, side_a.right, not series(side_a.right, degree)))
-    nodes.append(Node(kind, right_x, run[-1][1].right, True))
-    edge = rules["Cnt_a"] // 2 + rules["Cnt_c"]
+        left_edge, right_edge = a.x + a.length - a.length // 2, b.x - b.length // 2
+        middle = rules.snap_down((left_edge + right_edge) // 2)
+        contacted = not series(side_a.right, degree)
+        if contacted:
+            # the contact keeps each column's own distance, which differs beside a narrow finger
+            middle = min(max(middle, left_edge + column_gap(a, rules) + half), right_edge - column_gap(b, rules) - half)
+        nodes.append(Node(kind, middle, side_a.right, contacted))
+    nodes.append(Node(kind, right_x, last_side.right, True))
+    edge = half + rules["Cnt_c"]
     return Strip(kind, left_x - edge, right_x + edge, tuple(side for _, side in run), tuple(nodes))

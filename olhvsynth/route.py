@@ -9,7 +9,7 @@ import dataclasses
 
 import klayout.db as db
 
-from .place import SUPPLIES
+from .place import SUPPLIES, landing
 
 
 class RouteError(Exception):
@@ -44,26 +44,65 @@ def finger_span(side, template):
     return template.p_top - width, template.p_top
 
 
-def contact_rows(bottom, top, rules):
+def contact_rows(bottom, top, rules, what="a diffusion"):
     """Contact y ranges that fill a diffusion span at the least pitch, centred."""
     size, space, inset = rules["Cnt_a"], rules["Cnt_b"], rules["Cnt_c"]
     span = top - bottom - 2 * inset
     count = (span - size) // (size + space) + 1
     if count < 1:
-        raise RouteError(f"a {top - bottom} nm diffusion cannot hold a contact")
+        raise RouteError(f"{what}: a {top - bottom} nm diffusion cannot hold a contact")
     used = count * size + (count - 1) * space
     start = rules.snap_down(bottom + inset + (span - used) // 2)
     return [(start + index * (size + space), start + index * (size + space) + size) for index in range(count)]
 
 
-def gate_row(template):
+def node_span(kind, around, template):
+    """The y range that holds a node's contacts: where its fingers overlap, grown from the rail side to a landing."""
+    bottom, top = max(span[0] for span in around), min(span[1] for span in around)
+    least = landing(template.rules)
+    if top - bottom < least:
+        if kind == "n":
+            top = bottom + least
+        else:
+            bottom = top - least
+    return bottom, top
+
+
+def signal_column(rows, kind, template, what):
+    """The contacts and Metal1 y range of a signal node, clear of the rail by M1_b.
+
+    A rail-side contact too close for the usual end cap takes its end caps sideways instead, which
+    the contact enclosure rules allow, and one closer still is left out. Returns the rows, the
+    Metal1 range and the rail-side row that needs the sideways cap (or None).
+    """
+    rules = template.rules
+    cap = rules["M1_c1"]
+    clear = template.rail_width // 2 + rules["M1_b"]
+    if kind == "n":
+        kept = [row for row in rows if row[0] >= clear]
+        sideways = kept and kept[0][0] - cap < clear
+    else:
+        limit = template.height - clear
+        kept = [row for row in rows if row[1] <= limit]
+        sideways = kept and kept[-1][1] + cap > limit
+    if not kept:
+        raise RouteError(f"{what}: no contact keeps M1_b from the rail")
+    low, high = kept[0][0] - cap, kept[-1][1] + cap
+    side_row = None
+    if sideways:
+        side_row = kept[0] if kind == "n" else kept[-1]
+        low, high = (side_row[0], high) if kind == "n" else (low, side_row[1])
+    return kept, low, high, side_row
+
+
+def gate_row(template, what=None):
     """The Metal1 track in the gap for gate contacts: the lowest that keeps Cnt_e from both diffusions."""
     rules = template.rules
     half = rules["Cnt_a"] // 2
     for y in template.metal1_tracks():
         if y - half >= template.n_top + rules["Cnt_e"] and y + half <= template.p_bottom - rules["Cnt_e"]:
             return y
-    raise RouteError("the N to P gap holds no gate contact on a Metal1 track")
+    raise RouteError(f"{what or template.site}: the N to P gap holds no gate contact on a Metal1 track")
 
 
 def rails(shapes, template, width):
@@ -81,34 +120,40 @@ def route(cell, placement, template, width):
 
     rails(shapes, template, width)
 
-    # diffusion, contacts and their Metal1
+    # diffusion: each finger between its nodes, and a landing around every contact
     terminals = {}
+    reach = half_contact + rules["Cnt_c"]
     for strip in placement.strips:
         spans = [finger_span(side, template) for side in strip.sides]
+        last = len(spans) - 1
+        for index, span in enumerate(spans):
+            left = strip.nodes[index].x - (reach if index == 0 else 0)
+            right = strip.nodes[index + 1].x + (reach if index == last else 0)
+            shapes.add("Activ", (left, span[0], right, span[1]))
         for index, node in enumerate(strip.nodes):
-            around = spans[max(0, index - 1):index + 1]
-            bottom, top = max(span[0] for span in around), min(span[1] for span in around)
-            if index < len(spans):
-                after = strip.nodes[index + 1].x
-                reach = half_contact + rules["Cnt_c"]
-                shapes.add("Activ", (node.x - reach, spans[index][0], after + reach, spans[index][1]))
             if not node.contacted:
                 continue
-            rows = contact_rows(bottom, top, rules)
-            for low, high in rows:
-                shapes.add("Cont", (node.x - half_contact, low, node.x + half_contact, high), node.net)
-            low, high = rows[0][0] - cap, rows[-1][1] + cap
+            what = f"{cell.name}: net {node.net} on {strip.kind.upper()} diffusion at x = {node.x / 1000:g} um"
+            bottom, top = node_span(strip.kind, spans[max(0, index - 1):index + 1], template)
+            rows = contact_rows(bottom, top, rules, what)
+            shapes.add("Activ", (node.x - reach, rows[0][0] - rules["Cnt_c"], node.x + reach, rows[-1][1] + rules["Cnt_c"]))
             if node.net == "VSS" and strip.kind == "n":
-                low = 0
+                low, high = 0, rows[-1][1] + cap
             elif node.net == "VDD" and strip.kind == "p":
-                high = template.height
+                low, high = rows[0][0] - cap, template.height
             elif node.net in SUPPLIES:
-                raise RouteError(f"{cell.name}: {node.net} on {strip.kind.upper()} diffusion needs the general router")
+                raise RouteError(f"{what}: a supply on this diffusion needs the general router")
+            else:
+                rows, low, high, side_row = signal_column(rows, strip.kind, template, what)
+                if side_row:
+                    shapes.add("Metal1", (node.x - half_contact - cap, side_row[0], node.x + half_contact + cap, side_row[1]), node.net)
+            for row_low, row_high in rows:
+                shapes.add("Cont", (node.x - half_contact, row_low, node.x + half_contact, row_high), node.net)
             shapes.add("Metal1", (node.x - half_contact, low, node.x + half_contact, high), node.net)
             terminals.setdefault(node.net, []).append((node.x, low, high))
 
     # gates: GatPoly narrows in the gap, at least Gat_d from the PMOS diffusion
-    row = gate_row(template)
+    row = gate_row(template, cell.name)
     for column in placement.columns:
         n_half = column.n.finger.length // 2 if column.n else None
         p_half = column.p.finger.length // 2 if column.p else None
@@ -143,7 +188,11 @@ def route(cell, placement, template, width):
 
 
 def add_pins(cell, shapes, template, width):
-    """Every signal port gets one Metal1 pin under a Metal2 track, crossing template.pin_rows track rows."""
+    """Every signal port gets one Metal1 pin under a Metal2 track, crossing template.pin_rows track rows.
+
+    A pad that overlaps the net's Metal1 is taken first. Where none does, the nearest clear pad is
+    joined to the net by a Metal1 jog.
+    """
     rules = template.rules
     space, edge = rules["M1_b"], rules.snap_up(rules["M1_b"] // 2)
     landing_x = rules["V1_a"] // 2 + rules["V1_c1"]
@@ -152,18 +201,58 @@ def add_pins(cell, shapes, template, width):
     usable = db.Box(edge, template.rail_width // 2 + space, width - edge, template.height - template.rail_width // 2 - space)
     for port in cell.signals:
         own = shapes.region("Metal1", net=port)
-        others = shapes.region("Metal1", other_than=port)
+        if own.is_empty():
+            raise RouteError(f"{cell.name}: port {port} has no Metal1 to put a pin on")
+        keep_out = shapes.region("Metal1", other_than=port).sized(space - 1)
         centre = own.bbox().center()
-        candidates = sorted(((abs(x - centre.x) + abs(y - centre.y), x, y)
-                             for x in template.metal2_tracks(width) for y in rows[:-template.pin_rows]))
-        for _, x, y in candidates:
+        pads = []
+        for _, x, y in sorted((abs(x - centre.x) + abs(y - centre.y), x, y)
+                              for x in template.metal2_tracks(width) for y in rows[:-template.pin_rows]):
             top = y + (template.pin_rows - 1) * template.track_pitch
             pad = db.Box(x - landing_x, y - landing_y, x + landing_x, top + landing_y)
-            if not usable.contains(pad.p1) or not usable.contains(pad.p2):
-                continue
-            if not (own & db.Region(pad)).is_empty() and (others.sized(space - 1) & db.Region(pad)).is_empty():
-                shapes.add("Metal1", (pad.left, pad.bottom, pad.right, pad.top), port)
-                shapes.add("pin", (pad.left, pad.bottom, pad.right, pad.top), port)
-                break
-        else:
+            if usable.contains(pad.p1) and usable.contains(pad.p2) and (keep_out & db.Region(pad)).is_empty():
+                pads.append(pad)
+        wires = next(([pad] for pad in pads if not (own & db.Region(pad)).is_empty()), None)
+        if wires is None:
+            wires = next((jogged for jogged in (jog(own, pad, rules) + [pad] for pad in pads)
+                          if len(jogged) > 1 and all(usable.contains(box.p1) and usable.contains(box.p2)
+                                                     and (keep_out & db.Region(box)).is_empty() for box in jogged)), None)
+        if wires is None:
             raise RouteError(f"{cell.name}: no Metal2 track reaches a pin for {port}")
+        for box in wires:
+            shapes.add("Metal1", (box.left, box.bottom, box.right, box.top), port)
+        pad = wires[-1]
+        shapes.add("pin", (pad.left, pad.bottom, pad.right, pad.top), port)
+
+
+def jog(own, pad, rules):
+    """Metal1 at the least width from the nearest piece of a net to a pad: straight where they face
+    each other, else one bend. Empty where no piece is wide enough to start from."""
+    half = rules["M1_a"] // 2
+    pieces = sorted((box for polygon in own.each()
+                     for box in (piece.bbox() for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids))),
+                    key=lambda box: (apart(box, pad), box.left, box.bottom))
+    for box in pieces:
+        low, high = max(box.left, pad.left) + half, min(box.right, pad.right) - half
+        if low <= high:
+            x = min(max(pad.center().x, low), high)
+            return [db.Box(x - half, min(box.top, pad.top), x + half, max(box.bottom, pad.bottom))]
+        low, high = max(box.bottom, pad.bottom) + half, min(box.top, pad.top) - half
+        if low <= high:
+            y = min(max(pad.center().y, low), high)
+            return [db.Box(min(box.right, pad.right), y - half, max(box.left, pad.left), y + half)]
+        if box.width() >= 2 * half and box.height() >= 2 * half:
+            x, y = pad.center().x, box.center().y
+            x = rules.snap_down(x)
+            y = rules.snap_down(y)
+            near_x = box.center().x
+            return [db.Box(min(near_x, x) - half, y - half, max(near_x, x) + half, y + half),
+                    db.Box(x - half, min(y, pad.center().y) - half, x + half, max(y, pad.center().y) + half)]
+    return []
+
+
+def apart(one, other):
+    """Manhattan distance between two boxes, zero where they touch."""
+    dx = max(0, other.left - one.right, one.left - other.right)
+    dy = max(0, other.bottom - one.top, one.bottom - other.top)
+    return dx + dy

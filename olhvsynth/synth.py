@@ -32,7 +32,7 @@ def synthesise(netlist, template):
         if cell.devices:
             raise ValueError(f"{cell.name}: a tap cell has no devices")
         shapes = draw.Shapes()
-        width = draw.tap(shapes, template)
+        width = draw.tap(shapes, template, cell.name)
     elif kind == "logic":
         placement = place(fold_all(cell, template), cell, template)
         width = template.sites(placement.width) * template.site_width

@@ -15,6 +15,12 @@ BAD = {
     "INV_FLOATING_GATE": (5, "gate net B of MP0 floats"),
     "INV_MISSING_PORT": (2, r"\*.PININFO names B, which is not a port"),
     "INV_SHORT": (5, "MN1 shorts VDD to VSS"),
+    "INV_GATE_ON_VDD": (4, "MN0 gate is on the supply VDD; the router does not strap gates to rails"),
+    "INV_GATE_ON_VSS": (5, "MP0 gate is on the supply VSS; the router does not strap gates to rails"),
+    "DUP_PORT": (2, r"port A is listed twice \(port names ignore case\)"),
+    "DUP_PORT_CASE": (2, r"port a is listed twice \(port names ignore case\)"),
+    "DUP_DEVICE": (5, r"device mn0 is named twice \(first at line 4\)"),
+    "INV_FINGER_NARROW": (4, r"MN0 finger width 0.145 um is below Act_a \(0.15 um\)"),
 }
 
 
@@ -122,4 +128,22 @@ def test_unused_port_names_the_subckt_line(rules, tmp_path):
                     "MN0 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.45u\nMP0 Y A VDD VDD sg13_hv_pmos w=1.8u l=0.4u\n.ENDS\n")
     (tmp_path / "INV.toml").write_text('[function]\nY = "!A"\n')
     with pytest.raises(NetlistError, match=r"INV\.cdl:3\): port B connects to no device"):
+        read(path, rules)
+
+
+def test_finger_at_act_a_is_read(rules):
+    cell = read(CASES / "INV_FINGER_AT_RULE.cdl", rules)
+    assert cell.devices[0].width == rules["Act_a"]
+
+
+def test_finger_width_counts_every_finger(rules, tmp_path):
+    cell = read(write_inverter(tmp_path, "INV", nmos="w=0.3u l=0.45u ng=2"), rules)
+    assert (cell.devices[0].width, cell.devices[0].fingers) == (300, 2)
+    with pytest.raises(NetlistError, match=r"^INV \(.*INV\.cdl:4\): MN0 finger width 0.145 um is below Act_a \(0.15 um\)$"):
+        read(write_inverter(tmp_path, "INV", nmos="w=0.29u l=0.45u ng=2"), rules)
+
+
+def test_repeated_device_name_is_refused(rules, tmp_path):
+    path = write_inverter(tmp_path, "INV", extra="MN0 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.45u\n")
+    with pytest.raises(NetlistError, match=r"INV\.cdl:5\): device MN0 is named twice \(first at line 4\)"):
         read(path, rules)

@@ -1,6 +1,7 @@
+import klayout.db as db
 import pytest
 
-from olhvsynth.route import RouteError, contact_rows, gate_row
+from olhvsynth.route import RouteError, contact_rows, gate_row, jog, node_span, signal_column
 
 
 def test_contacts_fill_a_span_at_the_least_pitch(rules):
@@ -18,3 +19,80 @@ def test_diffusion_too_short_for_a_contact_fails(rules):
 def test_gate_contacts_sit_on_the_lowest_gap_row(template):
     # NMOS row ends at 1.83 um: a contact centred on 2.10 um keeps 0.19 um to it, 1.68 um would not fit
     assert gate_row(template) == 2100
+
+
+# rail side of a signal contact column: the VSS rail's Metal1 ends at 0.15 um, so Metal1 of
+# another net starts at 0.33 um (M1_b) or higher; the end cap M1_c1 is 0.05 um
+
+
+def test_signal_column_keeps_its_end_cap_above_the_limit(template):
+    rows, low, high, side = signal_column([(380, 540)], "n", template, "X")
+    assert (rows, low, high, side) == ([(380, 540)], 330, 590, None)
+
+
+def test_signal_column_turns_the_end_cap_just_past_the_limit(template):
+    rows, low, high, side = signal_column([(375, 535), (715, 875)], "n", template, "X")
+    assert rows == [(375, 535), (715, 875)]
+    assert (low, high, side) == (375, 925, (375, 535))
+
+
+def test_signal_column_drops_a_contact_too_close_for_either_cap(template):
+    rows, low, high, side = signal_column([(325, 485), (665, 825)], "n", template, "X")
+    assert rows == [(665, 825)]
+    assert (low, side) == (615, None)
+
+
+def test_signal_column_with_no_contact_left_names_the_net(template):
+    with pytest.raises(RouteError, match="INVW: net Y .*no contact keeps M1_b"):
+        signal_column([(325, 485)], "n", template, "INVW: net Y on N diffusion at x = 1.1 um")
+
+
+def test_signal_column_at_the_vdd_rail(template):
+    # VDD's Metal1 starts at 5.73 um, so another net ends at 5.55 um or lower
+    assert signal_column([(5340, 5500)], "p", template, "X")[1:] == (5290, 5550, None)
+    assert signal_column([(5345, 5505)], "p", template, "X")[1:] == (5295, 5505, (5345, 5505))
+    assert signal_column([(5055, 5215), (5395, 5555)], "p", template, "X")[0] == [(5055, 5215)]
+
+
+def test_a_narrow_node_grows_a_landing_from_the_rail_side(template):
+    landing = 300
+    assert node_span("n", [(270, 420)], template) == (270, 270 + landing)
+    assert node_span("p", [(5460, 5610)], template) == (5610 - landing, 5610)
+    assert node_span("n", [(270, 570)], template) == (270, 570)
+    assert node_span("n", [(270, 565)], template) == (270, 570)
+    # a shared node takes the overlap of its two fingers
+    assert node_span("n", [(270, 1270), (270, 870)], template) == (270, 870)
+    assert node_span("n", [(270, 870), (270, 1270)], template) == (270, 870)
+
+
+def test_router_errors_name_the_cell_and_the_net(rules):
+    with pytest.raises(RouteError, match=r"^INVW: net Y .*: a 295 nm diffusion cannot hold a contact"):
+        contact_rows(0, 295, rules, "INVW: net Y on N diffusion at x = 1.1 um")
+
+
+def box(left, bottom, right, top):
+    return db.Box(left, bottom, right, top)
+
+
+def test_jog_runs_straight_where_the_net_faces_the_pad(rules):
+    own = db.Region(box(1055, 440, 1215, 700))
+    wires = jog(own, box(1055, 735, 1345, 1365), rules)
+    assert wires == [box(1055, 700, 1215, 735)]
+
+
+def test_jog_runs_sideways_where_the_pad_is_beside_the_net(rules):
+    own = db.Region(box(200, 800, 360, 1300))
+    assert jog(own, box(900, 735, 1190, 1365), rules) == [box(360, 970, 900, 1130)]
+
+
+def test_jog_bends_once_where_neither_faces_the_other(rules):
+    own = db.Region(box(200, 300, 360, 600))
+    wires = jog(own, box(900, 735, 1190, 1365), rules)
+    assert len(wires) == 2
+    assert (db.Region(wires[0]) + db.Region(wires[1]) + own + db.Region(box(900, 735, 1190, 1365))).merged().count() == 1
+    assert all(min(wire.width(), wire.height()) == rules["M1_a"] for wire in wires)
+
+
+def test_jog_gives_up_on_a_piece_narrower_than_a_wire(rules):
+    own = db.Region(box(200, 300, 300, 360))
+    assert jog(own, box(900, 735, 1190, 1365), rules) == []

@@ -1,0 +1,6 @@
+* INV_FINGER_NARROW: an NMOS finger one grid step below Act_a
+.SUBCKT INV_FINGER_NARROW A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_hv_nmos w=0.145u l=0.45u ng=1
+MP0 Y A VDD VDD sg13_hv_pmos w=1.8u l=0.4u ng=1
+.ENDS

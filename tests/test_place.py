@@ -1,0 +1,63 @@
+from olhvsynth.fold import fold_all
+from olhvsynth.netlist import read
+from olhvsynth.place import contact_gap, place
+
+from conftest import CASES
+
+
+def cell(tmp_path, rules, name, devices, function):
+    ports = sorted({word for line in devices for word in line.split()[1:4]} - {"VDD", "VSS", "X"})
+    (tmp_path / f"{name}.cdl").write_text(
+        f".SUBCKT {name} {' '.join(ports)} VDD VSS\n*.PININFO "
+        + " ".join(f"{port}:{'O' if port == 'Y' else 'I'}" for port in ports) + " VDD:B VSS:B\n"
+        + "\n".join(devices) + "\n.ENDS\n")
+    (tmp_path / f"{name}.toml").write_text(f'[function]\nY = "{function}"\n')
+    return read(tmp_path / f"{name}.cdl", rules)
+
+
+def test_contact_gap_widens_below_a_landing(rules):
+    # Cnt_a + 2 Cnt_c = 0.30 um holds a contact; below it the landing keeps Gat_d + Cnt_c (0.14 um)
+    class Finger:
+        def __init__(self, width):
+            self.width = width
+    assert contact_gap(Finger(300), rules) == rules["Cnt_f"] == 110
+    assert contact_gap(Finger(295), rules) == rules["Gat_d"] + rules["Cnt_c"] == 140
+
+
+def test_a_contact_between_a_narrow_and_a_wide_finger_keeps_each_distance(rules, template, tmp_path):
+    # two NMOS in parallel on Y, one of them narrow; the PMOS pair in series shares X without a contact
+    nor = cell(tmp_path, rules, "NOR", [
+        "MN0 Y A VSS VSS sg13_hv_nmos w=0.2u l=0.45u", "MN1 Y B VSS VSS sg13_hv_nmos w=1.2u l=0.45u",
+        "MP0 Y A X VDD sg13_hv_pmos w=2.0u l=0.4u", "MP1 X B VDD VDD sg13_hv_pmos w=2.0u l=0.4u"], "!(A | B)")
+    placement = place(fold_all(nor, template), nor, template)
+    assert placement.breaks == 0
+    first, second = placement.columns
+    strip = next(strip for strip in placement.strips if strip.kind == "n")
+    node = next(node for node in strip.nodes if node.net == "Y")
+    narrow, wide = (first, second) if first.n.finger.width == 200 else (second, first)
+    half = rules["Cnt_a"] // 2
+    near, far = sorted((narrow, wide), key=lambda column: column.x)
+    gaps = {near.gate: node.x - half - (near.x + near.length - near.length // 2),
+            far.gate: (far.x - far.length // 2) - (node.x + half)}
+    assert gaps[narrow.gate] == 140
+    assert gaps[wide.gate] == 110
+    assert far.x - near.x == 450 + 140 + 160 + 110
+
+
+def test_narrow_fingers_widen_the_strip_ends(rules, template):
+    at_rule = read(CASES / "INV_FINGER_AT_RULE.cdl", rules)
+    placement = place(fold_all(at_rule, template), at_rule, template)
+    strip = next(strip for strip in placement.strips if strip.kind == "n")
+    column = placement.columns[0]
+    assert column.x - column.length // 2 - strip.left == 140 + 160 + 70
+
+
+def test_a_column_with_one_narrow_finger_lines_up_its_contacts(rules, template, tmp_path):
+    # a 0.15 um NMOS under a 1.665 um PMOS: both drains of Y sit at one x, so one Metal1 strip joins them
+    inverter = cell(tmp_path, rules, "INVN", ["MN0 Y A VSS VSS sg13_hv_nmos w=0.15u l=0.45u",
+                                              "MP0 Y A VDD VDD sg13_hv_pmos w=1.665u l=0.4u"], "!A")
+    placement = place(fold_all(inverter, template), inverter, template)
+    drains = {strip.kind: node.x for strip in placement.strips for node in strip.nodes if node.net == "Y"}
+    assert drains["n"] == drains["p"]
+    column = placement.columns[0]
+    assert drains["n"] - (column.x + column.length - column.length // 2) == 140 + 80

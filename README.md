@@ -10,7 +10,7 @@ On a fresh machine, from the repository root:
 
 ```
 make          # builds the library: every cell's GDS into build/gds, and the LEF into lef/
-make check    # runs the tests: venv, cells, signoff run, the project's tests, and the open items
+make check    # runs the tests: venv, cells, signoff run, the layout cases, the project's tests, and the open items
 ```
 
 `make` creates a Python 3.12 virtual environment in `.venv` with uv and the versions pinned in `requirements.txt` (generated from `requirements.in` by `make requirements`), then installs `ihp-gdsfactory==2.0.1` without its dependencies. Install uv into that interpreter first if it is missing (`/root/.pyenv/versions/3.12.1/bin/python -m pip install uv`). `PDK_ROOT` must point at the folder that holds `ihp-sg13g2` (default `/opt/pdk`).
@@ -24,6 +24,8 @@ Drawing goes through gdsfactory with the layer table of ihp-gdsfactory (`layers.
 ## Sign-off
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `make check` runs `signoff run signoff/olhv.toml` on what it has just built. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make check` prints at the end. That list also holds a row for every cell, fault, study and view of the specification that is not built yet.
+
+The layout cases are judged apart from the library. `make cases` builds every netlist of `tests/cases/layout/` with TAP into `build/cases/`, and writes the arrays of `tests/cases/arrays/` (TAP_STAGGER, two TAPs of neighbouring rows one site apart) from those cells. `make signoff-cases` runs `signoff run signoff/cases.toml` on the drawn checks only (lock, drc, abutment, lvs, pex and lef), because the cases have no Verilog, Liberty or routed block. Such a run ends in SIGNOFF PARTIAL when everything passed and in SIGNOFF FAIL otherwise, which stops `make check`. Most of the inverter cases are written by `tests/cases/layout/generate.py`, and `tests/test_layout_cases.py` checks that they are still its output and that `signoff/cases.toml` lists every case.
 
 `signoff/olhv.limits.toml` is an unchanged copy of the locked limits, which set the kit and the corners. It is never edited here, and `signoff lock` compares it with the lock.
 
