@@ -234,3 +234,87 @@ say whether a case can happen, not what the final cells will do.
      - The leakage bench runs with CLK stopped high at the three corners and at ff, 3.6 V, 125 C, and either a
        keeper holds or the datasheet states a longest CLK-high time.
      - ``project:bench:domcarry_leakage``
+
+Review of the first landing
+---------------------------
+
+Review runs on cells of other widths and shapes than INV_X1 and TAP found layouts that break the kit's
+rules and netlists that built when they should not. Each case below is now a test. The layout cases
+(``tests/cases/layout/``, ``tests/cases/arrays/``) are built by ``make cases`` and judged by
+``signoff run signoff/cases.toml --only lock,drc,abutment,lvs,pex,lef`` in ``make check``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 30 7 30 27
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR16
+     - Signal Metal1 too close to a rail
+     - Inverters with (Wn, Wp) = (0.985, 0.54), (1.44, 0.335) and (0.30, 0.50) um failed M1.b (0.18 um): Y's
+       contact column kept its 0.05 um end cap below the lowest contact and ended 0.14 um above the VSS rail,
+       or as close below the VDD rail. Built from the committed code of 9059598, the case set fails the same
+       way on 15 of its inverters.
+     - high
+     - A signal net's Metal1 keeps ``M1_b`` from the rail edge. The rail-side contact takes its ``M1_c1`` end
+       caps sideways where the usual cap would come closer, and a contact that is closer still is left out.
+     - 30 generated inverters at every contact-count step and a grid step either side, for both types, with
+       ``Act_a`` and the full rows, and the three review cases, in ``signoff/cases.toml``;
+       ``tests/test_route.py`` (end cap at, just past and well past the limit, at both rails, and no contact
+       left)
+   * - DR17
+     - Fingers below 0.30 um could not be drawn
+     - A 0.185 um finger stopped the build with "a 185 nm diffusion cannot hold a contact", naming neither
+       cell nor device. DOMCARRY_X1's keeper and DFFR_X1's feedback stages need such widths.
+     - medium
+     - Below ``Cnt_a`` + 2 ``Cnt_c`` the diffusion widens to a contact landing from the rail side, and the
+       contact sits ``Gat_d`` + ``Cnt_c`` from the gate, as the kit's own narrow devices do. A column takes the
+       larger distance on both types so that its N and P contacts of one net line up (a 0.15 um NMOS under a
+       1.665 um PMOS otherwise put Y at two positions). The reader refuses a finger one grid step below
+       ``Act_a``, and every router error names the cell and the net or device.
+     - inverter cases at 0.15, 0.155, 0.20, 0.25 and 0.295 um of both types in ``signoff/cases.toml``;
+       ``tests/test_place.py`` (distances beside a narrow and a wide finger, aligned contacts);
+       ``tests/test_netlist.py`` (0.145 um refused, 0.15 um read, ``ng=2`` at 0.30 and 0.29 um)
+   * - DR18
+     - TAP's pSD window left slivers beside a staggered TAP
+     - A TAP beside the TAP of the next row, mirrored about the shared VDD rail and one site over, left pSD
+       0.12 um wide (pSD.a asks for 0.31 um) at x 1.14 to 1.26 um, y 5.75 to 6.01 um. The window ran through
+       the whole pSD band, so any offset between 0.36 and 0.67 um failed. The abutment sampler of the
+       library's run never drew that pair.
+     - high
+     - The window ends ``pSD_d1`` past the N+ tie, unless a strip narrower than ``pSD_a`` would remain. The
+       GDS writer also wrote each merged shape by its hull, which would have filled the window of the pSD
+       ring that this leaves; a shape with a hole is now written in pieces.
+     - TAP_STAGGER (the pair itself, as an array cell) in ``signoff/cases.toml``, which fails pSD.a on the
+       old TAP; ``tests/test_draw.py`` (window bounds, a strip at and one grid step below ``pSD_a``, the
+       written GDS keeps the tie out of pSD)
+   * - DR19
+     - A gate on a supply built without error
+     - ``MN0 Y VDD VSS VSS sg13_hv_nmos w=1.3u l=0.45u`` built. The gate contact was never joined to the rail,
+       so LVS saw a floating gate, M1.d failed on the stub and the stub went into VDD's LEF pin.
+     - medium
+     - The reader refuses a gate on VDD or VSS with the cell, device and line, until the router can strap a
+       gate to its rail (TIEHI and TIELO will need that).
+     - ``tests/cases/INV_GATE_ON_VDD`` and ``INV_GATE_ON_VSS`` in ``tests/test_netlist.py``
+   * - DR20
+     - A pin that needed a jog stopped the build
+     - A cell whose output is one NMOS drain of 0.60 um stopped with "no Metal2 track reaches a pin for Y",
+       because its Metal1 (0.44 to 0.70 um) lies between the two pin rows that the rails allow and the pin
+       step only took a pad that already overlapped the net.
+     - low
+     - Where no pad overlaps the net, the pin step draws a Metal1 jog at ``M1_a`` to the nearest pad that
+       keeps ``M1_b`` from every other net: straight where the two face each other, else with one bend.
+     - ODN_X1 (open-drain pull-down, 0.60 um) in ``signoff/cases.toml``; ``tests/test_route.py`` (straight,
+       sideways, bent, and a piece too narrow to start from)
+   * - DR21
+     - Names used twice were accepted
+     - ``.SUBCKT DUP A A Y VDD VSS`` built, with two identical PIN statements in its LEF. A device name used
+       twice was only stopped later by the router.
+     - low
+     - The reader refuses a port named twice (ignoring case, as signoff compares ports) and a device named
+       twice (ignoring case, as SPICE does), with the cell and line.
+     - ``tests/cases/DUP_PORT``, ``DUP_PORT_CASE`` and ``DUP_DEVICE`` in ``tests/test_netlist.py``

@@ -242,10 +242,7 @@ def jog(own, pad, rules):
             y = min(max(pad.center().y, low), high)
             return [db.Box(min(box.right, pad.right), y - half, max(box.left, pad.left), y + half)]
         if box.width() >= 2 * half and box.height() >= 2 * half:
-            x, y = pad.center().x, box.center().y
-            x = rules.snap_down(x)
-            y = rules.snap_down(y)
-            near_x = box.center().x
+            near_x, y, x = (rules.snap_down(value) for value in (box.center().x, box.center().y, pad.center().x))
             return [db.Box(min(near_x, x) - half, y - half, max(near_x, x) + half, y + half),
                     db.Box(x - half, min(y, pad.center().y) - half, x + half, max(y, pad.center().y) + half)]
     return []

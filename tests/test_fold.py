@@ -43,3 +43,10 @@ def test_netlist_finger_count_is_kept_when_larger(template):
 def test_fingers_alternate_so_neighbours_share(template):
     fingers = fold(device("p", 8000), template)
     assert [(finger.source, finger.drain) for finger in fingers] == [("VDD", "Y"), ("Y", "VDD")] * 2
+
+
+@pytest.mark.xfail(strict=True, reason="known miss: equal fingers snapped up overshoot 1% on small devices split by ng")
+def test_small_device_in_fingers_stays_within_the_lvs_tolerance(template):
+    # 0.305 um in two fingers: 152.5 nm each snaps up to 155 nm, so 0.310 um is drawn, 1.6% over
+    fingers = fold(device("n", 305, fingers=2), template)
+    assert drawn(fingers) <= 305 * 1.01

@@ -36,8 +36,14 @@ Every number below is computed by `olhvsynth/template.py` from the kit's rule ta
 | Uncontacted gate pitch | 0.70 um | longest gate in the column + `Gat_b1` |
 | Side margin of diffusion | 0.105 um | `Act_b` / 2 |
 | Pins | Metal1 under a Metal2 track, 0.29 um wide, crossing 2 Metal1 track rows | a Via1 landing: `V1_a` + 2 `V1_c1` wide, `V1_a` + 2 `V1_c` high |
+| Pin jog | Metal1 at 0.16 um from the net to the nearest clear pad, where no pad overlaps the net | `M1_a` wide, `M1_b` from every other net |
+| Signal Metal1 at a rail | from y = 0.33 um up over NMOS, up to y = 5.55 um over PMOS | `M1_b` from the rail edge; the rail-side contact takes its `M1_c1` end caps sideways where the usual cap would come closer, and one closer still is left out |
+| Narrowest finger | 0.15 um | `Act_a`; the reader refuses a finger one grid step below it |
+| Narrow finger contacts | below 0.30 um, the diffusion widens to a 0.30 um landing from the rail side, and the contact sits 0.14 um from the gate | `Cnt_a` + 2 `Cnt_c`; `Gat_d` + `Cnt_c` instead of `Cnt_f`, as the kit's own narrow devices are drawn |
 
 The cells drawn so far fill every contact position of a source or drain node. The track count assumes one contact row per node, supply contacts at the rail side and all others at the gap side, and that is the policy wherever a cell needs Metal1 rows over its diffusion.
+
+A column with a narrow finger of either type keeps 0.14 um from the gate to its contacts on both types, so the N and P contacts of one net stay at one x.
 
 A column's pitch uses the longest gate in it, whichever type that is, and never assumes that the NMOS rule is the larger. Where P and N share a column, the GatPoly line narrows from the NMOS to the PMOS length in the gap, `Gat_d` below the PMOS diffusion.
 
@@ -62,12 +68,23 @@ Row cells have no ties. `TAP` (4 sites, 1.92 um) holds an N+ tie in the NWell on
 | Item | Value | Rule |
 |---|---|---|
 | N+ tie | x = 0.81 to 1.11 um, y = 3.07 to 5.61 um | `NW_e1` from every NWell edge, so the cell is 2 `NW_e1` + 0.30 um wide, rounded up to sites |
-| pSD window around the N+ tie | 0.03 um each side | `pSD_d1` |
+| pSD window around the N+ tie | 0.03 um past the tie on every side, y = 3.04 to 5.64 um, leaving 0.37 um of pSD at each end of the band | `pSD_d1`; the window runs to the band's edge only where a strip narrower than `pSD_a` would remain |
 | P+ tie | y = 0.20 to 1.83 um | `NW_f1` from the NWell; `TGO_a` inside the ThickGateOx overhang |
 | pSD over the P+ tie | 0.03 um around it, from y = 0.155 um | `pSD_c1`; `pSD_b` / 2 from its mirror in the flipped row and `pSD_j1` from NMOS gates there |
 | Tap distance | TAP at both row ends and at most every 37.92 um (start to start) | 2 x min(`LU_a`, `LU_b`) - the TAP width, down to whole sites |
 
-A TAP at a row end also gives ThickGateOx its `TGO_a` extension past the last diffusion.
+A TAP at a row end also gives ThickGateOx its `TGO_a` extension past the last diffusion. Because the window closes inside the band, the pSD of a TAP and of the mirrored TAP in the next row merge whatever their offset, and staggered taps in a block leave no sliver.
+
+## Netlist rules
+
+Besides the unknown devices, off-grid sizes, short lengths, floating gates, missing ports and direct VDD to VSS shorts that it has always refused, the reader refuses the following, each with the cell, the device where there is one, and the file and line:
+
+| Netlist | Why |
+|---|---|
+| a gate on VDD or VSS | the router does not strap a gate to a rail yet, so the gate would float in the layout |
+| a port named twice, ignoring case | signoff compares ports ignoring case, and the LEF would hold two identical pins |
+| a device named twice, ignoring case | SPICE takes `MN0` and `mn0` as one instance |
+| a finger (width over `ng`) narrower than `Act_a` | no legal diffusion is that narrow |
 
 ## Cells
 
@@ -106,9 +123,24 @@ DOMCARRY_X1 precharges while CLK is low (`precharge = "!CLK"`) and evaluates whi
 
 For every arc, the characteriser writes a `when` arc for each sensitising side state, for unate cells too, and a default arc with the slowest of them. Minimum-delay analysis then sees the fastest state and maximum-delay analysis the slowest. In MAJ3_X1, A to Y is sensitised by B = 1, C = 0 and by B = 0, C = 1, which use different stacks. FA_X1's carry and sum are the same.
 
+## Layout cases
+
+Apart from the library, `make check` builds and judges a fixed set of layout cases with `signoff run signoff/cases.toml --only lock,drc,abutment,lvs,pex,lef`. The cases have no Verilog, Liberty or block, so the other checks do not apply to them and the run ends in SIGNOFF PARTIAL when everything passed.
+
+| Case | What it holds |
+|---|---|
+| 30 inverters `INVW_Nnnnn_Pnnnn` | one finger each, at every width where the contact count changes (0.30 + 0.34 k um) and a grid step either side, at `Act_a` and one step above it, at 0.20 and 0.25 um, and at the full rows, for both types; and the three widths of DR16 |
+| ODN_X1 | an open-drain NMOS of 0.60 um whose only Metal1 lies between the pin rows, so its pin needs a jog |
+| TAP | the library's TAP |
+| TAP_STAGGER | TAP and the TAP of the next row, mirrored about the shared VDD rail and one site over, as an array cell |
+
+The inverters are written by `tests/cases/layout/generate.py`. In the run on commit 4e117fb (`make cases signoff-cases` on an 8-core machine), all 33 cells passed drc, lvs, pex and lef, and abutment laid 500 of 2,080 side-by-side junctions without a violation.
+
 ## Limits of the checks
 
-LVS compares widths within 1%. A finger width rounded down by one 5 nm grid step loses less than 5 nm over a whole 1.56 or 2.54 um row (0.20% to 0.32%), which LVS cannot see. The fold's own tests (`tests/test_fold.py`) catch that case: the drawn total must be at least the netlist width and below it plus one grid step a finger, including a device one grid step past a fold boundary.
+Signoff's abutment check lays a sample of the side-by-side and row-to-row pairs, which is the same in every run but depends on the cell list. A pair that must always be judged is therefore drawn as an array cell of its own, as TAP_STAGGER is.
+
+LVS compares widths within 1%. A finger width rounded down by one 5 nm grid step loses less than 5 nm over a whole 1.56 or 2.54 um row (0.20% to 0.32%), which LVS cannot see. The fold's own tests (`tests/test_fold.py`) catch that case: the drawn total must be at least the netlist width and below it plus one grid step a finger, including a device one grid step past a fold boundary. The other direction is a known miss of the fold: equal fingers snapped up can overshoot by more than 1% on a small device split by `ng`. A 0.305 um NMOS with `ng=2` is drawn as two 0.155 um fingers, 1.6% wide, which LVS would refuse. The case stands in `tests/test_fold.py` as an expected failure until the fold draws fingers that differ by a grid step. No cell of the library is affected, because the router does not build a device in several fingers yet.
 
 ## Deliverables
 
