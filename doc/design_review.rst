@@ -306,10 +306,12 @@ rules and netlists that built when they should not. Each case below is now a tes
        because its Metal1 (0.44 to 0.70 um) lies between the two pin rows that the rails allow and the pin
        step only took a pad that already overlapped the net.
      - low
-     - Where no pad overlaps the net, the pin step draws a Metal1 jog at ``M1_a`` to the nearest pad that
-       keeps ``M1_b`` from every other net: straight where the two face each other, else with one bend.
+     - Where no pad overlaps the net, the pin step draws a Metal1 jog to the nearest pad that keeps ``M1_b``
+       from every other net: straight across the whole overlap where the two face each other, else with one
+       bend at ``M1_a``. A jog that would add a Metal1 notch below ``M1_b`` is refused (a leg only ``M1_a``
+       wide beside a gate contact left a 0.17 um notch in a probe run).
      - ODN_X1 (open-drain pull-down, 0.60 um) in ``signoff/cases.toml``; ``tests/test_route.py`` (straight,
-       sideways, bent, and a piece too narrow to start from)
+       sideways, bent, the notch case, and a piece too narrow to start from)
    * - DR21
      - Names used twice were accepted
      - ``.SUBCKT DUP A A Y VDD VSS`` built, with two identical PIN statements in its LEF. A device name used
@@ -318,3 +320,17 @@ rules and netlists that built when they should not. Each case below is now a tes
      - The reader refuses a port named twice (ignoring case, as signoff compares ports) and a device named
        twice (ignoring case, as SPICE does), with the cell and line.
      - ``tests/cases/DUP_PORT``, ``DUP_PORT_CASE`` and ``DUP_DEVICE`` in ``tests/test_netlist.py``
+   * - DR22
+     - Diffusion step between fingers of unequal width
+     - Two inverters sharing VSS, with a 0.15 um and a 1.56 um NMOS, failed Act.c (0.23 um drain/source
+       extension) once the narrow fingers of DR17 were drawn: the wider finger's diffusion ended at the
+       shared contact, 0.19 um past its gate. Before that, the wider finger's box ran 25 nm under the next
+       gate. No earlier cell had unequal neighbours on one strip.
+     - medium
+     - A wider finger runs on to ``Gat_d`` short of its neighbour's gate, and placement leaves at least
+       ``Act_c`` + ``Gat_d`` between two gates whose fingers differ in width, also at an uncontacted series
+       node, where ``Gat_b1`` alone would leave 0.18 um.
+     - DUAL_N0150_N1560_P2540_P0150, DUAL_N0200_N0640_P0300_P0295 and DUAL_N1560_N1560_P0150_P0155 in
+       ``signoff/cases.toml``; ``tests/test_place.py`` (series gap with equal and unequal fingers in both
+       orders); ``tests/test_route.py`` (where a finger ends beside a wider and a narrower neighbour, NMOS and
+       PMOS)

@@ -47,6 +47,7 @@ class Strip:
     right: int
     sides: tuple
     nodes: tuple
+    gates: tuple        # (left, right) gate edges of each side, nm
 
 
 @dataclasses.dataclass
@@ -161,6 +162,12 @@ def end_reach(column, rules):
     return column_gap(column, rules) + rules["Cnt_a"] + rules["Cnt_c"]
 
 
+def step_space(rules):
+    """Gates either side of a step in diffusion width: the wider finger keeps Act_c past its gate
+    and ends Gat_d before the narrower finger's gate."""
+    return rules["Act_c"] + rules["Gat_d"]
+
+
 def lay_out(columns, degree, template):
     """Set the gate centres from the left edge and return the width up to the right margin."""
     rules = template.rules
@@ -174,6 +181,8 @@ def lay_out(columns, degree, template):
             if shares(left, right):
                 contacted = column_gap(previous, rules) + rules["Cnt_a"] + column_gap(column, rules)
                 space = max(space, rules["Gat_b1"] if series(left.right, degree) else contacted)
+                if left.finger.width != right.finger.width:
+                    space = max(space, step_space(rules))
             elif left and right:
                 space = max(space, end_reach(previous, rules) + rules["Act_b"] + end_reach(column, rules))
             elif left:
@@ -219,4 +228,5 @@ def strip(kind, run, degree, rules):
         nodes.append(Node(kind, middle, side_a.right, contacted))
     nodes.append(Node(kind, right_x, last_side.right, True))
     edge = half + rules["Cnt_c"]
-    return Strip(kind, left_x - edge, right_x + edge, tuple(side for _, side in run), tuple(nodes))
+    gates = tuple((column.x - column.length // 2, column.x + column.length - column.length // 2) for column, _ in run)
+    return Strip(kind, left_x - edge, right_x + edge, tuple(side for _, side in run), tuple(nodes), gates)

@@ -68,6 +68,18 @@ def node_span(kind, around, template):
     return bottom, top
 
 
+def meeting(span, neighbour, node_x, clear_x):
+    """Where a finger's diffusion ends towards a neighbour on the same strip.
+
+    A finger no wider than its neighbour meets it at the node, and the neighbour covers the rest. A
+    wider one runs on to Gat_d short of the neighbour's gate, which keeps Act_c past its own gate
+    because placement leaves Act_c + Gat_d between the two.
+    """
+    if neighbour[0] <= span[0] and span[1] <= neighbour[1]:
+        return node_x
+    return clear_x
+
+
 def signal_column(rows, kind, template, what):
     """The contacts and Metal1 y range of a signal node, clear of the rail by M1_b.
 
@@ -120,15 +132,21 @@ def route(cell, placement, template, width):
 
     rails(shapes, template, width)
 
-    # diffusion: each finger between its nodes, and a landing around every contact
+    # diffusion: each finger towards its neighbours, and a landing around every contact
     terminals = {}
     reach = half_contact + rules["Cnt_c"]
     for strip in placement.strips:
         spans = [finger_span(side, template) for side in strip.sides]
         last = len(spans) - 1
         for index, span in enumerate(spans):
-            left = strip.nodes[index].x - (reach if index == 0 else 0)
-            right = strip.nodes[index + 1].x + (reach if index == last else 0)
+            if index == 0:
+                left = strip.nodes[0].x - reach
+            else:
+                left = meeting(span, spans[index - 1], strip.nodes[index].x, strip.gates[index - 1][1] + rules["Gat_d"])
+            if index == last:
+                right = strip.nodes[-1].x + reach
+            else:
+                right = meeting(span, spans[index + 1], strip.nodes[index + 1].x, strip.gates[index + 1][0] - rules["Gat_d"])
             shapes.add("Activ", (left, span[0], right, span[1]))
         for index, node in enumerate(strip.nodes):
             if not node.contacted:
@@ -214,9 +232,11 @@ def add_pins(cell, shapes, template, width):
                 pads.append(pad)
         wires = next(([pad] for pad in pads if not (own & db.Region(pad)).is_empty()), None)
         if wires is None:
+            notches = own.notch_check(space).count()
             wires = next((jogged for jogged in (jog(own, pad, rules) + [pad] for pad in pads)
                           if len(jogged) > 1 and all(usable.contains(box.p1) and usable.contains(box.p2)
-                                                     and (keep_out & db.Region(box)).is_empty() for box in jogged)), None)
+                                                     and (keep_out & db.Region(box)).is_empty() for box in jogged)
+                          and (own + db.Region(jogged)).merged().notch_check(space).count() <= notches), None)
         if wires is None:
             raise RouteError(f"{cell.name}: no Metal2 track reaches a pin for {port}")
         for box in wires:
@@ -233,14 +253,13 @@ def jog(own, pad, rules):
                      for box in (piece.bbox() for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids))),
                     key=lambda box: (apart(box, pad), box.left, box.bottom))
     for box in pieces:
-        low, high = max(box.left, pad.left) + half, min(box.right, pad.right) - half
-        if low <= high:
-            x = min(max(pad.center().x, low), high)
-            return [db.Box(x - half, min(box.top, pad.top), x + half, max(box.bottom, pad.bottom))]
-        low, high = max(box.bottom, pad.bottom) + half, min(box.top, pad.top) - half
-        if low <= high:
-            y = min(max(pad.center().y, low), high)
-            return [db.Box(min(box.right, pad.right), y - half, max(box.left, pad.left), y + half)]
+        # straight legs span the whole overlap, so they leave no notch beside the pad
+        low, high = max(box.left, pad.left), min(box.right, pad.right)
+        if high - low >= 2 * half:
+            return [db.Box(low, min(box.top, pad.top), high, max(box.bottom, pad.bottom))]
+        low, high = max(box.bottom, pad.bottom), min(box.top, pad.top)
+        if high - low >= 2 * half:
+            return [db.Box(min(box.right, pad.right), low, max(box.left, pad.left), high)]
         if box.width() >= 2 * half and box.height() >= 2 * half:
             near_x, y, x = (rules.snap_down(value) for value in (box.center().x, box.center().y, pad.center().x))
             return [db.Box(min(near_x, x) - half, y - half, max(near_x, x) + half, y + half),

@@ -57,6 +57,7 @@ def synthesise(netlist, template):
 def place_shifted(placement, shift):
     """The placement moved right by shift nm, so the cell's spare width is split between its sides."""
     strips = [dataclasses.replace(strip, left=strip.left + shift, right=strip.right + shift,
-                                  nodes=tuple(dataclasses.replace(node, x=node.x + shift) for node in strip.nodes))
+                                  nodes=tuple(dataclasses.replace(node, x=node.x + shift) for node in strip.nodes),
+                                  gates=tuple((left + shift, right + shift) for left, right in strip.gates))
               for strip in placement.strips]
     return dataclasses.replace(placement, strips=strips)

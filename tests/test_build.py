@@ -7,6 +7,7 @@ import pytest
 from olhvsynth.fold import fold_all
 from olhvsynth.netlist import read
 from olhvsynth.place import place
+from olhvsynth.route import RouteError
 from olhvsynth.synth import synthesise
 
 from conftest import CASES, ROOT
@@ -102,3 +103,17 @@ def test_device_order_in_the_netlist_does_not_change_the_placement(rules, templa
         orders.append(([column.gate for column in placement.columns], placement.breaks, placement.width))
     assert orders[0] == orders[1]
     assert orders[0][1] == 0
+
+
+@pytest.mark.xfail(strict=True, raises=RouteError,
+                   reason="known miss: with two contact columns beside them, A and B compete for one free Metal2 track")
+@pytest.mark.parametrize("widths", [(295, 300, 150, 2540), (640, 155, 2000, 250)])
+def test_two_inverters_side_by_side_get_their_pins(template, tmp_path, widths):
+    first, second, third, fourth = (f"{width / 1000:g}u" for width in widths)
+    (tmp_path / "DUAL.cdl").write_text(
+        ".SUBCKT DUAL A B Y1 Y2 VDD VSS\n*.PININFO A:I B:I Y1:O Y2:O VDD:B VSS:B\n"
+        f"MN0 Y1 A VSS VSS sg13_hv_nmos w={first} l=0.45u\nMN1 Y2 B VSS VSS sg13_hv_nmos w={second} l=0.45u\n"
+        f"MP0 Y1 A VDD VDD sg13_hv_pmos w={third} l=0.4u\nMP1 Y2 B VDD VDD sg13_hv_pmos w={fourth} l=0.4u\n.ENDS\n")
+    (tmp_path / "DUAL.toml").write_text('[function]\nY1 = "!A"\nY2 = "!B"\n')
+    built = synthesise(tmp_path / "DUAL.cdl", template)
+    assert sorted(net for _, net in built.shapes.boxes["pin"]) == ["A", "B", "VDD", "VSS", "Y1", "Y2"]

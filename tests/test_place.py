@@ -6,7 +6,7 @@ from conftest import CASES
 
 
 def cell(tmp_path, rules, name, devices, function):
-    ports = sorted({word for line in devices for word in line.split()[1:4]} - {"VDD", "VSS", "X"})
+    ports = sorted({word for line in devices for word in line.split()[1:4]} - {"VDD", "VSS", "X", "Z"})
     (tmp_path / f"{name}.cdl").write_text(
         f".SUBCKT {name} {' '.join(ports)} VDD VSS\n*.PININFO "
         + " ".join(f"{port}:{'O' if port == 'Y' else 'I'}" for port in ports) + " VDD:B VSS:B\n"
@@ -61,3 +61,21 @@ def test_a_column_with_one_narrow_finger_lines_up_its_contacts(rules, template, 
     assert drains["n"] == drains["p"]
     column = placement.columns[0]
     assert drains["n"] - (column.x + column.length - column.length // 2) == 140 + 80
+
+
+def series_space(rules, template, tmp_path, first, second):
+    # series stacks of A and B on both types, so only the uncontacted X and Z set the gap
+    stack = cell(tmp_path, rules, "STACK", [
+        f"MN0 Y A X VSS sg13_hv_nmos w={first}u l=0.45u", f"MN1 X B VSS VSS sg13_hv_nmos w={second}u l=0.45u",
+        "MP0 Y A Z VDD sg13_hv_pmos w=1.0u l=0.4u", "MP1 Z B VDD VDD sg13_hv_pmos w=1.0u l=0.4u"], "!(A & B)")
+    placement = place(fold_all(stack, template), stack, template)
+    left, right = placement.columns
+    return (right.x - right.length // 2) - (left.x + left.length - left.length // 2)
+
+
+def test_a_series_node_between_unequal_fingers_leaves_room_for_the_step(rules, template, tmp_path):
+    # the wider finger keeps Act_c (0.23 um) past its gate and ends Gat_d (0.07 um) before the other one
+    assert series_space(rules, template, tmp_path, 1.2, 1.2) == rules["Gat_b1"] == 250
+    assert series_space(rules, template, tmp_path, 1.2, 1.195) == rules["Act_c"] + rules["Gat_d"] == 300
+    assert series_space(rules, template, tmp_path, 0.2, 1.2) == 300
+    assert series_space(rules, template, tmp_path, 1.2, 0.2) == 300

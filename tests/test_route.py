@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from olhvsynth.route import RouteError, contact_rows, gate_row, jog, node_span, signal_column
+from olhvsynth.route import RouteError, contact_rows, gate_row, jog, meeting, node_span, signal_column
 
 
 def test_contacts_fill_a_span_at_the_least_pitch(rules):
@@ -82,7 +82,17 @@ def test_jog_runs_straight_where_the_net_faces_the_pad(rules):
 
 def test_jog_runs_sideways_where_the_pad_is_beside_the_net(rules):
     own = db.Region(box(200, 800, 360, 1300))
-    assert jog(own, box(900, 735, 1190, 1365), rules) == [box(360, 970, 900, 1130)]
+    assert jog(own, box(900, 735, 1190, 1365), rules) == [box(360, 800, 900, 1300)]
+
+
+def test_jog_leaves_no_notch_beside_the_pad(rules):
+    # a gate contact's Metal1 beside a pad that starts 25 nm higher: a leg only M1_a wide, centred,
+    # left a 0.17 um notch between the contact and the pad, against M1_b 0.18
+    own = db.Region(box(725, 1970, 885, 2230))
+    pad = box(1055, 1995, 1345, 2625)
+    wires = jog(own, pad, rules)
+    assert wires == [box(885, 1995, 1055, 2230)]
+    assert (own + db.Region(wires[0]) + db.Region(pad)).merged().notch_check(rules["M1_b"]).is_empty()
 
 
 def test_jog_bends_once_where_neither_faces_the_other(rules):
@@ -96,3 +106,15 @@ def test_jog_bends_once_where_neither_faces_the_other(rules):
 def test_jog_gives_up_on_a_piece_narrower_than_a_wire(rules):
     own = db.Region(box(200, 300, 300, 360))
     assert jog(own, box(900, 735, 1190, 1365), rules) == []
+
+
+def test_a_finger_meets_a_wider_neighbour_at_the_node(rules):
+    assert meeting((270, 870), (270, 1470), 1000, 1300) == 1000
+    assert meeting((270, 870), (270, 870), 1000, 1300) == 1000
+
+
+def test_a_wider_finger_runs_on_to_the_neighbours_gate(rules):
+    assert meeting((270, 1470), (270, 870), 1000, 1300) == 1300
+    # PMOS fingers hang from the VDD side
+    assert meeting((4610, 5610), (5010, 5610), 1000, 1300) == 1300
+    assert meeting((5010, 5610), (4610, 5610), 1000, 1300) == 1000

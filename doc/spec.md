@@ -39,6 +39,7 @@ Every number below is computed by `olhvsynth/template.py` from the kit's rule ta
 | Pin jog | Metal1 at 0.16 um from the net to the nearest clear pad, where no pad overlaps the net | `M1_a` wide, `M1_b` from every other net |
 | Signal Metal1 at a rail | from y = 0.33 um up over NMOS, up to y = 5.55 um over PMOS | `M1_b` from the rail edge; the rail-side contact takes its `M1_c1` end caps sideways where the usual cap would come closer, and one closer still is left out |
 | Narrowest finger | 0.15 um | `Act_a`; the reader refuses a finger one grid step below it |
+| Diffusion step | where neighbouring fingers differ in width, at least 0.30 um between their gates; the wider finger's diffusion ends 0.07 um short of the other gate | `Act_c` past the wider finger's gate plus `Gat_d` |
 | Narrow finger contacts | below 0.30 um, the diffusion widens to a 0.30 um landing from the rail side, and the contact sits 0.14 um from the gate | `Cnt_a` + 2 `Cnt_c`; `Gat_d` + `Cnt_c` instead of `Cnt_f`, as the kit's own narrow devices are drawn |
 
 The cells drawn so far fill every contact position of a source or drain node. The track count assumes one contact row per node, supply contacts at the rail side and all others at the gap side, and that is the policy wherever a cell needs Metal1 rows over its diffusion.
@@ -130,6 +131,7 @@ Apart from the library, `make check` builds and judges a fixed set of layout cas
 | Case | What it holds |
 |---|---|
 | 30 inverters `INVW_Nnnnn_Pnnnn` | one finger each, at every width where the contact count changes (0.30 + 0.34 k um) and a grid step either side, at `Act_a` and one step above it, at 0.20 and 0.25 um, and at the full rows, for both types; and the three widths of DR16 |
+| 3 cells `DUAL_Nnnnn_Nnnnn_Pnnnn_Pnnnn` | two inverters sharing their VSS and VDD contacts, with fingers of unequal width (narrow, wide and equal) either side of the shared nodes |
 | ODN_X1 | an open-drain NMOS of 0.60 um whose only Metal1 lies between the pin rows, so its pin needs a jog |
 | TAP | the library's TAP |
 | TAP_STAGGER | TAP and the TAP of the next row, mirrored about the shared VDD rail and one site over, as an array cell |
@@ -141,6 +143,8 @@ The inverters are written by `tests/cases/layout/generate.py`. In the CI run on 
 Signoff's abutment check lays a sample of the side-by-side and row-to-row pairs, which is the same in every run but depends on the cell list. A pair that must always be judged is therefore drawn as an array cell of its own, as TAP_STAGGER is.
 
 LVS compares widths within 1%. A finger width rounded down by one 5 nm grid step loses less than 5 nm over a whole 1.56 or 2.54 um row (0.20% to 0.32%), which LVS cannot see. The fold's own tests (`tests/test_fold.py`) catch that case: the drawn total must be at least the netlist width and below it plus one grid step a finger, including a device one grid step past a fold boundary. The other direction is a known miss of the fold: equal fingers snapped up can overshoot by more than 1% on a small device split by `ng`. A 0.305 um NMOS with `ng=2` is drawn as two 0.155 um fingers, 1.6% wide, which LVS would refuse. The case stands in `tests/test_fold.py` as an expected failure until the fold draws fingers that differ by a grid step. No cell of the library is affected, because the router does not build a device in several fingers yet.
+
+A second known miss is pin access in narrow cells. Two inverters side by side with (Wn, Wp) = (0.295, 0.15) and (0.30, 2.54) um, or (0.64, 2.00) and (0.155, 0.25) um, fit 5 sites, but the Metal2 tracks beside their output contact columns are too close to those columns, so A and B compete for the one free track and the build stops with "no Metal2 track reaches a pin for B". Both stand in `tests/test_build.py` as expected failures until the router can widen a cell or reach a pin another way.
 
 ## Deliverables
 
