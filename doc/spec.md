@@ -136,7 +136,7 @@ Apart from the library, `make check` builds and judges a fixed set of layout cas
 | TAP | the library's TAP |
 | TAP_STAGGER | TAP and the TAP of the next row, mirrored about the shared VDD rail and one site over, as an array cell |
 
-The inverters are written by `tests/cases/layout/generate.py`. In the CI run on commit 38fdcca (`bash .ci/run`, which runs `make check`), all 33 cells passed drc, lvs, pex and lef, and abutment laid 500 of 2,080 side-by-side junctions without a violation.
+The inverters are written by `tests/cases/layout/generate.py`. In the CI run on commit 56d588f (`bash .ci/run`, which runs `make check`), all 36 cells passed drc, lvs, pex and lef, and abutment laid 500 of 2,485 side-by-side junctions without a violation.
 
 ## Limits of the checks
 
@@ -195,16 +195,16 @@ A second known miss is pin access in narrow cells. Two inverters side by side wi
 
 ## CI time
 
-Each step of `make check`, as `bash .ci/run` printed it on a clean clone of commit 38fdcca with an empty HOME, on an 8-core machine:
+Each step of `make check`, as `bash .ci/run` printed it on a clean clone of commit 56d588f with an empty HOME, on an 8-core machine:
 
 | Step | Time | Share of the plan's budget on 2 cores |
 |---|---|---|
-| Virtual environment (uv, pinned versions) | 8 s | 2 min |
-| Regenerate all cells (INV_X1, TAP) | 12 s | 1 min |
-| `signoff run signoff/olhv.toml` | 10 s | 20 min |
-| Layout cases: build and `signoff run signoff/cases.toml` (33 cells) | 41 s | part of the sign-off's 20 min |
-| Project tests and studies (129 tests, 1 expected failure) | 26 s | 5 min |
+| Virtual environment (uv, pinned versions) | 7 s | 2 min |
+| Regenerate all cells (INV_X1, TAP) | 13 s | 1 min |
+| `signoff run signoff/olhv.toml` | 11 s | 20 min |
+| Layout cases: build and `signoff run signoff/cases.toml` (36 cells) | 46 s | part of the sign-off's 20 min |
+| Project tests and studies (133 tests, 3 expected failures) | 28 s | 5 min |
 | Print `signoff/pending` | 0 s | |
-| Whole `make check` | 97 s | 50 min |
+| Whole `make check` | 105 s | 50 min |
 
 Extraction, characterisation and the block are not built yet, so they take no time here. The specification allows 60 minutes.
