@@ -334,3 +334,89 @@ rules and netlists that built when they should not. Each case below is now a tes
        ``signoff/cases.toml``; ``tests/test_place.py`` (series gap with equal and unequal fingers in both
        orders); ``tests/test_route.py`` (where a finger ends beside a wider and a narrower neighbour, NMOS and
        PMOS)
+
+Review of the layout repairs
+----------------------------
+
+The repairs above added placement rules (the contact distance of a whole column and the gap at a step in
+diffusion width), so one fresh reviewer, who had the specification, the review table and the change of
+commit 56d588f, built several hundred cells of other shapes in a scratch folder (stacks of up to three
+fingers in every order of narrow and wide, shared outputs, two and three inverters side by side, longer and
+odd gate lengths, staggered TAP arrays and changed rule tables) and judged them with ``signoff run --only
+drc,lvs,lef,abutment``. None of the repairs drew a violation at the template's gate lengths. The findings
+below are older faults that the new shapes reached, and each is now a layout case or a test. pex, and LVS of
+the reviewer's array cells, were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 30 7 30 27
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR23
+     - A pin pad that only just overlaps its net
+     - An open-drain NMOS stack of two 0.64 um fingers built without error and failed M1.a at Y's pin: the
+       pad overlapped the output column by 20 to 30 nm in x and the column ended 155 nm inside it, leaving
+       two inner corners 0.156 um apart. Open-drain PMOS stacks at five widths failed the same way.
+     - high
+     - A pad is taken only where it joins the net without a new Metal1 notch below ``M1_b`` or neck below
+       ``M1_a``, the same rule as for a jog. Otherwise a jog is tried.
+     - ODN2_X1 in ``signoff/cases.toml``;
+       ``tests/test_route.py::test_a_pad_that_only_just_overlaps_the_net_is_not_clean``
+   * - DR24
+     - A PMOS gate longer than the NMOS gate failed Gat.c
+     - An inverter with a 0.50 um PMOS gate over a full 2.54 um PMOS row failed Gat.c at y = 3.035 um:
+       the poly always narrowed ``Gat_d`` below the PMOS diffusion, so the longer PMOS gate's full width
+       ended 70 nm past its diffusion.
+     - medium
+     - The poly of a shared column narrows beside the shorter gate, ``Gat_d`` from that gate's diffusion,
+       whichever type it is.
+     - INVL_P0500 in ``signoff/cases.toml``; ``tests/test_build.py::test_gatpoly_narrows_beside_the_shorter_gate``
+   * - DR25
+     - Gate lengths of an odd number of grid steps put contacts off the grid
+     - An NMOS at 0.455 um or a PMOS at 0.405 um put the gate centre on a 2.5 nm half-step, so the gate
+       contact and the other type's poly were drawn off the 5 nm grid.
+     - low
+     - The gate centre stays on the grid and the left half of an odd length takes the odd step.
+     - INVL_ODD (0.455 and 0.405 um over 0.15 and 0.295 um fingers) in ``signoff/cases.toml``;
+       ``tests/test_place.py`` (halves and an odd-length placement on the grid)
+   * - DR26
+     - Bent jogs started only from the middle of a piece
+     - An open-drain PMOS stack of two 0.64 um fingers, and single devices with gates of 0.50 to 0.70 um,
+       stopped with "no Metal2 track reaches a pin": every one-bend jog left a notch. Many random pairs of
+       inverters side by side stopped the same way for their second input.
+     - low
+     - The pin step tries straight legs across the whole overlap and one-bend routes anchored at either end
+       and the middle of the net's piece and the pad, fewest square nm first, and keeps the first that is
+       clear and adds no notch or neck. Two full-row inverters side by side (1.56 and 1.56 um NMOS, 2.54
+       and 2.00 um PMOS) still stop, because pins are given port by port without going back.
+     - ODP2_X1, DUAL_N0295_N0300_P0150_P2540 and DUAL_N0640_N0155_P2000_P0250 in ``signoff/cases.toml``;
+       ``tests/test_route.py`` (jog routes); the full-row pair is an expected failure in
+       ``tests/test_build.py::test_two_inverters_side_by_side_get_their_pins``
+   * - DR27
+     - An internal net with one terminal was read
+     - A second NMOS whose drain Z is neither a port nor used elsewhere built, and its lone contact column
+       (0.0496 um2) failed M1.d.
+     - low
+     - The reader refuses a source or drain net that is not a port, no gate, and on no other device.
+     - ``tests/cases/INV_DANGLING_DRAIN`` in ``tests/test_netlist.py``
+   * - DR28
+     - Nets spelled as a supply in another case were read
+     - A stack that reached VSS through a net written ``vss`` built, and LVS failed because netgen takes
+       ``vss`` and ``VSS`` as one net.
+     - low
+     - The reader refuses two spellings of one net that differ only in case, as DR21 does for ports and
+       devices.
+     - ``tests/cases/INV_SUPPLY_CASE`` in ``tests/test_netlist.py``
+   * - DR29
+     - TAP's window fell back to the whole band
+     - With ``pSD_a`` above 0.37 um in a copy of the rule table, TAP's window ran through the band again
+       and brought back the sliver of DR18 beside a staggered TAP.
+     - low
+     - A window that cannot close inside the band stops the build with TAP and the pSD left named.
+     - ``tests/test_draw.py::test_a_window_that_cannot_close_stops_the_build`` (at and one grid step past
+       ``pSD_a``, at both ends of the band)

@@ -45,22 +45,22 @@ def frame(shapes, template, width):
     shapes.add("boundary", (0, 0, width, template.height))
 
 
-def implant(shapes, template, width, holes=()):
+def implant(shapes, template, width, holes=(), name="TAP"):
     """pSD over the PMOS band, with a window around each N+ tie (left, bottom, right, top) in the NWell.
 
-    A window ends pSD_d1 past its tie, unless that would leave a strip of pSD narrower than pSD_a
-    at the band's edge. A window through the whole band would meet the window of a mirrored TAP in
-    the next row and leave slivers where the two are offset.
+    A window ends pSD_d1 past its tie, and the pSD left at the band's edges must be at least pSD_a.
+    A window through the whole band would meet the window of a mirrored TAP in the next row and
+    leave slivers where the two are offset, so a row that cannot close the window stops the build.
     """
     rules = template.rules
     band = db.Region(db.Box(0, template.psd_bottom, width, template.psd_top))
     spacing = rules["pSD_d1"]
     for left, bottom, right, top in holes:
         low, high = bottom - spacing, top + spacing
-        if low - template.psd_bottom < rules["pSD_a"]:
-            low = template.psd_bottom
-        if template.psd_top - high < rules["pSD_a"]:
-            high = template.psd_top
+        edges = (low - template.psd_bottom, template.psd_top - high)
+        if min(edges) < rules["pSD_a"]:
+            raise ValueError(f"{name}: the pSD window round the N+ tie leaves {min(edges)} nm of pSD at the band's edge, "
+                             f"below pSD_a ({rules['pSD_a']} nm)")
         band -= db.Region(db.Box(left - spacing, low, right + spacing, high))
     for polygon in band.merged().each():
         for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
@@ -91,7 +91,7 @@ def tap(shapes, template, name="TAP"):
         shapes.add("Metal1", (centre - half, low, centre + half, high), net)
     enclosure = rules["pSD_c1"]
     shapes.add("pSD", (left - enclosure, patch, right + enclosure, template.n_top + enclosure))
-    implant(shapes, template, width, holes=[(left, template.p_bottom, right, template.p_top)])
+    implant(shapes, template, width, holes=[(left, template.p_bottom, right, template.p_top)], name=name)
     return width
 
 

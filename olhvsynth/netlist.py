@@ -186,7 +186,20 @@ def device(words, rules, where, line):
 
 
 def check_connections(cell, where, header):
-    channel = {net for device in cell.devices for net in (device.drain, device.source)}
+    spelled = {port.upper(): port for port in cell.ports}
+    for device in cell.devices:
+        for net in (device.drain, device.gate, device.source, device.bulk):
+            if spelled.setdefault(net.upper(), net) != net:
+                raise NetlistError(f"{where(device.line)}: net {net} of {device.name} differs from {spelled[net.upper()]} "
+                                   f"only in case, which SPICE and LVS take as one net")
+    terminals = {}
+    for device in cell.devices:
+        for net in (device.drain, device.source):
+            terminals.setdefault(net, []).append(device)
+    for net, devices in terminals.items():
+        if len(devices) == 1 and net not in cell.ports and net not in {device.gate for device in cell.devices}:
+            raise NetlistError(f"{where(devices[0].line)}: net {net} of {devices[0].name} connects to nothing else")
+    channel = set(terminals)
     for device in cell.devices:
         if device.gate not in channel and device.gate not in cell.ports:
             raise NetlistError(f"{where(device.line)}: gate net {device.gate} of {device.name} floats")

@@ -15,15 +15,32 @@ class Side:
     right: str
 
 
+def halves(length, grid):
+    """Gate centre to its left and right edge. The left half takes the odd grid step of a length
+    such as 0.455 um, so that both edges and the centre stay on the grid."""
+    left = -(-(length // 2) // grid) * grid
+    return left, length - left
+
+
 @dataclasses.dataclass
 class Column:
     n: Side = None
     p: Side = None
     x: int = 0          # gate centre, nm
     length: int = 0     # drawn pitch length: the longest gate in the column
+    grid: int = 5
 
     def side(self, kind):
         return self.n if kind == "n" else self.p
+
+    @property
+    def right(self):
+        return halves(self.length, self.grid)[1]
+
+    @property
+    def edges(self):
+        left, right = halves(self.length, self.grid)
+        return self.x - left, self.x + right
 
     @property
     def gate(self):
@@ -168,6 +185,10 @@ def step_space(rules):
     return rules["Act_c"] + rules["Gat_d"]
 
 
+def left_half(column, rules):
+    return halves(column.length, rules.grid)[0]
+
+
 def lay_out(columns, degree, template):
     """Set the gate centres from the left edge and return the width up to the right margin."""
     rules = template.rules
@@ -175,6 +196,7 @@ def lay_out(columns, degree, template):
     x, previous = margin, None
     for column in columns:
         column.length = template.column_length([side.finger.length for side in (column.n, column.p) if side])
+        column.grid = rules.grid
         space = 0
         for kind in "np":
             left, right = previous.side(kind) if previous else None, column.side(kind)
@@ -190,11 +212,11 @@ def lay_out(columns, degree, template):
             elif right:
                 space = max(space, end_reach(column, rules))
         if previous is not None:
-            x += previous.length - previous.length // 2
-        x += space + column.length // 2
+            x += previous.right
+        x += space + left_half(column, rules)
         column.x = x
         previous = column
-    return x + previous.length - previous.length // 2 + end_reach(previous, rules) + margin
+    return x + previous.right + end_reach(previous, rules) + margin
 
 
 def strips(columns, degree, template):
@@ -215,11 +237,11 @@ def strips(columns, degree, template):
 def strip(kind, run, degree, rules):
     half = rules["Cnt_a"] // 2
     (first, first_side), (last, last_side) = run[0], run[-1]
-    left_x = first.x - first.length // 2 - column_gap(first, rules) - half
-    right_x = last.x + last.length - last.length // 2 + column_gap(last, rules) + half
+    left_x = first.edges[0] - column_gap(first, rules) - half
+    right_x = last.edges[1] + column_gap(last, rules) + half
     nodes = [Node(kind, left_x, first_side.left, True)]
     for (a, side_a), (b, _) in zip(run, run[1:]):
-        left_edge, right_edge = a.x + a.length - a.length // 2, b.x - b.length // 2
+        left_edge, right_edge = a.edges[1], b.edges[0]
         middle = rules.snap_down((left_edge + right_edge) // 2)
         contacted = not series(side_a.right, degree)
         if contacted:
@@ -228,5 +250,5 @@ def strip(kind, run, degree, rules):
         nodes.append(Node(kind, middle, side_a.right, contacted))
     nodes.append(Node(kind, right_x, last_side.right, True))
     edge = half + rules["Cnt_c"]
-    gates = tuple((column.x - column.length // 2, column.x + column.length - column.length // 2) for column, _ in run)
+    gates = tuple(column.edges for column, _ in run)
     return Strip(kind, left_x - edge, right_x + edge, tuple(side for _, side in run), tuple(nodes), gates)

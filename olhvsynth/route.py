@@ -9,7 +9,7 @@ import dataclasses
 
 import klayout.db as db
 
-from .place import SUPPLIES, landing
+from .place import SUPPLIES, halves, landing
 
 
 class RouteError(Exception):
@@ -170,21 +170,23 @@ def route(cell, placement, template, width):
             shapes.add("Metal1", (node.x - half_contact, low, node.x + half_contact, high), node.net)
             terminals.setdefault(node.net, []).append((node.x, low, high))
 
-    # gates: GatPoly narrows in the gap, at least Gat_d from the PMOS diffusion
+    # gates: GatPoly narrows in the gap to the shorter gate, Gat_d from that gate's diffusion
     row = gate_row(template, cell.name)
     for column in placement.columns:
-        n_half = column.n.finger.length // 2 if column.n else None
-        p_half = column.p.finger.length // 2 if column.p else None
-        step = template.p_bottom - rules["Gat_d"]
+        lengths = {kind: side.finger.length for kind, side in (("n", column.n), ("p", column.p)) if side}
+        if min(lengths.values()) < rules["Cnt_a"] + 2 * rules["Cnt_d"]:
+            raise RouteError(f"{cell.name}: gate {column.gate} is too short for a contact without a pad")
+        if lengths.get("n", 0) >= lengths.get("p", 0):
+            step = template.p_bottom - rules["Gat_d"]
+        else:
+            step = template.n_top + rules["Gat_d"]
         bottom = template.n_bottom - rules["Gat_c"] if column.n else row - half_contact - rules["Cnt_d"]
         top = template.p_top + rules["Gat_c"] if column.p else row + half_contact + rules["Cnt_d"]
-        wide = max(half for half in (n_half, p_half) if half)
-        if column.n:
-            shapes.add("GatPoly", (column.x - n_half, bottom, column.x + column.n.finger.length - n_half, step if column.p else top))
-        if column.p:
-            shapes.add("GatPoly", (column.x - p_half, step if column.n else bottom, column.x + column.p.finger.length - p_half, top))
-        if min(n_half or wide, p_half or wide) * 2 < rules["Cnt_a"] + 2 * rules["Cnt_d"]:
-            raise RouteError(f"{cell.name}: gate {column.gate} is too short for a contact without a pad")
+        for kind, length in lengths.items():
+            left, right = halves(length, rules.grid)
+            low = bottom if kind == "n" or not column.n else step
+            high = top if kind == "p" or not column.p else step
+            shapes.add("GatPoly", (column.x - left, low, column.x + right, high))
         shapes.add("Cont", (column.x - half_contact, row - half_contact, column.x + half_contact, row + half_contact), column.gate)
         low, high = row - half_contact - cap, row + half_contact + cap
         shapes.add("Metal1", (column.x - half_contact, low, column.x + half_contact, high), column.gate)
@@ -230,13 +232,12 @@ def add_pins(cell, shapes, template, width):
             pad = db.Box(x - landing_x, y - landing_y, x + landing_x, top + landing_y)
             if usable.contains(pad.p1) and usable.contains(pad.p2) and (keep_out & db.Region(pad)).is_empty():
                 pads.append(pad)
-        wires = next(([pad] for pad in pads if not (own & db.Region(pad)).is_empty()), None)
+        wires = next(([pad] for pad in pads if not (own & db.Region(pad)).is_empty() and joins_cleanly(own, [pad], rules)), None)
         if wires is None:
-            notches = own.notch_check(space).count()
-            wires = next((jogged for jogged in (jog(own, pad, rules) + [pad] for pad in pads)
-                          if len(jogged) > 1 and all(usable.contains(box.p1) and usable.contains(box.p2)
-                                                     and (keep_out & db.Region(box)).is_empty() for box in jogged)
-                          and (own + db.Region(jogged)).merged().notch_check(space).count() <= notches), None)
+            wires = next((route + [pad] for pad in pads for route in jogs(own, pad, rules)
+                          if all(usable.contains(box.p1) and usable.contains(box.p2)
+                                 and (keep_out & db.Region(box)).is_empty() for box in route)
+                          and joins_cleanly(own, route + [pad], rules)), None)
         if wires is None:
             raise RouteError(f"{cell.name}: no Metal2 track reaches a pin for {port}")
         for box in wires:
@@ -245,26 +246,62 @@ def add_pins(cell, shapes, template, width):
         shapes.add("pin", (pad.left, pad.bottom, pad.right, pad.top), port)
 
 
-def jog(own, pad, rules):
-    """Metal1 at the least width from the nearest piece of a net to a pad: straight where they face
-    each other, else one bend. Empty where no piece is wide enough to start from."""
+def joins_cleanly(own, wires, rules):
+    """Whether added Metal1 leaves the net without a new notch below M1_b or neck below M1_a.
+
+    A pad that only just overlaps the end of a column leaves two inner corners closer than a wire.
+    """
+    joined = (own + db.Region(wires)).merged()
+    return (joined.notch_check(rules["M1_b"]).count() <= own.notch_check(rules["M1_b"]).count()
+            and joined.width_check(rules["M1_a"]).count() <= own.width_check(rules["M1_a"]).count())
+
+
+def jogs(own, pad, rules):
+    """Metal1 routes from the net to a pad, fewest added square nm first.
+
+    Straight legs span the whole overlap where a piece of the net faces the pad. Otherwise each
+    route bends once, with legs at M1_a anchored at either end or the middle of what they start
+    and end in. The caller keeps the first one that is clear of other nets and joins cleanly.
+    """
     half = rules["M1_a"] // 2
     pieces = sorted((box for polygon in own.each()
                      for box in (piece.bbox() for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids))),
                     key=lambda box: (apart(box, pad), box.left, box.bottom))
+    found = []
     for box in pieces:
-        # straight legs span the whole overlap, so they leave no notch beside the pad
         low, high = max(box.left, pad.left), min(box.right, pad.right)
         if high - low >= 2 * half:
-            return [db.Box(low, min(box.top, pad.top), high, max(box.bottom, pad.bottom))]
+            found.append([db.Box(low, min(box.top, pad.top), high, max(box.bottom, pad.bottom))])
         low, high = max(box.bottom, pad.bottom), min(box.top, pad.top)
         if high - low >= 2 * half:
-            return [db.Box(min(box.right, pad.right), low, max(box.left, pad.left), high)]
-        if box.width() >= 2 * half and box.height() >= 2 * half:
-            near_x, y, x = (rules.snap_down(value) for value in (box.center().x, box.center().y, pad.center().x))
-            return [db.Box(min(near_x, x) - half, y - half, max(near_x, x) + half, y + half),
-                    db.Box(x - half, min(y, pad.center().y) - half, x + half, max(y, pad.center().y) + half)]
-    return []
+            found.append([db.Box(min(box.right, pad.right), low, max(box.left, pad.left), high)])
+        for start_x in anchors(box.left, box.right, half, rules):
+            for start_y in anchors(box.bottom, box.top, half, rules):
+                for end_x in anchors(pad.left, pad.right, half, rules):
+                    for end_y in anchors(pad.bottom, pad.top, half, rules):
+                        found.append(bend(start_x, start_y, end_x, start_y, end_x, end_y, half))
+                        found.append(bend(start_x, start_y, start_x, end_y, end_x, end_y, half))
+    unique = {tuple((box.left, box.bottom, box.right, box.top) for box in wires if not box.empty()): wires
+              for wires in found}
+    routes = [[box for box in wires if not box.empty()] for wires in unique.values()]
+    return sorted((wires for wires in routes if wires),
+                  key=lambda wires: (sum(box.area() for box in wires), [(box.left, box.bottom) for box in wires]))
+
+
+def anchors(low, high, half, rules):
+    """Centres of a leg of width 2 half inside [low, high]: both ends and the middle, on the grid."""
+    if high - low < 2 * half:
+        return []
+    return sorted({low + half, high - half, rules.snap_down((low + high) // 2)})
+
+
+def bend(x0, y0, x1, y1, x2, y2, half):
+    """Two legs of width 2 half through three points, the middle one the corner."""
+    legs = []
+    for (ax, ay), (bx, by) in (((x0, y0), (x1, y1)), ((x1, y1), (x2, y2))):
+        if (ax, ay) != (bx, by):
+            legs.append(db.Box(min(ax, bx) - half, min(ay, by) - half, max(ax, bx) + half, max(ay, by) + half))
+    return legs
 
 
 def apart(one, other):

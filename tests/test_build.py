@@ -105,9 +105,14 @@ def test_device_order_in_the_netlist_does_not_change_the_placement(rules, templa
     assert orders[0][1] == 0
 
 
-@pytest.mark.xfail(strict=True, raises=RouteError,
-                   reason="known miss: with two contact columns beside them, A and B compete for one free Metal2 track")
-@pytest.mark.parametrize("widths", [(295, 300, 150, 2540), (640, 155, 2000, 250)])
+# A's nearest tracks are too close to Y1's contact column, so A must jog to a track that B could also use.
+# Full rows leave the inputs only the middle tracks, and pins are given port by port without going back.
+FULL_ROWS_MISS = pytest.mark.xfail(strict=True, raises=RouteError,
+                                   reason="known miss: pins are given port by port, and A takes the track that B needs")
+
+
+@pytest.mark.parametrize("widths", [(295, 300, 150, 2540), (640, 155, 2000, 250),
+                                    pytest.param((1560, 1560, 2540, 2000), marks=FULL_ROWS_MISS)])
 def test_two_inverters_side_by_side_get_their_pins(template, tmp_path, widths):
     first, second, third, fourth = (f"{width / 1000:g}u" for width in widths)
     (tmp_path / "DUAL.cdl").write_text(
@@ -117,3 +122,16 @@ def test_two_inverters_side_by_side_get_their_pins(template, tmp_path, widths):
     (tmp_path / "DUAL.toml").write_text('[function]\nY1 = "!A"\nY2 = "!B"\n')
     built = synthesise(tmp_path / "DUAL.cdl", template)
     assert sorted(net for _, net in built.shapes.boxes["pin"]) == ["A", "B", "VDD", "VSS", "Y1", "Y2"]
+
+
+def test_gatpoly_narrows_beside_the_shorter_gate(inverter, template):
+    # INV_X1: the 0.45 um NMOS gate is the longer, so its poly runs up to Gat_d below the PMOS diffusion
+    rules = template.rules
+    polys = sorted((box.width(), box.bottom, box.top) for box, _ in inverter.shapes.boxes["GatPoly"])
+    assert polys == [(400, template.p_bottom - rules["Gat_d"], template.p_top + rules["Gat_c"]),
+                     (450, template.n_bottom - rules["Gat_c"], template.p_bottom - rules["Gat_d"])]
+    # a 0.50 um PMOS gate is the longer: its poly runs down to Gat_d above the NMOS diffusion
+    longer = synthesise(CASES / "layout/INVL_P0500.cdl", template)
+    polys = sorted((box.width(), box.bottom, box.top) for box, _ in longer.shapes.boxes["GatPoly"])
+    assert polys == [(450, template.n_bottom - rules["Gat_c"], template.n_top + rules["Gat_d"]),
+                     (500, template.n_top + rules["Gat_d"], template.p_top + rules["Gat_c"])]

@@ -1,4 +1,5 @@
 import klayout.db as db
+import pytest
 
 from olhvsynth import draw
 from olhvsynth.route import Shapes
@@ -22,18 +23,18 @@ def test_the_tap_window_ends_past_its_tie(template):
     assert (above - region).is_empty()
 
 
-def test_the_window_runs_through_a_strip_narrower_than_psd_a(template):
-    # pSD_a is 0.31 um: a tie ending 0.34 um below the band's top leaves exactly 0.31 um and stops there,
-    # one ending 5 nm higher would leave 0.305 um, so the window runs to the band's edge
+def test_a_window_that_cannot_close_stops_the_build(template):
+    # pSD_a is 0.31 um: a tie ending 0.34 um below the band's top leaves exactly 0.31 um of pSD above the
+    # window, one ending 5 nm higher would leave 0.305 um; the same at the band's bottom
     top = template.psd_top - 310 - 30
     at = psd(template, [(810, template.p_bottom, 1110, top)])
-    past = psd(template, [(810, template.p_bottom, 1110, top + 5)])
-    column = db.Region(db.Box(900, top + 30, 1000, template.psd_top))
-    assert (column - at).is_empty()
-    assert (column & past).is_empty()
+    assert (db.Region(db.Box(900, top + 30, 1000, template.psd_top)) - at).is_empty()
+    with pytest.raises(ValueError, match=r"TAP: .* leaves 305 nm of pSD .* below pSD_a \(310 nm\)"):
+        psd(template, [(810, template.p_bottom, 1110, top + 5)])
     bottom = template.psd_bottom + 310 + 30
-    past = psd(template, [(810, bottom - 5, 1110, template.p_top)])
-    assert (db.Region(db.Box(900, template.psd_bottom, 1000, bottom)) & past).is_empty()
+    psd(template, [(810, bottom, 1110, template.p_top)])
+    with pytest.raises(ValueError, match="below pSD_a"):
+        psd(template, [(810, bottom - 5, 1110, template.p_top)])
 
 
 def test_tap_gds_keeps_the_window_open(template, tmp_path):

@@ -21,6 +21,8 @@ BAD = {
     "DUP_PORT_CASE": (2, r"port a is listed twice \(port names ignore case\)"),
     "DUP_DEVICE": (5, r"device mn0 is named twice \(first at line 4\)"),
     "INV_FINGER_NARROW": (4, r"MN0 finger width 0.145 um is below Act_a \(0.15 um\)"),
+    "INV_DANGLING_DRAIN": (5, "net Z of MN1 connects to nothing else"),
+    "INV_SUPPLY_CASE": (4, "net vss of MN0 differs from VSS only in case, which SPICE and LVS take as one net"),
 }
 
 

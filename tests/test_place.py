@@ -1,6 +1,6 @@
 from olhvsynth.fold import fold_all
 from olhvsynth.netlist import read
-from olhvsynth.place import contact_gap, place
+from olhvsynth.place import contact_gap, halves, place
 
 from conftest import CASES
 
@@ -79,3 +79,21 @@ def test_a_series_node_between_unequal_fingers_leaves_room_for_the_step(rules, t
     assert series_space(rules, template, tmp_path, 1.2, 1.195) == rules["Act_c"] + rules["Gat_d"] == 300
     assert series_space(rules, template, tmp_path, 0.2, 1.2) == 300
     assert series_space(rules, template, tmp_path, 1.2, 0.2) == 300
+
+
+def test_gate_halves_keep_the_centre_and_both_edges_on_the_grid():
+    assert halves(450, 5) == (225, 225)
+    assert halves(400, 5) == (200, 200)
+    # an odd number of grid steps: the left half takes the odd step
+    assert halves(455, 5) == (230, 225)
+    assert halves(405, 5) == (205, 200)
+
+
+def test_odd_gate_lengths_place_on_the_grid(rules, template, tmp_path):
+    odd = cell(tmp_path, rules, "ODD", ["MN0 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.455u",
+                                        "MP0 Y A VDD VDD sg13_hv_pmos w=1.8u l=0.405u"], "!A")
+    placement = place(fold_all(odd, template), odd, template)
+    column = placement.columns[0]
+    assert column.x % rules.grid == 0
+    assert all(edge % rules.grid == 0 for edge in column.edges)
+    assert all(node.x % rules.grid == 0 for strip in placement.strips for node in strip.nodes)

@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from olhvsynth.route import RouteError, contact_rows, gate_row, jog, meeting, node_span, signal_column
+from olhvsynth.route import RouteError, contact_rows, gate_row, jogs, joins_cleanly, meeting, node_span, signal_column
 
 
 def test_contacts_fill_a_span_at_the_least_pitch(rules):
@@ -74,15 +74,17 @@ def box(left, bottom, right, top):
     return db.Box(left, bottom, right, top)
 
 
+def first_clean(own, pad, rules):
+    return next((route for route in jogs(own, pad, rules) if joins_cleanly(own, route + [pad], rules)), None)
+
+
+def joined(own, route, pad):
+    return (own + db.Region(route) + db.Region(pad)).merged()
+
+
 def test_jog_runs_straight_where_the_net_faces_the_pad(rules):
     own = db.Region(box(1055, 440, 1215, 700))
-    wires = jog(own, box(1055, 735, 1345, 1365), rules)
-    assert wires == [box(1055, 700, 1215, 735)]
-
-
-def test_jog_runs_sideways_where_the_pad_is_beside_the_net(rules):
-    own = db.Region(box(200, 800, 360, 1300))
-    assert jog(own, box(900, 735, 1190, 1365), rules) == [box(360, 800, 900, 1300)]
+    assert first_clean(own, box(1055, 735, 1345, 1365), rules) == [box(1055, 700, 1215, 735)]
 
 
 def test_jog_leaves_no_notch_beside_the_pad(rules):
@@ -90,22 +92,41 @@ def test_jog_leaves_no_notch_beside_the_pad(rules):
     # left a 0.17 um notch between the contact and the pad, against M1_b 0.18
     own = db.Region(box(725, 1970, 885, 2230))
     pad = box(1055, 1995, 1345, 2625)
-    wires = jog(own, pad, rules)
-    assert wires == [box(885, 1995, 1055, 2230)]
-    assert (own + db.Region(wires[0]) + db.Region(pad)).merged().notch_check(rules["M1_b"]).is_empty()
+    narrow = [box(885, 2070, 1055, 2230)]
+    assert not joins_cleanly(own, narrow + [pad], rules)
+    route = first_clean(own, pad, rules)
+    assert route == [box(885, 1995, 1055, 2230)]
+    assert joined(own, route, pad).notch_check(rules["M1_b"]).is_empty()
+
+
+def test_a_pad_that_only_just_overlaps_the_net_is_not_clean(rules):
+    # a column ending 155 nm inside a pad that it overlaps by 30 nm leaves a neck below M1_a
+    own = db.Region(box(355, 340, 515, 890))
+    assert not joins_cleanly(own, [box(95, 735, 385, 1365)], rules)
+    assert joins_cleanly(own, [box(355, 735, 645, 1365)], rules)
 
 
 def test_jog_bends_once_where_neither_faces_the_other(rules):
     own = db.Region(box(200, 300, 360, 600))
-    wires = jog(own, box(900, 735, 1190, 1365), rules)
-    assert len(wires) == 2
-    assert (db.Region(wires[0]) + db.Region(wires[1]) + own + db.Region(box(900, 735, 1190, 1365))).merged().count() == 1
-    assert all(min(wire.width(), wire.height()) == rules["M1_a"] for wire in wires)
+    pad = box(900, 735, 1190, 1365)
+    route = first_clean(own, pad, rules)
+    assert len(route) == 2
+    assert joined(own, route, pad).count() == 1
+    assert all(min(wire.width(), wire.height()) == rules["M1_a"] for wire in route)
+    assert joined(own, route, pad).width_check(rules["M1_a"]).is_empty()
+
+
+def test_jog_routes_come_fewest_square_nm_first(rules):
+    own = db.Region(box(200, 800, 360, 1300))
+    routes = jogs(own, box(900, 735, 1190, 1365), rules)
+    areas = [sum(wire.area() for wire in route) for route in routes]
+    assert areas == sorted(areas)
+    assert [box(360, 800, 900, 1300)] in routes
 
 
 def test_jog_gives_up_on_a_piece_narrower_than_a_wire(rules):
     own = db.Region(box(200, 300, 300, 360))
-    assert jog(own, box(900, 735, 1190, 1365), rules) == []
+    assert jogs(own, box(900, 735, 1190, 1365), rules) == []
 
 
 def test_a_finger_meets_a_wider_neighbour_at_the_node(rules):

@@ -1,0 +1,8 @@
+* DUAL_N0640_N0155_P2000_P0250: two inverters sharing VSS and VDD, whose inputs compete for the free Metal2 tracks
+.SUBCKT DUAL_N0640_N0155_P2000_P0250 A B Y1 Y2 VDD VSS
+*.PININFO A:I B:I Y1:O Y2:O VDD:B VSS:B
+MN0 Y1 A VSS VSS sg13_hv_nmos w=0.64u l=0.45u ng=1
+MN1 Y2 B VSS VSS sg13_hv_nmos w=0.155u l=0.45u ng=1
+MP0 Y1 A VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+MP1 Y2 B VDD VDD sg13_hv_pmos w=0.25u l=0.4u ng=1
+.ENDS

@@ -36,7 +36,7 @@ Every number below is computed by `olhvsynth/template.py` from the kit's rule ta
 | Uncontacted gate pitch | 0.70 um | longest gate in the column + `Gat_b1` |
 | Side margin of diffusion | 0.105 um | `Act_b` / 2 |
 | Pins | Metal1 under a Metal2 track, 0.29 um wide, crossing 2 Metal1 track rows | a Via1 landing: `V1_a` + 2 `V1_c1` wide, `V1_a` + 2 `V1_c` high |
-| Pin jog | Metal1 at 0.16 um from the net to the nearest clear pad, where no pad overlaps the net | `M1_a` wide, `M1_b` from every other net |
+| Pin jog | Metal1 from the net to the nearest pad that it can reach cleanly, where no pad overlaps the net cleanly: straight across the whole overlap where the two face each other, else one bend of 0.16 um legs | `M1_b` from every other net; no new notch below `M1_b` or neck below `M1_a` in the net, which a pad overlapping by a few nm would leave |
 | Signal Metal1 at a rail | from y = 0.33 um up over NMOS, up to y = 5.55 um over PMOS | `M1_b` from the rail edge; the rail-side contact takes its `M1_c1` end caps sideways where the usual cap would come closer, and one closer still is left out |
 | Narrowest finger | 0.15 um | `Act_a`; the reader refuses a finger one grid step below it |
 | Diffusion step | where neighbouring fingers differ in width, at least 0.30 um between their gates; the wider finger's diffusion ends 0.07 um short of the other gate | `Act_c` past the wider finger's gate plus `Gat_d` |
@@ -46,7 +46,7 @@ The cells drawn so far fill every contact position of a source or drain node. Th
 
 A column with a narrow finger of either type keeps 0.14 um from the gate to its contacts on both types, so the N and P contacts of one net stay at one x.
 
-A column's pitch uses the longest gate in it, whichever type that is, and never assumes that the NMOS rule is the larger. Where P and N share a column, the GatPoly line narrows from the NMOS to the PMOS length in the gap, `Gat_d` below the PMOS diffusion.
+A column's pitch uses the longest gate in it, whichever type that is, and never assumes that the NMOS rule is the larger. Where P and N share a column, the GatPoly line narrows to the shorter gate in the gap, `Gat_d` from that gate's diffusion, so the longer gate keeps its full width well past `Gat_c`. With the template's lengths that is `Gat_d` below the PMOS diffusion. A gate length of an odd number of grid steps (0.455 um) keeps its centre, and so its gate contact, on the grid, and its left half takes the odd step.
 
 The row is drawn so that a cell placed alone between two taps, with nothing above or below it, meets every enclosure within its own drawing. That is why NWell, pSD and ThickGateOx overhang the rail edges. In a block the overhangs of flipped rows overlap and merge.
 
@@ -69,7 +69,7 @@ Row cells have no ties. `TAP` (4 sites, 1.92 um) holds an N+ tie in the NWell on
 | Item | Value | Rule |
 |---|---|---|
 | N+ tie | x = 0.81 to 1.11 um, y = 3.07 to 5.61 um | `NW_e1` from every NWell edge, so the cell is 2 `NW_e1` + 0.30 um wide, rounded up to sites |
-| pSD window around the N+ tie | 0.03 um past the tie on every side, y = 3.04 to 5.64 um, leaving 0.37 um of pSD at each end of the band | `pSD_d1`; the window runs to the band's edge only where a strip narrower than `pSD_a` would remain |
+| pSD window around the N+ tie | 0.03 um past the tie on every side, y = 3.04 to 5.64 um, leaving 0.37 um of pSD at each end of the band | `pSD_d1`; a row whose band would leave less than `pSD_a` there stops the build, because a window through the band leaves slivers beside a staggered TAP |
 | P+ tie | y = 0.20 to 1.83 um | `NW_f1` from the NWell; `TGO_a` inside the ThickGateOx overhang |
 | pSD over the P+ tie | 0.03 um around it, from y = 0.155 um | `pSD_c1`; `pSD_b` / 2 from its mirror in the flipped row and `pSD_j1` from NMOS gates there |
 | Tap distance | TAP at both row ends and at most every 37.92 um (start to start) | 2 x min(`LU_a`, `LU_b`) - the TAP width, down to whole sites |
@@ -86,6 +86,8 @@ Besides the unknown devices, off-grid sizes, short lengths, floating gates, miss
 | a port named twice, ignoring case | signoff compares ports ignoring case, and the LEF would hold two identical pins |
 | a device named twice, ignoring case | SPICE takes `MN0` and `mn0` as one instance |
 | a finger (width over `ng`) narrower than `Act_a` | no legal diffusion is that narrow |
+| a source or drain net that is no port, no gate and on no other device | its lone contact is dead metal below `M1_d` |
+| two spellings of one net that differ only in case (`vss` and `VSS`) | SPICE and LVS take them as one net |
 
 ## Cells
 
@@ -132,7 +134,11 @@ Apart from the library, `make check` builds and judges a fixed set of layout cas
 |---|---|
 | 30 inverters `INVW_Nnnnn_Pnnnn` | one finger each, at every width where the contact count changes (0.30 + 0.34 k um) and a grid step either side, at `Act_a` and one step above it, at 0.20 and 0.25 um, and at the full rows, for both types; and the three widths of DR16 |
 | 3 cells `DUAL_Nnnnn_Nnnnn_Pnnnn_Pnnnn` | two inverters sharing their VSS and VDD contacts, with fingers of unequal width (narrow, wide and equal) either side of the shared nodes |
+| 2 cells `DUAL_N0295_N0300_P0150_P2540`, `DUAL_N0640_N0155_P2000_P0250` | the same, with A's nearest tracks too close to Y1's contact column, so A and B compete for the free tracks |
 | ODN_X1 | an open-drain NMOS of 0.60 um whose only Metal1 lies between the pin rows, so its pin needs a jog |
+| ODN2_X1, ODP2_X1 | open-drain stacks of two 0.64 um NMOS or PMOS, whose output column ends just inside a pad or between two pads |
+| INVL_P0500 | a 0.50 um PMOS gate, longer than the NMOS gate, over a full PMOS row |
+| INVL_ODD | gate lengths of 0.455 and 0.405 um, an odd number of grid steps, over 0.15 and 0.295 um fingers |
 | TAP | the library's TAP |
 | TAP_STAGGER | TAP and the TAP of the next row, mirrored about the shared VDD rail and one site over, as an array cell |
 
@@ -144,7 +150,7 @@ Signoff's abutment check lays a sample of the side-by-side and row-to-row pairs,
 
 LVS compares widths within 1%. A finger width rounded down by one 5 nm grid step loses less than 5 nm over a whole 1.56 or 2.54 um row (0.20% to 0.32%), which LVS cannot see. The fold's own tests (`tests/test_fold.py`) catch that case: the drawn total must be at least the netlist width and below it plus one grid step a finger, including a device one grid step past a fold boundary. The other direction is a known miss of the fold: equal fingers snapped up can overshoot by more than 1% on a small device split by `ng`. A 0.305 um NMOS with `ng=2` is drawn as two 0.155 um fingers, 1.6% wide, which LVS would refuse. The case stands in `tests/test_fold.py` as an expected failure until the fold draws fingers that differ by a grid step. No cell of the library is affected, because the router does not build a device in several fingers yet.
 
-A second known miss is pin access in narrow cells. Two inverters side by side with (Wn, Wp) = (0.295, 0.15) and (0.30, 2.54) um, or (0.64, 2.00) and (0.155, 0.25) um, fit 5 sites, but the Metal2 tracks beside their output contact columns are too close to those columns, so A and B compete for the one free track and the build stops with "no Metal2 track reaches a pin for B". Both stand in `tests/test_build.py` as expected failures until the router can widen a cell or reach a pin another way.
+A second known miss is pin access. Pins are given port by port, and a port never gives up its pad for a later one. Two full-row inverters side by side ((Wn, Wp) = (1.56, 2.54) and (1.56, 2.00) um) leave their inputs only the middle tracks, A takes the one that B could reach, and the build stops with "no Metal2 track reaches a pin for B". The case stands in `tests/test_build.py` as an expected failure until pins are assigned together or the cell can grow by a site.
 
 ## Deliverables
 
