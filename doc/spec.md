@@ -142,7 +142,7 @@ Apart from the library, `make check` builds and judges a fixed set of layout cas
 | TAP | the library's TAP |
 | TAP_STAGGER | TAP and the TAP of the next row, mirrored about the shared VDD rail and one site over, as an array cell |
 
-The inverters are written by `tests/cases/layout/generate.py`. In the CI run on commit 56d588f (`bash .ci/run`, which runs `make check`), all 36 cells passed drc, lvs, pex and lef, and abutment laid 500 of 2,485 side-by-side junctions without a violation.
+The inverters are written by `tests/cases/layout/generate.py`. In the CI run on commit 8800280 (`bash .ci/run`, which runs `make check`), all 42 cells passed drc, lvs, pex and lef, and abutment laid 500 of 3,403 side-by-side junctions without a violation.
 
 ## Limits of the checks
 
@@ -201,16 +201,18 @@ A second known miss is pin access. Pins are given port by port, and a port never
 
 ## CI time
 
-Each step of `make check`, as `bash .ci/run` printed it on a clean clone of commit 56d588f with an empty HOME, on an 8-core machine:
+Each step of `make check`, as `bash .ci/run` printed it on a clean clone of commit 8800280 with an empty HOME, on an 8-core machine:
 
 | Step | Time | Share of the plan's budget on 2 cores |
 |---|---|---|
-| Virtual environment (uv, pinned versions) | 7 s | 2 min |
-| Regenerate all cells (INV_X1, TAP) | 13 s | 1 min |
-| `signoff run signoff/olhv.toml` | 11 s | 20 min |
-| Layout cases: build and `signoff run signoff/cases.toml` (36 cells) | 46 s | part of the sign-off's 20 min |
-| Project tests and studies (133 tests, 3 expected failures) | 28 s | 5 min |
+| Virtual environment (uv, pinned versions) | 4 s | 2 min |
+| Regenerate all cells (INV_X1, TAP) | 7 s | 1 min |
+| `signoff run signoff/olhv.toml` | 5 s | 20 min |
+| Layout cases: build and `signoff run signoff/cases.toml` (42 cells) | 23 s | part of the sign-off's 20 min |
+| Project tests and studies (141 tests, 2 expected failures) | 14 s | 5 min |
 | Print `signoff/pending` | 0 s | |
-| Whole `make check` | 105 s | 50 min |
+| Whole `make check` | 53 s | 50 min |
+
+Earlier runs of the same steps on this machine took up to twice as long while other jobs shared its cores, so these times are a floor rather than a budget figure.
 
 Extraction, characterisation and the block are not built yet, so they take no time here. The specification allows 60 minutes.
