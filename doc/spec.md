@@ -213,6 +213,6 @@ Each step of `make check`, as `bash .ci/run` printed it on a clean clone of comm
 | Print `signoff/pending` | 0 s | |
 | Whole `make check` | 53 s | 50 min |
 
-Earlier runs of the same steps on this machine took up to twice as long while other jobs shared its cores, so these times are a floor rather than a budget figure.
+The same command on commits 38fdcca, f9b6ca8 and 56d588f of this work took 97, 102 and 105 s on this machine, so a run can take twice as long as this one.
 
 Extraction, characterisation and the block are not built yet, so they take no time here. The specification allows 60 minutes.
