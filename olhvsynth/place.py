@@ -28,18 +28,12 @@ class Column:
     p: Side = None
     x: int = 0          # gate centre, nm
     length: int = 0     # drawn pitch length: the longest gate in the column
-    grid: int = 5
 
     def side(self, kind):
         return self.n if kind == "n" else self.p
 
-    @property
-    def right(self):
-        return halves(self.length, self.grid)[1]
-
-    @property
-    def edges(self):
-        left, right = halves(self.length, self.grid)
+    def edges(self, grid):
+        left, right = halves(self.length, grid)
         return self.x - left, self.x + right
 
     @property
@@ -185,10 +179,6 @@ def step_space(rules):
     return rules["Act_c"] + rules["Gat_d"]
 
 
-def left_half(column, rules):
-    return halves(column.length, rules.grid)[0]
-
-
 def lay_out(columns, degree, template):
     """Set the gate centres from the left edge and return the width up to the right margin."""
     rules = template.rules
@@ -196,7 +186,6 @@ def lay_out(columns, degree, template):
     x, previous = margin, None
     for column in columns:
         column.length = template.column_length([side.finger.length for side in (column.n, column.p) if side])
-        column.grid = rules.grid
         space = 0
         for kind in "np":
             left, right = previous.side(kind) if previous else None, column.side(kind)
@@ -212,11 +201,11 @@ def lay_out(columns, degree, template):
             elif right:
                 space = max(space, end_reach(column, rules))
         if previous is not None:
-            x += previous.right
-        x += space + left_half(column, rules)
+            x += halves(previous.length, rules.grid)[1]
+        x += space + halves(column.length, rules.grid)[0]
         column.x = x
         previous = column
-    return x + previous.right + end_reach(previous, rules) + margin
+    return x + halves(previous.length, rules.grid)[1] + end_reach(previous, rules) + margin
 
 
 def strips(columns, degree, template):
@@ -237,11 +226,11 @@ def strips(columns, degree, template):
 def strip(kind, run, degree, rules):
     half = rules["Cnt_a"] // 2
     (first, first_side), (last, last_side) = run[0], run[-1]
-    left_x = first.edges[0] - column_gap(first, rules) - half
-    right_x = last.edges[1] + column_gap(last, rules) + half
+    left_x = first.edges(rules.grid)[0] - column_gap(first, rules) - half
+    right_x = last.edges(rules.grid)[1] + column_gap(last, rules) + half
     nodes = [Node(kind, left_x, first_side.left, True)]
     for (a, side_a), (b, _) in zip(run, run[1:]):
-        left_edge, right_edge = a.edges[1], b.edges[0]
+        left_edge, right_edge = a.edges(rules.grid)[1], b.edges(rules.grid)[0]
         middle = rules.snap_down((left_edge + right_edge) // 2)
         contacted = not series(side_a.right, degree)
         if contacted:
@@ -250,5 +239,5 @@ def strip(kind, run, degree, rules):
         nodes.append(Node(kind, middle, side_a.right, contacted))
     nodes.append(Node(kind, right_x, last_side.right, True))
     edge = half + rules["Cnt_c"]
-    gates = tuple(column.edges for column, _ in run)
+    gates = tuple(column.edges(rules.grid) for column, _ in run)
     return Strip(kind, left_x - edge, right_x + edge, tuple(side for _, side in run), tuple(nodes), gates)

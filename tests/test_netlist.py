@@ -149,3 +149,12 @@ def test_repeated_device_name_is_refused(rules, tmp_path):
     path = write_inverter(tmp_path, "INV", extra="MN0 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.45u\n")
     with pytest.raises(NetlistError, match=r"INV\.cdl:5\): device MN0 is named twice \(first at line 4\)"):
         read(path, rules)
+
+
+def test_a_net_on_one_drain_that_drives_a_gate_is_read(rules, tmp_path):
+    # X is on one channel terminal only, but the PMOS gate reads it, so it is no dangling net
+    (tmp_path / "PULL.cdl").write_text(
+        ".SUBCKT PULL A Y VDD VSS\n*.PININFO A:I Y:O VDD:B VSS:B\n"
+        "MN0 X A VSS VSS sg13_hv_nmos w=0.6u l=0.45u\nMP0 Y X VDD VDD sg13_hv_pmos w=1.8u l=0.4u\n.ENDS\n")
+    (tmp_path / "PULL.toml").write_text('[function]\nY = "A"\n')
+    assert [device.name for device in read(tmp_path / "PULL.cdl", rules).devices] == ["MN0", "MP0"]

@@ -95,5 +95,5 @@ def test_odd_gate_lengths_place_on_the_grid(rules, template, tmp_path):
     placement = place(fold_all(odd, template), odd, template)
     column = placement.columns[0]
     assert column.x % rules.grid == 0
-    assert all(edge % rules.grid == 0 for edge in column.edges)
+    assert all(edge % rules.grid == 0 for edge in column.edges(rules.grid))
     assert all(node.x % rules.grid == 0 for strip in placement.strips for node in strip.nodes)
