@@ -86,7 +86,7 @@ whose part is not built yet names the deliverable that will cover it, which stan
      - medium
      - A mirror pull-up has the same graph and gate labels as its pull-down, so every column is shared; only a
        transistor without a partner of the other type leaves a column open on one side.
-     - the placer pairs P and N by gate net (``olhvsynth/place.py``); the six-column MAJ3_X1 test comes with
+     - the placer pairs P and N by gate net (``olhvsynth/layout/place.py``); the six-column MAJ3_X1 test comes with
        ``MAJ3_X1``
    * - DR9
      - Rule table holds areas, maxima and strings

@@ -4,12 +4,12 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import lef
+from .layout.geometry import LayoutError
 from .netlist import NetlistError
-from .route import RouteError
 from .rules import RuleError, Rules
 from .synth import synthesise
 from .template import TemplateError, load
+from .views import lef
 
 
 def main(argv=None):
@@ -25,7 +25,7 @@ def main(argv=None):
         rules = Rules(arguments.rules)
         template = load(rules, arguments.template) if arguments.template else load(rules)
         built = [synthesise(path, template) for path in arguments.netlists]
-    except (RuleError, TemplateError, NetlistError, RouteError, ValueError) as error:
+    except (RuleError, TemplateError, NetlistError, LayoutError, ValueError) as error:
         print(f"olhvsynth: {error}", file=sys.stderr)
         return 1
 

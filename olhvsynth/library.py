@@ -1,6 +1,6 @@
 """Library-wide rules that a single cell's reader does not enforce."""
 
-from .netlist import LENGTH_RULE
+from .kit import LENGTH_RULE
 
 
 def length_errors(cell, template):

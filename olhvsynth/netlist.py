@@ -5,9 +5,8 @@ import re
 import tomllib
 from pathlib import Path
 
-DEVICES = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
-LENGTH_RULE = {"n": "Gat_a3", "p": "Gat_a4"}
-SUPPLIES = ("VDD", "VSS")
+from .kit import DEVICES, LENGTH_RULE, SUPPLIES
+
 DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
 SCALE = {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 NUMBER = re.compile(r"^([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[munp]?)$", re.I)

@@ -2,10 +2,9 @@
 
 import json
 import math
-import os
 from pathlib import Path
 
-KIT_TABLE = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+from . import kit
 
 MINIMUM, MAXIMUM, EXACT, AREA, COUNT = "minimum", "maximum", "exact", "area", "count"
 
@@ -32,10 +31,10 @@ class RuleError(Exception):
 
 
 def kit_table():
-    root = os.environ.get("PDK_ROOT")
+    root = kit.root()
     if not root:
         raise RuleError("PDK_ROOT is not set, so the kit's rule table cannot be found")
-    return Path(root) / KIT_TABLE
+    return Path(root) / kit.RULE_TABLE
 
 
 class Rules:

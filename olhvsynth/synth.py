@@ -3,11 +3,14 @@
 import dataclasses
 from pathlib import Path
 
-from . import draw, lef
-from .fold import fold_all
+from .kit import SUPPLIES
+from .layout import draw
+from .layout.fold import fold_all
+from .layout.geometry import Shapes
+from .layout.place import place
+from .layout.route import route
 from .netlist import read
-from .place import place
-from .route import route
+from .views import lef
 
 
 @dataclasses.dataclass
@@ -31,7 +34,7 @@ def synthesise(netlist, template):
     if kind == "tap":
         if cell.devices:
             raise ValueError(f"{cell.name}: a tap cell has no devices")
-        shapes = draw.Shapes()
+        shapes = Shapes()
         width = draw.tap(shapes, template, cell.name)
     elif kind == "logic":
         placement = place(fold_all(cell, template), cell, template)
@@ -46,7 +49,7 @@ def synthesise(netlist, template):
         raise ValueError(f"{cell.name}: unknown kind '{kind}'")
 
     # the rails are the supply pins
-    for supply in ("VDD", "VSS"):
+    for supply in SUPPLIES:
         box = next(box for box, net in shapes.boxes["Metal1"] if net == supply and box.width() == width)
         shapes.add("pin", (box.left, box.bottom, box.right, box.top), supply)
     draw.frame(shapes, template, width)

@@ -1,16 +1,15 @@
 """The row template: every number of the olhv row, computed from the rule table and template/olhv.toml."""
 
 import dataclasses
-import os
 import re
 import tomllib
 from pathlib import Path
 
+from . import kit
 from .rules import RuleError, Rules
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "template" / "olhv.toml"
-TECH_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 
 
 class TemplateError(Exception):
@@ -100,7 +99,7 @@ def load(rules=None, path=TEMPLATE, tech_lef=None):
         raise TemplateError(f"{path}: cannot read the template ({error})") from None
     try:
         row, pins, taps = settings["row"], settings["pins"], settings["taps"]
-        tech_lef = tech_lef or Path(os.environ.get("PDK_ROOT", "")) / TECH_LEF
+        tech_lef = tech_lef or kit.tech_lef()
         return build(rules, row, pins, taps, tech_lef)
     except KeyError as error:
         raise TemplateError(f"{path}: setting {error.args[0]} is missing") from None

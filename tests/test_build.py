@@ -4,10 +4,10 @@ import sys
 import klayout.db as db
 import pytest
 
-from olhvsynth.fold import fold_all
+from olhvsynth.layout.fold import fold_all
 from olhvsynth.netlist import read
-from olhvsynth.place import place
-from olhvsynth.route import RouteError
+from olhvsynth.layout.place import place
+from olhvsynth.layout.route import RouteError
 from olhvsynth.synth import synthesise
 
 from conftest import CASES, ROOT

@@ -1,6 +1,6 @@
 import pytest
 
-from olhvsynth.deliverables import Deliverable, DeliverableError, check, compare, read_pending, read_table
+from checks.deliverables import Deliverable, DeliverableError, check, compare, read_pending, read_table
 
 from conftest import ROOT
 

@@ -1,8 +1,8 @@
 import klayout.db as db
 import pytest
 
-from olhvsynth import draw
-from olhvsynth.route import Shapes
+from olhvsynth.layout import draw
+from olhvsynth.layout.geometry import Shapes
 from olhvsynth.synth import synthesise
 
 from conftest import ROOT

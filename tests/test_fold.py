@@ -1,6 +1,6 @@
 import pytest
 
-from olhvsynth.fold import fold
+from olhvsynth.layout.fold import fold
 from olhvsynth.netlist import Device
 
 

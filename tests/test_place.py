@@ -1,6 +1,7 @@
-from olhvsynth.fold import fold_all
+from olhvsynth.layout.fold import fold_all
 from olhvsynth.netlist import read
-from olhvsynth.place import contact_gap, halves, place
+from olhvsynth.layout.geometry import halves
+from olhvsynth.layout.place import contact_gap, place
 
 from conftest import CASES
 

@@ -1,7 +1,8 @@
 import klayout.db as db
 import pytest
 
-from olhvsynth.route import RouteError, contact_rows, gate_row, jogs, joins_cleanly, meeting, node_span, signal_column
+from olhvsynth.layout.geometry import LayoutError, contact_rows
+from olhvsynth.layout.route import RouteError, gate_row, jogs, joins_cleanly, meeting, node_span, signal_column
 
 
 def test_contacts_fill_a_span_at_the_least_pitch(rules):
@@ -12,7 +13,7 @@ def test_contacts_fill_a_span_at_the_least_pitch(rules):
 
 def test_diffusion_too_short_for_a_contact_fails(rules):
     assert len(contact_rows(0, 300, rules)) == 1
-    with pytest.raises(RouteError, match="cannot hold a contact"):
+    with pytest.raises(LayoutError, match="cannot hold a contact"):
         contact_rows(0, 295, rules)
 
 
@@ -66,7 +67,7 @@ def test_a_narrow_node_grows_a_landing_from_the_rail_side(template):
 
 
 def test_router_errors_name_the_cell_and_the_net(rules):
-    with pytest.raises(RouteError, match=r"^INVW: net Y .*: a 295 nm diffusion cannot hold a contact"):
+    with pytest.raises(LayoutError, match=r"^INVW: net Y .*: a 295 nm diffusion cannot hold a contact"):
         contact_rows(0, 295, rules, "INVW: net Y on N diffusion at x = 1.1 um")
 
 

@@ -1,5 +1,6 @@
 import pytest
 
+from olhvsynth import kit
 from olhvsynth.template import TemplateError, build, tech_pitch
 
 
@@ -52,22 +53,14 @@ def test_missing_pitch_fails(tmp_path):
 
 
 def test_rows_too_small_fail(rules):
-    from olhvsynth.template import TECH_LEF
-    import os
-    from pathlib import Path
-
-    lef = Path(os.environ["PDK_ROOT"]) / TECH_LEF
+    lef = kit.tech_lef()
     row = {"site": "s", "tracks": 12, "rail_width": "M1_e_w", "nmos_length": "Gat_a3", "pmos_length": "Gat_a4", "nmos_row": 3.1}
     with pytest.raises(TemplateError, match="no room for a contact"):
         build(rules, row, {"metal2_offset": 0.24, "rows": 2}, {"cell": "TAP"}, lef)
 
 
 def test_nmos_row_off_grid_fails(rules):
-    from olhvsynth.template import TECH_LEF
-    import os
-    from pathlib import Path
-
-    lef = Path(os.environ["PDK_ROOT"]) / TECH_LEF
+    lef = kit.tech_lef()
     row = {"site": "s", "tracks": 12, "rail_width": "M1_e_w", "nmos_length": "Gat_a3", "pmos_length": "Gat_a4", "nmos_row": 1.302}
     with pytest.raises(TemplateError, match="off the 5 nm grid"):
         build(rules, row, {"metal2_offset": 0.24, "rows": 2}, {"cell": "TAP"}, lef)

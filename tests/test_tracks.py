@@ -3,8 +3,8 @@ import types
 
 import pytest
 
-from olhvsynth import tracks
-from olhvsynth.tracks import Row, StudyError, demand, free_rows, parse_order, read_study, study
+from olhvsynth.studies import tracks
+from olhvsynth.studies.tracks import Row, StudyError, demand, free_rows, parse_order, read_study, study
 
 # 12-track row of the kit's rule table, in nm
 ROW = Row(pitch=420, tracks=12, rail_width=300, n_bottom=270, n_top=1570, p_bottom=2810, p_top=4770,
@@ -170,9 +170,9 @@ def test_order_that_differs_from_its_devices_is_named(tmp_path):
 
 
 def test_the_template_row_holds_every_study_cell():
-    from olhvsynth import template as kit
+    from olhvsynth.template import load
 
-    own = kit.load()
+    own = load()
     results = [result for result in tracks.study() if result.tracks == own.tracks and result.nmos_row == own.nmos_row]
     assert sorted(result.cell for result in results) == ["DFFR_X1", "FA_X1", "MAJ3_X1"]
     assert all(result.fits for result in results), [result.cell for result in results if not result.fits]

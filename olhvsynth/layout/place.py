@@ -3,7 +3,7 @@
 import dataclasses
 import itertools
 
-SUPPLIES = ("VDD", "VSS")
+from .geometry import halves, landing
 
 
 @dataclasses.dataclass(frozen=True)
@@ -13,13 +13,6 @@ class Side:
     finger: object
     left: str
     right: str
-
-
-def halves(length, grid):
-    """Gate centre to its left and right edge. The left half takes the odd grid step of a length
-    such as 0.455 um, so that both edges and the centre stay on the grid."""
-    left = -(-(length // 2) // grid) * grid
-    return left, length - left
 
 
 @dataclasses.dataclass
@@ -145,11 +138,6 @@ def shares(left, right):
 def series(net, degree):
     """A net that only joins two fingers in series needs no contact where they share diffusion."""
     return degree.get(net, 0) == 2
-
-
-def landing(rules):
-    """The least diffusion height that holds a contact."""
-    return rules["Cnt_a"] + 2 * rules["Cnt_c"]
 
 
 def contact_gap(finger, rules):

@@ -1,41 +1,9 @@
 """Cell drawing: the template's layers around the routed shapes, written as GDS through gdsfactory."""
 
-from pathlib import Path
-
 import klayout.db as db
 
-from .route import Shapes, contact_rows, rails
-
-# Our names for the kit's layers: (layer name in ihp-gdsfactory, purpose)
-LAYERS = {
-    "Activ": "Activdrawing",
-    "GatPoly": "GatPolydrawing",
-    "Cont": "Contdrawing",
-    "Metal1": "Metal1drawing",
-    "pin": "Metal1pin",
-    "text": "Metal1text",
-    "pSD": "pSDdrawing",
-    "NWell": "NWelldrawing",
-    "ThickGateOx": "ThickGateOxdrawing",
-    "boundary": "prBoundaryboundary",
-}
-
-
-def layer_map():
-    """(layer, datatype) for each of our layer names, from ihp-gdsfactory's layer table.
-
-    The table is read from the package's files: importing the package loads its circuit models
-    as well, which takes about 20 s.
-    """
-    import importlib.util
-
-    import yaml
-
-    spec = importlib.util.find_spec("ihp")
-    if spec is None or not spec.origin:
-        raise RuntimeError("ihp-gdsfactory is not installed, so the kit's layer map is missing")
-    views = yaml.safe_load((Path(spec.origin).parent / "layers.yaml").read_text())["LayerViews"]
-    return {name: tuple(views[kit]["layer"]) for name, kit in LAYERS.items()}
+from ..kit import layer_map
+from .geometry import contact_rows, rails
 
 
 def frame(shapes, template, width):
@@ -134,4 +102,4 @@ def labels(shapes, ports):
     return found
 
 
-__all__ = ["Shapes", "frame", "implant", "tap", "component", "write_gds", "labels", "layer_map"]
+__all__ = ["frame", "implant", "tap", "component", "write_gds", "labels"]

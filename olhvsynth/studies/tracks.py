@@ -4,9 +4,10 @@ import dataclasses
 import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from ..kit import SUPPLIES
+
+ROOT = Path(__file__).resolve().parents[2]
 STUDY = ROOT / "template" / "track_study.toml"
-SUPPLIES = ("VDD", "VSS")
 GROUPS = ("n", "gap", "p")
 CONTACT_GROUPS = ("n_supply", "n_signal", "p_supply", "p_signal")
 
@@ -500,9 +501,9 @@ class Result:
 
 def kit_rows(variants):
     # the kit's rule table and technology LEF, read by olhvsynth.template
-    from . import template as kit
+    from .. import template
 
-    base = kit.load()
+    base = template.load()
     return {variant: Row.from_template(base, *variant) for variant in variants}
 
 

@@ -5,35 +5,14 @@ position are joined by a straight Metal1 strip, gates get a contact in the N to 
 strips run to the rails. A net that needs more stops the build with the cell and net named.
 """
 
-import dataclasses
-
 import klayout.db as db
 
-from .place import SUPPLIES, halves, landing
+from ..kit import SUPPLIES
+from .geometry import LayoutError, Shapes, contact_rows, halves, landing, rails
 
 
-class RouteError(Exception):
+class RouteError(LayoutError):
     pass
-
-
-@dataclasses.dataclass
-class Shapes:
-    """Drawn rectangles by layer name, each with its net where it has one."""
-
-    boxes: dict = dataclasses.field(default_factory=dict)
-
-    def add(self, layer, box, net=None):
-        self.boxes.setdefault(layer, []).append((db.Box(*box), net))
-
-    def region(self, layer, net=None, other_than=None):
-        region = db.Region()
-        for box, owner in self.boxes.get(layer, []):
-            if (net is None or owner == net) and (other_than is None or owner != other_than):
-                region.insert(box)
-        return region.merged()
-
-    def nets(self, layer):
-        return sorted({net for _, net in self.boxes.get(layer, []) if net})
 
 
 def finger_span(side, template):
@@ -42,18 +21,6 @@ def finger_span(side, template):
     if side.finger.kind == "n":
         return template.n_bottom, template.n_bottom + width
     return template.p_top - width, template.p_top
-
-
-def contact_rows(bottom, top, rules, what="a diffusion"):
-    """Contact y ranges that fill a diffusion span at the least pitch, centred."""
-    size, space, inset = rules["Cnt_a"], rules["Cnt_b"], rules["Cnt_c"]
-    span = top - bottom - 2 * inset
-    count = (span - size) // (size + space) + 1
-    if count < 1:
-        raise RouteError(f"{what}: a {top - bottom} nm diffusion cannot hold a contact")
-    used = count * size + (count - 1) * space
-    start = rules.snap_down(bottom + inset + (span - used) // 2)
-    return [(start + index * (size + space), start + index * (size + space) + size) for index in range(count)]
 
 
 def node_span(kind, around, template):
@@ -115,13 +82,6 @@ def gate_row(template, what=None):
         if y - half >= template.n_top + rules["Cnt_e"] and y + half <= template.p_bottom - rules["Cnt_e"]:
             return y
     raise RouteError(f"{what or template.site}: the N to P gap holds no gate contact on a Metal1 track")
-
-
-def rails(shapes, template, width):
-    """VSS and VDD on Metal1, centred on the cell's bottom and top edges."""
-    half = template.rail_width // 2
-    shapes.add("Metal1", (0, -half, width, half), "VSS")
-    shapes.add("Metal1", (0, template.height - half, width, template.height + half), "VDD")
 
 
 def route(cell, placement, template, width):

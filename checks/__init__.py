@@ -1,0 +1,1 @@
+"""The project's own checks, apart from the synthesiser and the sign-off."""

@@ -1,0 +1,1 @@
+"""From a read netlist to drawn shapes: folding, placement, routing and drawing."""

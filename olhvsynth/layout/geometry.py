@@ -1,0 +1,60 @@
+"""Shapes by layer and the geometry that every cell shares: gates, contacts and rails."""
+
+import dataclasses
+
+import klayout.db as db
+
+
+class LayoutError(Exception):
+    pass
+
+
+@dataclasses.dataclass
+class Shapes:
+    """Drawn rectangles by layer name, each with its net where it has one."""
+
+    boxes: dict = dataclasses.field(default_factory=dict)
+
+    def add(self, layer, box, net=None):
+        self.boxes.setdefault(layer, []).append((db.Box(*box), net))
+
+    def region(self, layer, net=None, other_than=None):
+        region = db.Region()
+        for box, owner in self.boxes.get(layer, []):
+            if (net is None or owner == net) and (other_than is None or owner != other_than):
+                region.insert(box)
+        return region.merged()
+
+    def nets(self, layer):
+        return sorted({net for _, net in self.boxes.get(layer, []) if net})
+
+
+def halves(length, grid):
+    """Gate centre to its left and right edge. The left half takes the odd grid step of a length
+    such as 0.455 um, so that both edges and the centre stay on the grid."""
+    left = -(-(length // 2) // grid) * grid
+    return left, length - left
+
+
+def landing(rules):
+    """The least diffusion height that holds a contact."""
+    return rules["Cnt_a"] + 2 * rules["Cnt_c"]
+
+
+def contact_rows(bottom, top, rules, what="a diffusion"):
+    """Contact y ranges that fill a diffusion span at the least pitch, centred."""
+    size, space, inset = rules["Cnt_a"], rules["Cnt_b"], rules["Cnt_c"]
+    span = top - bottom - 2 * inset
+    count = (span - size) // (size + space) + 1
+    if count < 1:
+        raise LayoutError(f"{what}: a {top - bottom} nm diffusion cannot hold a contact")
+    used = count * size + (count - 1) * space
+    start = rules.snap_down(bottom + inset + (span - used) // 2)
+    return [(start + index * (size + space), start + index * (size + space) + size) for index in range(count)]
+
+
+def rails(shapes, template, width):
+    """VSS and VDD on Metal1, centred on the cell's bottom and top edges."""
+    half = template.rail_width // 2
+    shapes.add("Metal1", (0, -half, width, half), "VSS")
+    shapes.add("Metal1", (0, template.height - half, width, template.height + half), "VDD")

@@ -1,0 +1,1 @@
+"""Studies behind the row template and the synthesiser's choices."""

@@ -1,0 +1,1 @@
+"""Views of a built cell for the tools that use the library."""

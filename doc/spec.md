@@ -60,7 +60,7 @@ The height was fixed by counting the horizontal Metal1 that MAJ3_X1, FA_X1 and D
 | FA_X1 | 2 / 2 / 2 or 1 / 2 / 3 | fits, no spare row | fits |
 | DFFR_X1 | 2 / 2 / 4 | does not fit | fits, no spare row |
 
-DFFR_X1 fits 12 tracks with neither NMOS row that was tried (1.30 and 1.53 um), so the row has 14 tracks, and the NMOS row grows to 1.56 um so that its clock nets get two rows over the NMOS diffusion. The count is a necessary condition, not a routing. It assumes that every finger fills its row. A narrower finger sits at the rail side, so its gap-side contact lands inside the row and takes more rows. That can only raise the demand, so 12 tracks stay ruled out, but DFFR_X1 and FA_X1 fit 14 tracks only if their fingers fill the rows or the count, run again with their own spans, says so (`track_demand_widths`). The figures come from `.venv/bin/python -c 'import olhvsynth.tracks as t; print(t.report(t.study()))'` at commit 824c259, and `tests/test_tracks.py` fails if the template's own row stops holding any of the three cells.
+DFFR_X1 fits 12 tracks with neither NMOS row that was tried (1.30 and 1.53 um), so the row has 14 tracks, and the NMOS row grows to 1.56 um so that its clock nets get two rows over the NMOS diffusion. The count is a necessary condition, not a routing. It assumes that every finger fills its row. A narrower finger sits at the rail side, so its gap-side contact lands inside the row and takes more rows. That can only raise the demand, so 12 tracks stay ruled out, but DFFR_X1 and FA_X1 fit 14 tracks only if their fingers fill the rows or the count, run again with their own spans, says so (`track_demand_widths`). The figures come from `.venv/bin/python -c 'import olhvsynth.tracks as t; print(t.report(t.study()))'` at commit 824c259 (the module is `olhvsynth.studies.tracks` since the code moved into folders), and `tests/test_tracks.py` fails if the template's own row stops holding any of the three cells.
 
 ## Tap policy
 

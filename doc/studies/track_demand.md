@@ -30,7 +30,7 @@ The total does not say where the wires go, so every wire is then given a side: o
 - In a split column the NMOS gate contact is the lower one, so its net never comes from the PMOS side, and the PMOS gate net never from the NMOS side.
 - Two gap wires that are lower in one split column and upper in another would have to cross, so they cannot both run in the gap.
 
-`olhvsynth.tracks.demand` searches these assignments for the least overflow over the free rows and then the fewest rows in all. The figures per group below come from that assignment.
+`olhvsynth.studies.tracks.demand` searches these assignments for the least overflow over the free rows and then the fewest rows in all. The figures per group below come from that assignment.
 
 ## Results
 
@@ -62,7 +62,7 @@ The row therefore moves to 14 tracks (5.88 um), and `nmos_row` moves with it to 
 The figures come from the study file and the kit's rule table and technology LEF, read through `olhvsynth.template`:
 
 ```
-PDK_ROOT=/opt/pdk python -c 'import olhvsynth.tracks as t; print(t.report(t.study()))'
+PDK_ROOT=/opt/pdk .venv/bin/python -c 'import olhvsynth.studies.tracks as t; print(t.report(t.study()))'
 ```
 
 This prints one line per cell and row. The tests in `tests/test_tracks.py` need no kit (`python -m pytest tests/test_tracks.py`).
