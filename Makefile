@@ -1,37 +1,45 @@
 # olhv library: `make` builds the cells and updates the committed LEF, `make check` runs the tests.
 
 PYTHON312 ?= /root/.pyenv/versions/3.12.1/bin/python
-UV ?= $(PYTHON312) -m uv
+UV_VERSION := 0.13.15
 IHP_GDSFACTORY := ihp-gdsfactory==2.0.1
+TOOLS := .tools
+UV := $(TOOLS)/bin/uv
 VENV := .venv
 PY := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.cdl))))
-SOURCES := $(wildcard olhvsynth/*.py) template/olhv.toml
+SOURCES := $(wildcard olhvsynth/*.py olhvsynth/*/*.py) template/olhv.toml
 BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/olhv_site.lef
 LAYOUT_CASES := $(sort $(wildcard tests/cases/layout/*.cdl))
 # signoff/cases.toml has no Verilog, Liberty or routed block, so only the drawn checks are run
 CASE_CHECKS := lock,drc,abutment,lvs,pex,lef
 
-.PHONY: all venv cells cases lef test signoff signoff-cases pending check clean requirements
+.PHONY: all venv cells cases lef test signoff signoff-cases pending check clean distclean requirements
 
 all: lef
 
 venv: $(VENV)/done
 
-$(VENV)/done: requirements.txt pyproject.toml
+# uv in a virtual environment of its own, so that nothing is installed into the interpreter
+$(UV):
+	$(PYTHON312) -m venv $(TOOLS)
+	$(TOOLS)/bin/python -m pip install -q --disable-pip-version-check uv==$(UV_VERSION)
+
+# The machines set PYTHONDONTWRITEBYTECODE, so packages go in with their bytecode; otherwise
+# every build compiles gdsfactory again.
+$(VENV)/done: requirements.txt pyproject.toml | $(UV)
 	$(UV) venv --allow-existing -q -p $(PYTHON312) $(VENV)
-	$(UV) pip install --python $(VENV)/bin/python -q -r requirements.txt
+	$(UV) pip install --python $(VENV)/bin/python -q --compile-bytecode -r requirements.txt
 	# ihp-gdsfactory pins older versions of its own dependencies, so it goes in without them
-	$(UV) pip install --python $(VENV)/bin/python -q --no-deps $(IHP_GDSFACTORY)
+	$(UV) pip install --python $(VENV)/bin/python -q --compile-bytecode --no-deps $(IHP_GDSFACTORY)
 	$(UV) pip install --python $(VENV)/bin/python -q --no-deps -e .
 	touch $@
 
-requirements.txt: requirements.in
-	$(UV) pip compile -q requirements.in -p $(PYTHON312) -o $@
-
-requirements: requirements.txt
+# a fresh clone's file times are arbitrary, so the pins are compiled again only on request
+requirements: | $(UV)
+	$(UV) pip compile -q requirements.in -p $(PYTHON312) -o requirements.txt
 
 # cells into build/: GDS and LEF
 cells: build/cells.done
@@ -80,3 +88,6 @@ check:
 
 clean:
 	rm -rf build
+
+distclean: clean
+	rm -rf $(VENV) $(TOOLS)

@@ -13,7 +13,7 @@ make          # builds the library: every cell's GDS into build/gds, and the LEF
 make check    # runs the tests: venv, cells, signoff run, the layout cases, the project's tests, and the open items
 ```
 
-`make` creates a Python 3.12 virtual environment in `.venv` with uv and the versions pinned in `requirements.txt` (generated from `requirements.in` by `make requirements`), then installs `ihp-gdsfactory==2.0.1` without its dependencies. Install uv into that interpreter first if it is missing (`/root/.pyenv/versions/3.12.1/bin/python -m pip install uv`). `PDK_ROOT` must point at the folder that holds `ihp-sg13g2` (default `/opt/pdk`).
+`make` first puts its own uv (0.13.15) into `.tools`, a virtual environment made from the Python 3.12 interpreter (`PYTHON312`, default `/root/.pyenv/versions/3.12.1/bin/python`), so nothing is installed into that interpreter. uv then creates the virtual environment `.venv` with the versions pinned in `requirements.txt` (compiled from `requirements.in` by `make requirements`) and installs `ihp-gdsfactory==2.0.1` without its dependencies. Packages are installed with their bytecode, because the machines set `PYTHONDONTWRITEBYTECODE`. `PDK_ROOT` must point at the folder that holds `ihp-sg13g2` (default `/opt/pdk`). `make distclean` removes both environments.
 
 One cell can be built by hand with `.venv/bin/python -m olhvsynth cells/INV_X1.cdl`. A copy of the rule table can be given with `--rules FILE`.
 
@@ -34,7 +34,11 @@ The layout cases are judged apart from the library. `make cases` builds every ne
 | Folder | Contents |
 |---|---|
 | `cells/` | netlists and settings, written by hand |
-| `olhvsynth/` | the synthesiser |
+| `olhvsynth/` | the synthesiser: the kit's facts, rules, row template and netlist reader at the top |
+| `olhvsynth/layout/` | folding, placement, geometry, routing and drawing |
+| `olhvsynth/views/` | view writers (LEF) |
+| `olhvsynth/studies/` | studies behind the template and the synthesiser's choices |
+| `checks/` | the project's own checks, such as the deliverables against `signoff/pending` |
 | `template/` | the row template's choices |
 | `lef/` | generated LEF abstracts, committed |
 | `signoff/` | sign-off configuration, locked limits and the open items |
