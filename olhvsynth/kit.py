@@ -11,7 +11,8 @@ DEVICES = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
 # the least gate length of each type
 LENGTH_RULE = {"n": "Gat_a3", "p": "Gat_a4"}
 
-SUPPLIES = ("VDD", "VSS")
+POWER, GROUND = "VDD", "VSS"
+SUPPLIES = (POWER, GROUND)
 
 # Our names for the kit's layers: (layer name in ihp-gdsfactory, purpose)
 LAYERS = {

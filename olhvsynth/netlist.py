@@ -5,7 +5,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from .kit import DEVICES, LENGTH_RULE, SUPPLIES
+from .kit import DEVICES, GROUND, LENGTH_RULE, POWER, SUPPLIES
 
 DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
 SCALE = {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
@@ -174,7 +174,7 @@ def device(words, rules, where, line):
     narrowest = rules["Act_a"]
     if round(width) < narrowest * fingers:
         raise NetlistError(f"{where}: {name} finger width {width / fingers / 1000:g} um is below Act_a ({narrowest / 1000:g} um)")
-    expected_bulk = "VSS" if kind == "n" else "VDD"
+    expected_bulk = GROUND if kind == "n" else POWER
     if bulk != expected_bulk:
         raise NetlistError(f"{where}: {name} bulk is {bulk}; row cells tie it to {expected_bulk}")
     if {drain, source} == set(SUPPLIES):

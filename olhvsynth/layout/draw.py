@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from ..kit import layer_map
+from ..kit import GROUND, POWER, layer_map
 from .geometry import contact_rows, rails
 
 
@@ -50,12 +50,12 @@ def tap(shapes, template, name="TAP"):
     # the substrate tie's pSD keeps pSD_b from its mirror in the row below, and pSD_j1 from gates there
     patch = max(rules.snap_up(rules["pSD_b"] // 2), rules["pSD_j1"] - template.end)
     low_tie = max(patch + rules["pSD_c1"], template.tgo_bottom + rules["TGO_a"])
-    for net, bottom, top in (("VDD", template.p_bottom, template.p_top), ("VSS", low_tie, template.n_top)):
+    for net, bottom, top in ((POWER, template.p_bottom, template.p_top), (GROUND, low_tie, template.n_top)):
         shapes.add("Activ", (left, bottom, right, top))
         rows = contact_rows(bottom, top, rules, f"{name}: {net} tie")
         for low, high in rows:
             shapes.add("Cont", (centre - half, low, centre + half, high), net)
-        low, high = (0, rows[-1][1] + cap) if net == "VSS" else (rows[0][0] - cap, template.height)
+        low, high = (0, rows[-1][1] + cap) if net == GROUND else (rows[0][0] - cap, template.height)
         shapes.add("Metal1", (centre - half, low, centre + half, high), net)
     enclosure = rules["pSD_c1"]
     shapes.add("pSD", (left - enclosure, patch, right + enclosure, template.n_top + enclosure))

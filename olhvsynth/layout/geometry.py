@@ -4,6 +4,8 @@ import dataclasses
 
 import klayout.db as db
 
+from ..kit import GROUND, POWER
+
 
 class LayoutError(Exception):
     pass
@@ -56,5 +58,5 @@ def contact_rows(bottom, top, rules, what="a diffusion"):
 def rails(shapes, template, width):
     """VSS and VDD on Metal1, centred on the cell's bottom and top edges."""
     half = template.rail_width // 2
-    shapes.add("Metal1", (0, -half, width, half), "VSS")
-    shapes.add("Metal1", (0, template.height - half, width, template.height + half), "VDD")
+    shapes.add("Metal1", (0, -half, width, half), GROUND)
+    shapes.add("Metal1", (0, template.height - half, width, template.height + half), POWER)

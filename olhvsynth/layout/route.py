@@ -7,7 +7,7 @@ strips run to the rails. A net that needs more stops the build with the cell and
 
 import klayout.db as db
 
-from ..kit import SUPPLIES
+from ..kit import GROUND, POWER, SUPPLIES
 from .geometry import LayoutError, Shapes, contact_rows, halves, landing, rails
 
 
@@ -115,9 +115,9 @@ def route(cell, placement, template, width):
             bottom, top = node_span(strip.kind, spans[max(0, index - 1):index + 1], template)
             rows = contact_rows(bottom, top, rules, what)
             shapes.add("Activ", (node.x - reach, rows[0][0] - rules["Cnt_c"], node.x + reach, rows[-1][1] + rules["Cnt_c"]))
-            if node.net == "VSS" and strip.kind == "n":
+            if node.net == GROUND and strip.kind == "n":
                 low, high = 0, rows[-1][1] + cap
-            elif node.net == "VDD" and strip.kind == "p":
+            elif node.net == POWER and strip.kind == "p":
                 low, high = rows[0][0] - cap, template.height
             elif node.net in SUPPLIES:
                 raise RouteError(f"{what}: a supply on this diffusion needs the general router")

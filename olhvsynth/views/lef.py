@@ -2,8 +2,10 @@
 
 import klayout.db as db
 
+from ..kit import GROUND, POWER
+
 HEADER = 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
-USES = {"VDD": "POWER", "VSS": "GROUND"}
+USES = {POWER: "POWER", GROUND: "GROUND"}
 
 
 def um(nm):
