@@ -16,7 +16,7 @@ LAYOUT_CASES := $(sort $(wildcard tests/cases/layout/*.cdl))
 # signoff/cases.toml has no Verilog, Liberty or routed block, so only the drawn checks are run
 CASE_CHECKS := lock,drc,abutment,lvs,pex,lef
 
-.PHONY: all venv cells cases lef test signoff signoff-cases pending check clean distclean requirements
+.PHONY: all venv cells cases lef test signoff signoff-cases pending check bench clean distclean requirements
 
 all: lef
 
@@ -85,6 +85,10 @@ check:
 	    $(MAKE) --no-print-directory $$step || exit 1; \
 	    echo "check: $$step took $$(( $$(date +%s) - start )) s"; \
 	done
+
+# placer benchmark on one core, for doc/spec.md; not part of check
+bench: venv
+	$(PY) -m olhvsynth.studies.placer_benchmark
 
 clean:
 	rm -rf build

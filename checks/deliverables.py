@@ -7,7 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-KINDS = ("cell", "fault", "study", "view", "bench", "timing", "release")
+KINDS = ("cell", "fault", "study", "view", "bench", "timing", "release", "figure")
 PREFIX = "project"
 SECTION = "## Deliverables"
 
@@ -20,7 +20,7 @@ class DeliverableError(Exception):
 class Deliverable:
     kind: str
     name: str
-    evidence: str       # a path glob under the root; built when it matches
+    evidence: str       # a path glob under the root; built when it matches, except for a figure
 
     @property
     def key(self):
@@ -75,6 +75,10 @@ def faults(config_text):
 
 
 def is_built(deliverable, root, cells, fault_names):
+    # A figure's evidence is the code that measures it, which exists long before a run meets the
+    # figure, so a figure stays open until its row is taken out of the table and signoff/pending.
+    if deliverable.kind == "figure":
+        return False
     present = bool(glob.glob(str(root / deliverable.evidence)))
     if deliverable.kind == "cell":
         return present and deliverable.name in cells
@@ -90,7 +94,8 @@ def compare(deliverables, pending, built):
         if built[one.key] and one.key in pending:
             problems.append(f"{one.key} is built but still has a pending row")
         if not built[one.key] and one.key not in pending:
-            problems.append(f"{one.key} is not built and has no pending row")
+            state = "not met" if one.kind == "figure" else "not built"
+            problems.append(f"{one.key} is {state} and has no pending row")
     known = {one.key for one in deliverables}
     problems += [f"{key} in signoff/pending is no deliverable of doc/spec.md" for key in sorted(set(pending) - known)]
     return problems

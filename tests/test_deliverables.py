@@ -63,3 +63,30 @@ def test_row_for_an_unknown_deliverable_fails():
 def test_missing_files_fail(tmp_path):
     with pytest.raises(DeliverableError, match="cannot read"):
         check(tmp_path)
+
+
+def project(root, table_rows, pending_rows):
+    (root / "doc").mkdir()
+    (root / "signoff").mkdir()
+    (root / "doc/spec.md").write_text(TABLE + table_rows)
+    (root / "signoff/pending").write_text("project:study:width_bound not written yet\n" + pending_rows)
+    (root / "signoff/olhv.toml").write_text('[library]\ncells = ["INV_X1"]\n')
+    (root / "cells").mkdir()
+    (root / "cells/INV_X1.cdl").write_text("")
+    (root / "bench.py").write_text("")
+
+
+FIGURE = "| speed | figure | bench.py | fast enough |\n"
+
+
+def test_a_figure_with_its_evidence_still_needs_its_pending_row(tmp_path):
+    project(tmp_path, FIGURE, "project:figure:speed not met yet\n")
+    deliverables, built, problems = check(tmp_path)
+    assert Deliverable("figure", "speed", "bench.py") in deliverables
+    assert built["project:figure:speed"] is False
+    assert problems == []
+
+
+def test_a_figure_without_a_pending_row_is_reported(tmp_path):
+    project(tmp_path, FIGURE, "")
+    assert check(tmp_path)[2] == ["project:figure:speed is not met and has no pending row"]

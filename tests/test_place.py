@@ -1,7 +1,12 @@
-from olhvsynth.layout.fold import fold_all
+import math
+import types
+
+import pytest
+
+from olhvsynth.layout.fold import Finger, fold_all
 from olhvsynth.netlist import read
-from olhvsynth.layout.geometry import halves
-from olhvsynth.layout.place import contact_gap, place
+from olhvsynth.layout.geometry import LayoutError, halves
+from olhvsynth.layout.place import PlaceError, contact_gap, place
 
 from conftest import CASES
 
@@ -98,3 +103,43 @@ def test_odd_gate_lengths_place_on_the_grid(rules, template, tmp_path):
     assert column.x % rules.grid == 0
     assert all(edge % rules.grid == 0 for edge in column.edges(rules.grid))
     assert all(node.x % rules.grid == 0 for strip in placement.strips for node in strip.nodes)
+
+
+def three_columns():
+    # A on both types, B on NMOS alone, C with an NMOS whose source is its drain (a gate capacitor)
+    fingers = [
+        Finger("MN0", 0, "n", "Y", "A", "VSS", 600, 450), Finger("MP0", 0, "p", "Y", "A", "VDD", 1800, 400),
+        Finger("MN1", 0, "n", "Y", "B", "VSS", 600, 450),
+        Finger("MN2", 0, "n", "Z", "C", "Z", 600, 450), Finger("MP2", 0, "p", "Y", "C", "VDD", 1800, 400),
+    ]
+    return fingers, types.SimpleNamespace(name="THREE", ports=["A", "B", "C", "Y", "VDD", "VSS"])
+
+
+# 3! orders of the columns, times the turns: A 2 x 2, B 2 x 1 (no PMOS), C 1 x 2 (source == drain)
+THREE_ORDERS = math.factorial(3) * (2 * 2) * (2 * 1) * (1 * 2)
+
+
+def test_orders_examined_are_every_permutation_with_every_turn(template):
+    fingers, cell = three_columns()
+    assert THREE_ORDERS == 96
+    assert place(fingers, cell, template).examined == 96
+
+
+def test_a_limit_equal_to_the_orders_finishes(template):
+    fingers, cell = three_columns()
+    assert place(fingers, cell, template, limit=THREE_ORDERS).examined == THREE_ORDERS
+
+
+def test_a_limit_one_below_the_orders_stops(template):
+    fingers, cell = three_columns()
+    with pytest.raises(PlaceError, match="^THREE: placement stopped after 95 orders without finishing; "
+                                         "the exhaustive placer cannot order 3 columns$") as stopped:
+        place(fingers, cell, template, limit=THREE_ORDERS - 1)
+    assert stopped.value.examined == 95
+    assert isinstance(stopped.value, LayoutError)
+
+
+def test_a_negative_limit_stops_at_once(template):
+    fingers, cell = three_columns()
+    with pytest.raises(PlaceError, match="after 0 orders"):
+        place(fingers, cell, template, limit=-1)

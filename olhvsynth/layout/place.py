@@ -3,7 +3,18 @@
 import dataclasses
 import itertools
 
-from .geometry import halves, landing
+from .geometry import LayoutError, halves, landing
+
+# An order is one permutation of the columns with one orientation of every finger. The default
+# limit stops a cell that the exhaustive search cannot finish after about a minute, at the slowest
+# rate of the placer benchmark (about 24,000 orders per second), rather than let the build hang.
+LIMIT = 1_500_000
+
+
+class PlaceError(LayoutError):
+    def __init__(self, message, examined):
+        super().__init__(message)
+        self.examined = examined
 
 
 @dataclasses.dataclass(frozen=True)
@@ -60,6 +71,7 @@ class Placement:
     breaks: int
     width: int          # nm from the left edge to the last diffusion margin, before rounding to sites
     strips: list
+    examined: int = 0   # orders generated, pruned or not
 
 
 def pair_columns(fingers):
@@ -84,16 +96,21 @@ def orientations(finger):
     return turns
 
 
-def place(fingers, cell, template):
-    """The order with fewest breaks, then the narrowest; ties go to the first found in a fixed order."""
+def place(fingers, cell, template, limit=LIMIT):
+    """The order with fewest breaks, then the narrowest; ties go to the first found in a fixed order.
+    More than `limit` orders to examine raise PlaceError."""
     pairs = pair_columns(fingers)
     if not pairs:
         return Placement([], 0, 0, [])
     degree = net_degrees(fingers, cell)
-    best = None
+    best, examined = None, 0
     for order in itertools.permutations(range(len(pairs))):
         choices = [list(itertools.product(orientations(pairs[i][0]), orientations(pairs[i][1]))) for i in order]
         for turned in itertools.product(*choices):
+            if examined >= limit:
+                raise PlaceError(f"{cell.name}: placement stopped after {examined} orders without finishing; "
+                                 f"the exhaustive placer cannot order {len(pairs)} columns", examined)
+            examined += 1
             columns = [Column(n=n, p=p) for n, p in turned]
             breaks = count_breaks(columns)
             if best and breaks > best[0]:
@@ -102,7 +119,7 @@ def place(fingers, cell, template):
             if not best or (breaks, width) < best[:2]:
                 best = (breaks, width, columns)
     breaks, width, columns = best
-    return Placement(columns, breaks, width, strips(columns, degree, template))
+    return Placement(columns, breaks, width, strips(columns, degree, template), examined)
 
 
 def count_breaks(columns):

@@ -11,6 +11,7 @@ On a fresh machine, from the repository root:
 ```
 make          # builds the library: every cell's GDS into build/gds, and the LEF into lef/
 make check    # runs the tests: venv, cells, signoff run, the layout cases, the project's tests, and the open items
+make bench    # times the placer on the netlists of tests/cases/placer, on one core (not part of make check)
 ```
 
 `make` first puts its own uv (0.13.15) into `.tools`, a virtual environment made from the Python 3.12 interpreter (`PYTHON312`, default `/root/.pyenv/versions/3.12.1/bin/python`), so nothing is installed into that interpreter. uv then creates the virtual environment `.venv` with the versions pinned in `requirements.txt` (compiled from `requirements.in` by `make requirements`) and installs `ihp-gdsfactory==2.0.1` without its dependencies. Packages are installed with their bytecode, because the machines set `PYTHONDONTWRITEBYTECODE`. `PDK_ROOT` must point at the folder that holds `ihp-sg13g2` (default `/opt/pdk`). `make distclean` removes both environments.

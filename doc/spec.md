@@ -152,9 +152,39 @@ LVS compares widths within 1%. A finger width rounded down by one 5 nm grid step
 
 A second known miss is pin access. Pins are given port by port, and a port never gives up its pad for a later one. Two full-row inverters side by side ((Wn, Wp) = (1.56, 2.54) and (1.56, 2.00) um) leave their inputs only the middle tracks, A takes the one that B could reach, and the build stops with "no Metal2 track reaches a pin for B". The case stands in `tests/test_build.py` as an expected failure until pins are assigned together or the cell can grow by a site.
 
+## Placer benchmark
+
+The placer tries every order of the gate columns with both turns of every finger, so its work grows with n! times up to 4^n for n columns. The benchmark `olhvsynth/studies/placer_benchmark.py` (`make bench`) places each fixed netlist of `tests/cases/placer/` (one for every count from 2 to 20 columns, written by `generate.py` in that folder) on one core and counts the orders it examined, where an order is one permutation with one choice of turns, pruned or not. A netlist stops at 1,000,000 orders, and the time covers the placement alone. The general placer must place the 20-column netlist within 10 s on one core (`placer_20_columns` below), which the present exhaustive placer does not, because it stops at the limit on every netlist of 6 columns or more. C06_MAJ3 alone would need 6! x 4^6 = 2,949,120 orders.
+
+| Netlist | Columns | Fingers | Orders examined | Result | Breaks | Sites | Time (s) |
+|---|---|---|---|---|---|---|---|
+| C02_NAND2 | 2 | 4 | 32 | finished | 0 | 5 | 0.001 |
+| C03_NAND3 | 3 | 6 | 384 | finished | 0 | 7 | 0.004 |
+| C04_AOI22 | 4 | 8 | 6,144 | finished | 0 | 8 | 0.053 |
+| C05_BUF_F4 | 5 | 10 | 122,880 | finished | 0 | 10 | 0.644 |
+| C06_MAJ3 | 6 | 12 | 1,000,000 | stopped |  |  | 5.460 |
+| C07_BUF_F6 | 7 | 14 | 1,000,000 | stopped |  |  | 5.999 |
+| C08_AOI22_AOI22 | 8 | 16 | 1,000,000 | stopped |  |  | 6.754 |
+| C09_BUF_F8 | 9 | 18 | 1,000,000 | stopped |  |  | 7.738 |
+| C10_MAJ3_AOI22 | 10 | 20 | 1,000,000 | stopped |  |  | 9.235 |
+| C11_BUF_F10 | 11 | 22 | 1,000,000 | stopped |  |  | 8.936 |
+| C12_CARRY2 | 12 | 24 | 1,000,000 | stopped |  |  | 26.486 |
+| C13_MAJ3_AOI22_NAND3 | 13 | 26 | 1,000,000 | stopped |  |  | 11.160 |
+| C14_FA | 14 | 28 | 1,000,000 | stopped |  |  | 12.329 |
+| C15_CARRY2_NAND3 | 15 | 30 | 1,000,000 | stopped |  |  | 14.394 |
+| C16_AOI22_X4 | 16 | 32 | 1,000,000 | stopped |  |  | 15.086 |
+| C17_MAJ3_AOI22_AOI22_NAND3 | 17 | 34 | 1,000,000 | stopped |  |  | 16.235 |
+| C18_CARRY3 | 18 | 36 | 1,000,000 | stopped |  |  | 41.244 |
+| C19_CARRY2_AOI22_NAND3 | 19 | 38 | 1,000,000 | stopped |  |  | 16.849 |
+| C20_FA_MAJ3 | 20 | 40 | 1,000,000 | stopped |  |  | 17.705 |
+
+The table is the output of `.venv/bin/python -m olhvsynth.studies.placer_benchmark` on commit 1e498a0, with the benchmark not yet committed on top of it, on an 8-core machine with the benchmark pinned to CPU 0. In that run the placer examined from 24,000 orders per second (C18_CARRY3, 1,000,000 in 41.2 s) to 183,000 (C06_MAJ3, 1,000,000 in 5.46 s). The time for 1,000,000 orders grows with the columns, from 5.5 s at 6 columns to 17.7 s at 20, and C12_CARRY2 and C18_CARRY3 are slower than that because fewer of their orders are pruned. Counted by hand on the same tree over the first 200,000 orders, those two computed the width (`lay_out`) of about one order in four, and C06_MAJ3, C13_MAJ3_AOI22_NAND3 and C20_FA_MAJ3 of fewer than one in a hundred.
+
+The build has a limit of its own, `LIMIT` in `olhvsynth/layout/place.py`, of 1,500,000 orders. At the slowest rate above that is about 62 s, so a cell that the placer cannot order stops the build with its name and the count instead of hanging. Built alone with that default (`.venv/bin/python -m olhvsynth tests/cases/placer/C18_CARRY3.cdl`, on the same tree and not pinned), C18_CARRY3 stopped after 50.2 s with "C18_CARRY3: placement stopped after 1500000 orders without finishing; the exhaustive placer cannot order 18 columns". No cell of the library and no layout case comes near it. The most that any of them needs is 32 orders (two columns, each with an NMOS and a PMOS finger).
+
 ## Deliverables
 
-`signoff/pending` holds a `project:KIND:NAME` row for every deliverable below that is not built, and none for a built one. `tests/test_deliverables.py` keeps the two in step: a deliverable counts as built when its evidence path exists (a cell must also be listed in `signoff/olhv.toml`, a fault must have its `[[fault]]` entry there).
+`signoff/pending` holds a `project:KIND:NAME` row for every deliverable below that is not built, and none for a built one. `tests/test_deliverables.py` keeps the two in step: a deliverable counts as built when its evidence path exists (a cell must also be listed in `signoff/olhv.toml`, a fault must have its `[[fault]]` entry there). A figure never counts as built from its evidence, which names the code that measures it, so its row leaves this table and `signoff/pending` together once a run meets it.
 
 | Deliverable | Kind | Evidence | What it is |
 |---|---|---|---|
@@ -198,6 +228,7 @@ A second known miss is pin access. Pins are given port by port, and a port never
 | pseudo_nmos | release | cells/MAJ3_PN_X1.cdl | pseudo-NMOS versions of the same functions |
 | two_phase_dynamic | release | cells/MAJ3_D2_X1.cdl | two-phase dynamic versions of the same functions |
 | family_comparison | release | doc/studies/family_comparison.md | area and power of the families after extraction |
+| placer_20_columns | figure | olhvsynth/studies/placer_benchmark.py | the general placer places the 20-column benchmark netlist within 10 s on one core |
 
 ## CI time
 
@@ -216,3 +247,7 @@ Each step of `make check`, as `bash .ci/run` printed it on a clean clone of comm
 The same command on commits 38fdcca, f9b6ca8 and 56d588f of this work took 97, 102 and 105 s on this machine, so a run can take twice as long as this one.
 
 Extraction, characterisation and the block are not built yet, so they take no time here. The specification allows 60 minutes.
+
+### Library build
+
+Building the library (`rm -rf build; make cells`, INV_X1 and TAP) took 3.0, 3.1 and 3.2 s in three runs on a clean clone of commit c7412cb, whose `.venv` was installed with bytecode. The same three runs on a clean clone of commit ce88788, whose `.venv` was installed without it, took 7.4, 7.1 and 6.8 s, because the machines set `PYTHONDONTWRITEBYTECODE` and every run compiled gdsfactory and its dependencies again. Both were run on the same 8-core machine.
