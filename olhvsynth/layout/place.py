@@ -7,7 +7,7 @@ from .geometry import LayoutError, halves, landing
 
 # An order is one permutation of the columns with one orientation of every finger. The default
 # limit stops a cell that the exhaustive search cannot finish after about a minute, at the slowest
-# rate of the placer benchmark (about 24,000 orders per second), rather than let the build hang.
+# rate of the placer benchmark (20,000 to 24,000 orders per second), rather than let the build hang.
 LIMIT = 1_500_000
 
 

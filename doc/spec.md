@@ -160,27 +160,27 @@ The placer tries every order of the gate columns with both turns of every finger
 |---|---|---|---|---|---|---|---|
 | C02_NAND2 | 2 | 4 | 32 | finished | 0 | 5 | 0.001 |
 | C03_NAND3 | 3 | 6 | 384 | finished | 0 | 7 | 0.004 |
-| C04_AOI22 | 4 | 8 | 6,144 | finished | 0 | 8 | 0.053 |
-| C05_BUF_F4 | 5 | 10 | 122,880 | finished | 0 | 10 | 0.644 |
-| C06_MAJ3 | 6 | 12 | 1,000,000 | stopped |  |  | 5.460 |
-| C07_BUF_F6 | 7 | 14 | 1,000,000 | stopped |  |  | 5.999 |
-| C08_AOI22_AOI22 | 8 | 16 | 1,000,000 | stopped |  |  | 6.754 |
-| C09_BUF_F8 | 9 | 18 | 1,000,000 | stopped |  |  | 7.738 |
-| C10_MAJ3_AOI22 | 10 | 20 | 1,000,000 | stopped |  |  | 9.235 |
-| C11_BUF_F10 | 11 | 22 | 1,000,000 | stopped |  |  | 8.936 |
-| C12_CARRY2 | 12 | 24 | 1,000,000 | stopped |  |  | 26.486 |
-| C13_MAJ3_AOI22_NAND3 | 13 | 26 | 1,000,000 | stopped |  |  | 11.160 |
-| C14_FA | 14 | 28 | 1,000,000 | stopped |  |  | 12.329 |
-| C15_CARRY2_NAND3 | 15 | 30 | 1,000,000 | stopped |  |  | 14.394 |
-| C16_AOI22_X4 | 16 | 32 | 1,000,000 | stopped |  |  | 15.086 |
-| C17_MAJ3_AOI22_AOI22_NAND3 | 17 | 34 | 1,000,000 | stopped |  |  | 16.235 |
-| C18_CARRY3 | 18 | 36 | 1,000,000 | stopped |  |  | 41.244 |
-| C19_CARRY2_AOI22_NAND3 | 19 | 38 | 1,000,000 | stopped |  |  | 16.849 |
-| C20_FA_MAJ3 | 20 | 40 | 1,000,000 | stopped |  |  | 17.705 |
+| C04_AOI22 | 4 | 8 | 6,144 | finished | 0 | 8 | 0.057 |
+| C05_BUF_F4 | 5 | 10 | 122,880 | finished | 0 | 10 | 0.701 |
+| C06_MAJ3 | 6 | 12 | 1,000,000 | stopped |  |  | 6.572 |
+| C07_BUF_F6 | 7 | 14 | 1,000,000 | stopped |  |  | 6.776 |
+| C08_AOI22_AOI22 | 8 | 16 | 1,000,000 | stopped |  |  | 8.347 |
+| C09_BUF_F8 | 9 | 18 | 1,000,000 | stopped |  |  | 8.564 |
+| C10_MAJ3_AOI22 | 10 | 20 | 1,000,000 | stopped |  |  | 10.495 |
+| C11_BUF_F10 | 11 | 22 | 1,000,000 | stopped |  |  | 11.291 |
+| C12_CARRY2 | 12 | 24 | 1,000,000 | stopped |  |  | 37.861 |
+| C13_MAJ3_AOI22_NAND3 | 13 | 26 | 1,000,000 | stopped |  |  | 14.612 |
+| C14_FA | 14 | 28 | 1,000,000 | stopped |  |  | 19.229 |
+| C15_CARRY2_NAND3 | 15 | 30 | 1,000,000 | stopped |  |  | 21.164 |
+| C16_AOI22_X4 | 16 | 32 | 1,000,000 | stopped |  |  | 19.672 |
+| C17_MAJ3_AOI22_AOI22_NAND3 | 17 | 34 | 1,000,000 | stopped |  |  | 20.595 |
+| C18_CARRY3 | 18 | 36 | 1,000,000 | stopped |  |  | 50.464 |
+| C19_CARRY2_AOI22_NAND3 | 19 | 38 | 1,000,000 | stopped |  |  | 21.877 |
+| C20_FA_MAJ3 | 20 | 40 | 1,000,000 | stopped |  |  | 27.564 |
 
-The table is the output of `.venv/bin/python -m olhvsynth.studies.placer_benchmark` on commit 1e498a0, with the benchmark not yet committed on top of it, on an 8-core machine with the benchmark pinned to CPU 0. In that run the placer examined from 24,000 orders per second (C18_CARRY3, 1,000,000 in 41.2 s) to 183,000 (C06_MAJ3, 1,000,000 in 5.46 s). The time for 1,000,000 orders grows with the columns, from 5.5 s at 6 columns to 17.7 s at 20, and C12_CARRY2 and C18_CARRY3 are slower than that because fewer of their orders are pruned. Counted by hand on the same tree over the first 200,000 orders, those two computed the width (`lay_out`) of about one order in four, and C06_MAJ3, C13_MAJ3_AOI22_NAND3 and C20_FA_MAJ3 of fewer than one in a hundred.
+The table is the output of `make bench` on a clean clone of commit 619c431, pinned to CPU 0 of an 8-core machine while other jobs ran on the other cores. An earlier run of the same placer in the working tree of commit 1e498a0 gave the same counts and times 5 to 36% shorter, so the times below move by about a third from run to run. The placer examined from 19,800 orders per second (C18_CARRY3, 1,000,000 in 50.5 s) to 152,000 (C06_MAJ3, 1,000,000 in 6.6 s). The time for 1,000,000 orders grows with the columns, and C12_CARRY2 and C18_CARRY3 are slower than their neighbours because fewer of their orders are pruned on their breaks before the width is worked out. A one-off count over their first 200,000 orders (not kept) found the width worked out for about one order in four, against fewer than one in a hundred for C06_MAJ3, C13_MAJ3_AOI22_NAND3 and C20_FA_MAJ3.
 
-The build has a limit of its own, `LIMIT` in `olhvsynth/layout/place.py`, of 1,500,000 orders. At the slowest rate above that is about 62 s, so a cell that the placer cannot order stops the build with its name and the count instead of hanging. Built alone with that default (`.venv/bin/python -m olhvsynth tests/cases/placer/C18_CARRY3.cdl`, on the same tree and not pinned), C18_CARRY3 stopped after 50.2 s with "C18_CARRY3: placement stopped after 1500000 orders without finishing; the exhaustive placer cannot order 18 columns". No cell of the library and no layout case comes near it. The most that any of them needs is 32 orders (two columns, each with an NMOS and a PMOS finger).
+The build has a limit of its own, `LIMIT` in `olhvsynth/layout/place.py`, of 1,500,000 orders. At the slowest rate above that is about 76 s, so a cell that the placer cannot order stops the build with its name and the count instead of hanging. Built alone with that default (`.venv/bin/python -m olhvsynth tests/cases/placer/C18_CARRY3.cdl`, on commit 1e498a0 with the limit not yet committed on top, not pinned), C18_CARRY3 stopped after 50.2 s with "C18_CARRY3: placement stopped after 1500000 orders without finishing; the exhaustive placer cannot order 18 columns". No cell of the library and no layout case comes near it. The most that any of them needs is 32 orders (two columns, each with an NMOS and a PMOS finger).
 
 ## Deliverables
 
