@@ -178,7 +178,7 @@ The placer tries every order of the gate columns with both turns of every finger
 | C19_CARRY2_AOI22_NAND3 | 19 | 38 | 1,000,000 | stopped |  |  | 21.877 |
 | C20_FA_MAJ3 | 20 | 40 | 1,000,000 | stopped |  |  | 27.564 |
 
-The table is the output of `make bench` on a clean clone of commit 619c431, pinned to CPU 0 of an 8-core machine while other jobs ran on the other cores. An earlier run of the same placer in the working tree of commit 1e498a0 gave the same counts and times 5 to 36% shorter, so the times below move by about a third from run to run. The placer examined from 19,800 orders per second (C18_CARRY3, 1,000,000 in 50.5 s) to 152,000 (C06_MAJ3, 1,000,000 in 6.6 s). The time for 1,000,000 orders grows with the columns, and C12_CARRY2 and C18_CARRY3 are slower than their neighbours because fewer of their orders are pruned on their breaks before the width is worked out. A one-off count over their first 200,000 orders (not kept) found the width worked out for about one order in four, against fewer than one in a hundred for C06_MAJ3, C13_MAJ3_AOI22_NAND3 and C20_FA_MAJ3.
+The table is the output of `make bench` on a clean clone of commit 619c431, pinned to CPU 0 of an 8-core machine while other jobs ran on the other cores. An earlier run of the same placer in the working tree of commit 1e498a0 gave the same counts and times 5 to 36% shorter, so the times move by about a third from run to run. The placer examined from 19,800 orders per second (C18_CARRY3, 1,000,000 in 50.5 s) to 152,000 (C06_MAJ3, 1,000,000 in 6.6 s). The time for 1,000,000 orders grows with the columns, and C12_CARRY2 and C18_CARRY3 are slower than their neighbours because fewer of their orders are pruned on their breaks before the width is worked out. A one-off count over their first 200,000 orders (not kept) found the width worked out for about one order in four, against fewer than one in a hundred for C06_MAJ3, C13_MAJ3_AOI22_NAND3 and C20_FA_MAJ3.
 
 The build has a limit of its own, `LIMIT` in `olhvsynth/layout/place.py`, of 1,500,000 orders. At the slowest rate above that is about 76 s, so a cell that the placer cannot order stops the build with its name and the count instead of hanging. Built alone with that default (`.venv/bin/python -m olhvsynth tests/cases/placer/C18_CARRY3.cdl`, on commit 1e498a0 with the limit not yet committed on top, not pinned), C18_CARRY3 stopped after 50.2 s with "C18_CARRY3: placement stopped after 1500000 orders without finishing; the exhaustive placer cannot order 18 columns". No cell of the library and no layout case comes near it. The most that any of them needs is 32 orders (two columns, each with an NMOS and a PMOS finger).
 
