@@ -7,6 +7,9 @@ TOOLS := .tools
 UV := $(TOOLS)/bin/uv
 VENV := .venv
 PY := $(VENV)/bin/python
+# stamps that name the pins, so that a changed pin rebuilds its environment
+UV_DONE := $(TOOLS)/uv-$(UV_VERSION).done
+VENV_DONE := $(VENV)/uv-$(UV_VERSION)-$(IHP_GDSFACTORY).done
 export PDK_ROOT ?= /opt/pdk
 
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.cdl))))
@@ -20,31 +23,43 @@ CASE_CHECKS := lock,drc,abutment,lvs,pex,lef
 
 all: lef
 
-venv: $(VENV)/done
+venv: $(VENV_DONE)
 
-# uv in a virtual environment of its own, so that nothing is installed into the interpreter
-$(UV):
+CHECK_PYTHON = $(PYTHON312) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 12))' || \
+    { echo "make: PYTHON312=$(PYTHON312) is not a Python 3.12 interpreter" >&2; exit 1; }
+
+# uv in a virtual environment of its own, so that nothing is installed into the interpreter;
+# the stamp comes last, so an interrupted install starts again from scratch
+$(UV_DONE):
+	@$(CHECK_PYTHON)
+	rm -rf $(TOOLS)
 	$(PYTHON312) -m venv $(TOOLS)
 	$(TOOLS)/bin/python -m pip install -q --disable-pip-version-check uv==$(UV_VERSION)
+	touch $@
 
 # The machines set PYTHONDONTWRITEBYTECODE, so packages go in with their bytecode; otherwise
-# every build compiles gdsfactory again.
-$(VENV)/done: requirements.txt pyproject.toml | $(UV)
+# every build compiles gdsfactory again. uv compiles only what it installs in that run, so
+# compileall catches packages that an interrupted run left behind. aenum ships a Python 2
+# module that it never imports on Python 3, which is the one file left out.
+$(VENV_DONE): requirements.txt pyproject.toml $(UV_DONE)
+	@$(CHECK_PYTHON)
+	rm -f $(VENV)/*.done
 	$(UV) venv --allow-existing -q -p $(PYTHON312) $(VENV)
-	$(UV) pip install --python $(VENV)/bin/python -q --compile-bytecode -r requirements.txt
+	$(UV) pip sync --python $(PY) -q --compile-bytecode requirements.txt
 	# ihp-gdsfactory pins older versions of its own dependencies, so it goes in without them
-	$(UV) pip install --python $(VENV)/bin/python -q --compile-bytecode --no-deps $(IHP_GDSFACTORY)
-	$(UV) pip install --python $(VENV)/bin/python -q --no-deps -e .
+	$(UV) pip install --python $(PY) -q --compile-bytecode --no-deps $(IHP_GDSFACTORY)
+	$(UV) pip install --python $(PY) -q --no-deps -e .
+	$(PY) -m compileall -q -j 0 -x '/aenum/_py2\.py$$' $$($(PY) -c 'import sysconfig; print(sysconfig.get_path("purelib"))')
 	touch $@
 
 # a fresh clone's file times are arbitrary, so the pins are compiled again only on request
-requirements: | $(UV)
+requirements: $(UV_DONE)
 	$(UV) pip compile -q requirements.in -p $(PYTHON312) -o requirements.txt
 
 # cells into build/: GDS and LEF
 cells: build/cells.done
 
-build/cells.done: $(VENV)/done $(SOURCES) $(wildcard cells/*.cdl cells/*.toml)
+build/cells.done: $(VENV_DONE) $(SOURCES) $(wildcard cells/*.cdl cells/*.toml)
 	mkdir -p build
 	$(PY) -m olhvsynth $(CELLS:%=cells/%.cdl) --gds build/gds --lef build/lef > build/width.txt
 	cat build/width.txt
@@ -53,7 +68,7 @@ build/cells.done: $(VENV)/done $(SOURCES) $(wildcard cells/*.cdl cells/*.toml)
 # layout cases into build/cases/: every netlist of tests/cases/layout, TAP and the arrays of tests/cases/arrays
 cases: build/cases.done
 
-build/cases.done: $(VENV)/done $(SOURCES) $(LAYOUT_CASES) $(wildcard tests/cases/layout/*.toml tests/cases/arrays/*) cells/TAP.cdl cells/TAP.toml
+build/cases.done: $(VENV_DONE) $(SOURCES) $(LAYOUT_CASES) $(wildcard tests/cases/layout/*.toml tests/cases/arrays/*) cells/TAP.cdl cells/TAP.toml
 	rm -rf build/cases
 	mkdir -p build/cases
 	$(PY) -m olhvsynth $(LAYOUT_CASES) cells/TAP.cdl --gds build/cases/gds --lef build/cases/lef

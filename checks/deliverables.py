@@ -112,7 +112,11 @@ def check(root):
     deliverables = read_table(spec)
     cells, fault_names = listed_cells(config), faults(config)
     built = {one.key: is_built(one, root, cells, fault_names) for one in deliverables}
-    return deliverables, built, compare(deliverables, read_pending(pending), built)
+    problems = compare(deliverables, read_pending(pending), built)
+    # a figure that names no code measuring it could never be met
+    problems += [f"{one.key} names {one.evidence}, which does not exist" for one in deliverables
+                 if one.kind == "figure" and not glob.glob(str(root / one.evidence))]
+    return deliverables, built, problems
 
 
 def main():

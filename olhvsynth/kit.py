@@ -29,13 +29,24 @@ LAYERS = {
 }
 
 
-def root():
-    """PDK_ROOT, or None where it is not set."""
-    return os.environ.get("PDK_ROOT") or None
+class KitError(Exception):
+    pass
+
+
+def kit_file(relative, what):
+    """A file of the kit under PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError(f"PDK_ROOT is not set, so the kit's {what} cannot be found")
+    return Path(root) / relative
+
+
+def rule_table():
+    return kit_file(RULE_TABLE, "rule table")
 
 
 def tech_lef():
-    return Path(os.environ.get("PDK_ROOT", "")) / TECH_LEF
+    return kit_file(TECH_LEF, "technology LEF")
 
 
 def layer_map():

@@ -31,10 +31,10 @@ class RuleError(Exception):
 
 
 def kit_table():
-    root = kit.root()
-    if not root:
-        raise RuleError("PDK_ROOT is not set, so the kit's rule table cannot be found")
-    return Path(root) / kit.RULE_TABLE
+    try:
+        return kit.rule_table()
+    except kit.KitError as error:
+        raise RuleError(str(error)) from None
 
 
 class Rules:

@@ -98,8 +98,11 @@ def load(rules=None, path=TEMPLATE, tech_lef=None):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise TemplateError(f"{path}: cannot read the template ({error})") from None
     try:
-        row, pins, taps = settings["row"], settings["pins"], settings["taps"]
         tech_lef = tech_lef or kit.tech_lef()
+    except kit.KitError as error:
+        raise TemplateError(str(error)) from None
+    try:
+        row, pins, taps = settings["row"], settings["pins"], settings["taps"]
         return build(rules, row, pins, taps, tech_lef)
     except KeyError as error:
         raise TemplateError(f"{path}: setting {error.args[0]} is missing") from None

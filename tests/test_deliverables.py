@@ -90,3 +90,8 @@ def test_a_figure_with_its_evidence_still_needs_its_pending_row(tmp_path):
 def test_a_figure_without_a_pending_row_is_reported(tmp_path):
     project(tmp_path, FIGURE, "")
     assert check(tmp_path)[2] == ["project:figure:speed is not met and has no pending row"]
+
+
+def test_a_figure_whose_evidence_is_missing_is_reported(tmp_path):
+    project(tmp_path, "| speed | figure | gone.py | fast enough |\n", "project:figure:speed not met yet\n")
+    assert check(tmp_path)[2] == ["project:figure:speed names gone.py, which does not exist"]

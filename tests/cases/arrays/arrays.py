@@ -6,7 +6,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-PR_BOUNDARY = db.LayerInfo(189, 4)
+from olhvsynth.kit import layer_map
+
+PR_BOUNDARY = db.LayerInfo(*layer_map()["boundary"])
 
 
 def site_width(site_lef, dbu):
@@ -44,7 +46,10 @@ def tap_stagger(folder, site_lef):
     top.shapes(labels).insert(db.Text("VDD", (width + site) // 2, height))
     top.shapes(labels).insert(db.Text("VSS", site + width // 2, 2 * height))
 
-    layout.write(str(Path(folder) / "TAP_STAGGER.gds"))
+    # no timestamps, so that the same cells give the same bytes
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(str(Path(folder) / "TAP_STAGGER.gds"), options)
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ make check    # runs the tests: venv, cells, signoff run, the layout cases, the 
 make bench    # times the placer on the netlists of tests/cases/placer, on one core (not part of make check)
 ```
 
-`make` first puts its own uv (0.13.15) into `.tools`, a virtual environment made from the Python 3.12 interpreter (`PYTHON312`, default `/root/.pyenv/versions/3.12.1/bin/python`), so nothing is installed into that interpreter. uv then creates the virtual environment `.venv` with the versions pinned in `requirements.txt` (compiled from `requirements.in` by `make requirements`) and installs `ihp-gdsfactory==2.0.1` without its dependencies. Packages are installed with their bytecode, because the machines set `PYTHONDONTWRITEBYTECODE`. `PDK_ROOT` must point at the folder that holds `ihp-sg13g2` (default `/opt/pdk`). `make distclean` removes both environments.
+`make` first puts its own uv (0.13.15) into `.tools`, a virtual environment made from the Python 3.12 interpreter (`PYTHON312`, default `/root/.pyenv/versions/3.12.1/bin/python`), so nothing is installed into that interpreter, and it stops if that interpreter is not Python 3.12. uv then creates the virtual environment `.venv` with the versions pinned in `requirements.txt` (compiled from `requirements.in` by `make requirements`) and installs `ihp-gdsfactory==2.0.1` without its dependencies. Packages are installed with their bytecode, because the machines set `PYTHONDONTWRITEBYTECODE`. Each environment's stamp file names its pinned versions, so changing a pin in the Makefile rebuilds it, and an interrupted install starts again. `PDK_ROOT` must point at the folder that holds `ihp-sg13g2` (default `/opt/pdk`). `make distclean` removes both environments.
 
 One cell can be built by hand with `.venv/bin/python -m olhvsynth cells/INV_X1.cdl`. A copy of the rule table can be given with `--rules FILE`.
 
