@@ -62,3 +62,17 @@ def test_configuration_lists_every_case():
     listed = set(configuration["library"]["cells"]) | {cell["name"] for cell in configuration.get("cell", [])}
     built = {path.stem for path in LAYOUT.glob("*.cdl")} | {path.stem for path in ARRAYS.glob("*.cdl")} | {"TAP"}
     assert listed == built
+
+
+def test_tap_stagger_is_the_same_bytes_each_run(tmp_path, template):
+    from olhvsynth.synth import synthesise
+    from olhvsynth.views import lef
+
+    synthesise(ROOT / "cells" / "TAP.cdl", template).write(tmp_path, tmp_path)
+    site = tmp_path / "olhv_site.lef"
+    site.write_text(lef.site(template))
+    written = []
+    for _ in range(2):
+        subprocess.run([sys.executable, str(ARRAYS / "arrays.py"), str(tmp_path), str(site)], check=True)
+        written.append((tmp_path / "TAP_STAGGER.gds").read_bytes())
+    assert written[0] == written[1]
