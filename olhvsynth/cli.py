@@ -5,11 +5,22 @@ import sys
 from pathlib import Path
 
 from .layout.geometry import LayoutError
+from .layout.place import LIMIT, OPTION
 from .netlist import NetlistError
 from .rules import RuleError, Rules
 from .synth import synthesise
 from .template import TemplateError, load
 from .views import lef
+
+
+def order_limit(text):
+    try:
+        limit = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number of orders") from None
+    if limit < 0:
+        raise argparse.ArgumentTypeError(f"{limit} is negative; give a count of orders, 0 or more")
+    return limit
 
 
 def main(argv=None):
@@ -19,12 +30,14 @@ def main(argv=None):
     parser.add_argument("--template", default=None, help="row template (default: template/olhv.toml)")
     parser.add_argument("--gds", default="build/gds", help="folder for the GDS")
     parser.add_argument("--lef", default="lef", help="folder for the LEF")
+    parser.add_argument(OPTION, type=order_limit, default=LIMIT, metavar="N",
+                        help=f"orders the placer may examine in one cell (default {LIMIT:,})")
     arguments = parser.parse_args(argv)
 
     try:
         rules = Rules(arguments.rules)
         template = load(rules, arguments.template) if arguments.template else load(rules)
-        built = [synthesise(path, template) for path in arguments.netlists]
+        built = [synthesise(path, template, arguments.placer_limit) for path in arguments.netlists]
     except (RuleError, TemplateError, NetlistError, LayoutError, ValueError) as error:
         print(f"olhvsynth: {error}", file=sys.stderr)
         return 1

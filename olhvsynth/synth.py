@@ -7,7 +7,7 @@ from .kit import SUPPLIES
 from .layout import draw
 from .layout.fold import fold_all
 from .layout.geometry import Shapes
-from .layout.place import place
+from .layout.place import LIMIT, place
 from .layout.route import route
 from .netlist import read
 from .views import lef
@@ -27,7 +27,7 @@ class Built:
         (Path(lef_folder) / f"{self.cell.name}.lef").write_text(self.lef)
 
 
-def synthesise(netlist, template):
+def synthesise(netlist, template, limit=LIMIT):
     cell = read(netlist, template.rules)
     kind = cell.settings.get("kind", "logic")
     placement = None
@@ -37,7 +37,7 @@ def synthesise(netlist, template):
         shapes = Shapes()
         width = draw.tap(shapes, template, cell.name)
     elif kind == "logic":
-        placement = place(fold_all(cell, template), cell, template)
+        placement = place(fold_all(cell, template), cell, template, limit)
         width = template.sites(placement.width) * template.site_width
         shift = (width - placement.width) // 2 // template.rules.grid * template.rules.grid
         for column in placement.columns:

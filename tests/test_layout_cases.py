@@ -64,13 +64,11 @@ def test_configuration_lists_every_case():
     assert listed == built
 
 
-def test_tap_stagger_is_the_same_bytes_each_run(tmp_path, template):
-    from olhvsynth.synth import synthesise
-    from olhvsynth.views import lef
-
-    synthesise(ROOT / "cells" / "TAP.cdl", template).write(tmp_path, tmp_path)
+def test_tap_stagger_is_the_same_bytes_each_run(tmp_path):
+    # a process of its own, because gdsfactory keeps every cell name that this one has written
+    subprocess.run([sys.executable, "-m", "olhvsynth", str(ROOT / "cells" / "TAP.cdl"),
+                    "--gds", str(tmp_path), "--lef", str(tmp_path)], check=True, capture_output=True)
     site = tmp_path / "olhv_site.lef"
-    site.write_text(lef.site(template))
     written = []
     for _ in range(2):
         subprocess.run([sys.executable, str(ARRAYS / "arrays.py"), str(tmp_path), str(site)], check=True)

@@ -1,14 +1,22 @@
+import itertools
 import math
+import subprocess
+import sys
 import types
 
 import pytest
 
+from olhvsynth import cli
 from olhvsynth.layout.fold import Finger, fold_all
 from olhvsynth.netlist import read
 from olhvsynth.layout.geometry import LayoutError, halves
-from olhvsynth.layout.place import PlaceError, contact_gap, place
+from olhvsynth.layout import place as placer
+from olhvsynth.layout.place import (LIMIT, PlaceError, Side, contact_gap, evaluate, net_degrees, order_count, orders,
+                                    pair_columns, place)
 
-from conftest import CASES
+from conftest import CASES, ROOT
+
+PLACER = CASES / "placer"
 
 
 def cell(tmp_path, rules, name, devices, function):
@@ -119,10 +127,42 @@ def three_columns():
 THREE_ORDERS = math.factorial(3) * (2 * 2) * (2 * 1) * (1 * 2)
 
 
+def test_order_count_is_the_hand_count():
+    fingers, _ = three_columns()
+    assert THREE_ORDERS == 96
+    assert order_count(pair_columns(fingers)) == 96
+
+
 def test_orders_examined_are_every_permutation_with_every_turn(template):
     fingers, cell = three_columns()
-    assert THREE_ORDERS == 96
     assert place(fingers, cell, template).examined == 96
+    assert len(set(orders(pair_columns(fingers)))) == 96
+
+
+def mirrored(order):
+    return tuple(tuple(side and Side(side.finger, side.right, side.left) for side in column) for column in reversed(order))
+
+
+def test_a_tie_goes_to_the_earlier_order(template):
+    # an order and its mirror image have the same breaks and width
+    fingers, cell = three_columns()
+    degree = net_degrees(fingers, cell)
+    first = next(orders(pair_columns(fingers)))
+    mirror = mirrored(first)
+    assert mirror != first
+    forward, examined = evaluate([first, mirror], degree, template)
+    backward, _ = evaluate([mirror, first], degree, template)
+    assert examined == 2
+    assert forward[:2] == backward[:2]
+    assert [(column.n, column.p) for column in forward[2]] == list(first)
+    assert [(column.n, column.p) for column in backward[2]] == list(mirror)
+
+
+def test_evaluate_counts_only_what_it_is_given(template):
+    fingers, cell = three_columns()
+    best, examined = evaluate(itertools.islice(orders(pair_columns(fingers)), 10), net_degrees(fingers, cell), template)
+    assert examined == 10 and best is not None
+    assert evaluate([], net_degrees(fingers, cell), template) == (None, 0)
 
 
 def test_a_limit_equal_to_the_orders_finishes(template):
@@ -130,16 +170,70 @@ def test_a_limit_equal_to_the_orders_finishes(template):
     assert place(fingers, cell, template, limit=THREE_ORDERS).examined == THREE_ORDERS
 
 
-def test_a_limit_one_below_the_orders_stops(template):
+def test_a_limit_one_below_the_orders_stops_before_the_search(template):
     fingers, cell = three_columns()
-    with pytest.raises(PlaceError, match="^THREE: placement stopped after 95 orders without finishing; "
-                                         "the exhaustive placer cannot order 3 columns$") as stopped:
+    with pytest.raises(PlaceError) as stopped:
         place(fingers, cell, template, limit=THREE_ORDERS - 1)
-    assert stopped.value.examined == 95
+    assert str(stopped.value) == ("THREE: 96 orders for 3 columns are more than the placer's limit of 95; "
+                                  "the limit can be raised with --placer-limit")
+    assert (stopped.value.examined, stopped.value.needed) == (0, 96)
     assert isinstance(stopped.value, LayoutError)
 
 
 def test_a_negative_limit_stops_at_once(template):
     fingers, cell = three_columns()
-    with pytest.raises(PlaceError, match="after 0 orders"):
+    with pytest.raises(PlaceError, match="limit of -1;") as stopped:
         place(fingers, cell, template, limit=-1)
+    assert stopped.value.examined == 0
+
+
+def placer_case(name, template):
+    cell = read(PLACER / f"{name}.cdl", template.rules)
+    return cell, fold_all(cell, template)
+
+
+def test_seven_columns_are_refused_at_the_default_limit(template):
+    # the A column and six fingers of X1, each an NMOS and a PMOS with two turns
+    cell, fingers = placer_case("C07_BUF_F6", template)
+    needed = math.factorial(7) * 4 ** 7
+    assert needed == 82_575_360 > LIMIT
+    with pytest.raises(PlaceError, match="^C07_BUF_F6: 82,575,360 orders for 7 columns are more than the placer's "
+                                         "limit of 3,000,000; the limit can be raised with --placer-limit$") as stopped:
+        place(fingers, cell, template)
+    assert (stopped.value.examined, stopped.value.needed) == (0, needed)
+
+
+def test_six_columns_pass_the_default_limit(template, monkeypatch):
+    # A and B have two columns each, C and X1 one; the search itself is cut to its first 100 orders
+    cell, fingers = placer_case("C06_MAJ3", template)
+    assert order_count(pair_columns(fingers)) == math.factorial(6) * 4 ** 6 == 2_949_120 <= LIMIT
+    every = placer.orders
+    monkeypatch.setattr(placer, "orders", lambda pairs: itertools.islice(every(pairs), 100))
+    assert place(fingers, cell, template).examined == 100
+
+
+def test_the_command_line_reports_a_refused_cell(tmp_path):
+    command = [sys.executable, "-m", "olhvsynth", str(PLACER / "C07_BUF_F6.cdl"),
+               "--gds", str(tmp_path / "gds"), "--lef", str(tmp_path / "lef")]
+    done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 1
+    assert done.stderr == ("olhvsynth: C07_BUF_F6: 82,575,360 orders for 7 columns are more than the placer's limit "
+                           "of 3,000,000; the limit can be raised with --placer-limit\n")
+    assert done.stdout == "" and not list(tmp_path.iterdir())
+
+
+def test_the_placer_limit_option_reaches_the_placer(tmp_path, capsys):
+    # INV_X1 is one column of an NMOS and a PMOS finger: 2 x 2 orders
+    folders = ["--gds", str(tmp_path / "gds"), "--lef", str(tmp_path / "lef")]
+    assert cli.main([str(ROOT / "cells/INV_X1.cdl"), *folders, "--placer-limit", "3"]) == 1
+    assert "INV_X1: 4 orders for 1 column are more than the placer's limit of 3;" in capsys.readouterr().err
+    assert cli.main([str(ROOT / "cells/INV_X1.cdl"), *folders, "--placer-limit", "4"]) == 0
+
+
+@pytest.mark.parametrize("value, reason", [("-1", "-1 is negative"), ("x", "'x' is not a whole number"),
+                                           ("2.5", "'2.5' is not a whole number")])
+def test_a_bad_placer_limit_is_refused(value, reason, capsys):
+    with pytest.raises(SystemExit) as refused:
+        cli.main([str(ROOT / "cells/INV_X1.cdl"), "--placer-limit", value])
+    assert refused.value.code == 2
+    assert f"argument --placer-limit: {reason}" in capsys.readouterr().err

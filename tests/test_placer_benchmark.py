@@ -8,10 +8,10 @@ import time
 import pytest
 
 from olhvsynth.layout.fold import fold_all
-from olhvsynth.layout.place import pair_columns
+from olhvsynth.layout.place import order_count, pair_columns
 from olhvsynth.netlist import read
 from olhvsynth.studies import placer_benchmark
-from olhvsynth.studies.placer_benchmark import Result, measure, row
+from olhvsynth.studies.placer_benchmark import Result, figure, measure, row
 
 from conftest import CASES, ROOT
 
@@ -57,7 +57,7 @@ def test_nand3_orders_and_time(template):
     start = time.perf_counter()
     result = measure(cell, fingers, template)
     wall = time.perf_counter() - start
-    assert result.examined == math.factorial(3) * 4 ** 3 == 384
+    assert result.needed == result.examined == math.factorial(3) * 4 ** 3 == 384
     assert result.finished
     assert 0 < result.seconds <= wall
 
@@ -69,27 +69,56 @@ def test_nand2_figures(template):
     cell, fingers = prepared("C02_NAND2", template)
     result = measure(cell, fingers, template)
     assert (result.columns, result.fingers, result.examined) == (2, 4, math.factorial(2) * 4 * 4)
+    assert result.needed == order_count(pair_columns(fingers)) == 32
     assert (result.breaks, result.sites) == (0, 5)
-    assert row(result).startswith("| C02_NAND2 | 2 | 4 | 32 | finished | 0 | 5 | ")
+    assert row(result).startswith("| C02_NAND2 | 2 | 4 | 32 | 32 | finished | 0 | 5 | ")
 
 
 def test_a_limit_just_below_the_orders_reports_stopped(template):
     cell, fingers = prepared("C02_NAND2", template)
     result = measure(cell, fingers, template, limit=31)
-    assert (result.examined, result.finished, result.breaks, result.sites) == (31, False, None, None)
-    assert row(result).startswith("| C02_NAND2 | 2 | 4 | 31 | stopped |  |  | ")
+    assert (result.needed, result.examined, result.finished, result.breaks, result.sites) == (32, 31, False, None, None)
+    assert row(result).startswith("| C02_NAND2 | 2 | 4 | 32 | 31 | stopped |  |  | ")
     assert measure(cell, fingers, template, limit=32).finished
 
 
 def test_thousands_are_grouped():
-    result = Result("BIG", 9, 18, 1_000_000, False, None, None, 7.5)
-    assert row(result) == "| BIG | 9 | 18 | 1,000,000 | stopped |  |  | 7.500 |"
+    result = Result("BIG", 9, 18, 95_126_814_720, 1_000_000, False, None, None, 7.5)
+    assert row(result) == "| BIG | 9 | 18 | 9.51e10 | 1,000,000 | stopped |  |  | 7.500 |"
+
+
+def test_needed_counts_turn_to_three_figures_at_ten_digits():
+    assert figure(9_999_999_999) == "9,999,999,999"
+    assert figure(10 ** 10) == "1.00e10"
+    # 20! x 4^20 = 2,432,902,008,176,640,000 x 1,099,511,627,776 = 2.675 x 10^30, rounded up
+    assert figure(math.factorial(20) * 4 ** 20) == "2.68e30"
+
+
+def test_a_stopped_netlist_examines_exactly_the_limit(template):
+    # C07_BUF_F6: 7! x 4^7 orders, of which only the first 1,000 are examined
+    cell, fingers = prepared("C07_BUF_F6", template)
+    result = measure(cell, fingers, template, limit=1000)
+    assert (result.needed, result.examined, result.finished) == (82_575_360, 1000, False)
+    assert row(result).startswith("| C07_BUF_F6 | 7 | 14 | 82,575,360 | 1,000 | stopped |  |  | ")
 
 
 def test_missing_netlist_fails(tmp_path, capsys):
     missing = tmp_path / "NOPE.cdl"
     assert placer_benchmark.main([str(missing)]) == 1
     assert f"{missing}: no such netlist" in capsys.readouterr().err
+
+
+def test_folder_fails(tmp_path, capsys):
+    assert placer_benchmark.main([str(tmp_path)]) == 1
+    assert capsys.readouterr().err == f"placer_benchmark: {tmp_path}: a folder, not a netlist\n"
+
+
+def test_netlist_without_devices_fails(capsys):
+    tap = ROOT / "cells" / "TAP.cdl"
+    assert placer_benchmark.main([str(PLACER / "C02_NAND2.cdl"), str(tap)]) == 1
+    captured = capsys.readouterr()
+    assert captured.err == f"placer_benchmark: TAP ({tap}): no devices to place\n"
+    assert captured.out == ""
 
 
 def test_garbled_netlist_fails(tmp_path, capsys):
@@ -126,5 +155,5 @@ def test_command_prints_one_row_per_netlist_on_one_core():
     lines = done.stdout.splitlines()
     assert lines[-1] == "1"
     rows = [line for line in lines if re.match(r"\| C0", line)]
-    assert rows[0].startswith("| C02_NAND2 | 2 | 4 | 32 | finished | 0 | 5 | ")
-    assert rows[1].startswith("| C03_NAND3 | 3 | 6 | 100 | stopped |  |  | ")
+    assert rows[0].startswith("| C02_NAND2 | 2 | 4 | 32 | 32 | finished | 0 | 5 | ")
+    assert rows[1].startswith("| C03_NAND3 | 3 | 6 | 384 | 100 | stopped |  |  | ")

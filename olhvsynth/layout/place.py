@@ -2,19 +2,20 @@
 
 import dataclasses
 import itertools
+import math
 
 from .geometry import LayoutError, halves, landing
 
-# An order is one permutation of the columns with one orientation of every finger. The default
-# limit stops a cell that the exhaustive search cannot finish after about a minute, at the slowest
-# rate of the placer benchmark (20,000 to 24,000 orders per second), rather than let the build hang.
-LIMIT = 1_500_000
+# Six columns of N and P fingers need 6! x 4^6 = 2,949,120 orders, so every such cell still places.
+LIMIT = 3_000_000
+OPTION = "--placer-limit"
 
 
 class PlaceError(LayoutError):
-    def __init__(self, message, examined):
+    def __init__(self, message, examined=0, needed=None):
         super().__init__(message)
         self.examined = examined
+        self.needed = needed
 
 
 @dataclasses.dataclass(frozen=True)
@@ -96,29 +97,49 @@ def orientations(finger):
     return turns
 
 
+def order_count(pairs):
+    """Permutations of the columns times the turns of every finger in them."""
+    count = math.factorial(len(pairs))
+    for n, p in pairs:
+        count *= len(orientations(n)) * len(orientations(p))
+    return count
+
+
+def orders(pairs):
+    """Every order in a fixed sequence: permutations in turn, and within each one every choice of turns."""
+    for order in itertools.permutations(range(len(pairs))):
+        choices = [list(itertools.product(orientations(pairs[i][0]), orientations(pairs[i][1]))) for i in order]
+        yield from itertools.product(*choices)
+
+
+def evaluate(sequence, degree, template):
+    """The best of the orders given as (breaks, width, columns), or None if there were none, and how many
+    orders were examined. Fewest breaks wins, then the narrowest, and a tie goes to the earlier order."""
+    best, examined = None, 0
+    for turned in sequence:
+        examined += 1
+        columns = [Column(n=n, p=p) for n, p in turned]
+        breaks = count_breaks(columns)
+        if best and breaks > best[0]:
+            continue
+        width = lay_out(columns, degree, template)
+        if not best or (breaks, width) < best[:2]:
+            best = (breaks, width, columns)
+    return best, examined
+
+
 def place(fingers, cell, template, limit=LIMIT):
-    """The order with fewest breaks, then the narrowest; ties go to the first found in a fixed order.
-    More than `limit` orders to examine raise PlaceError."""
+    """The best of every order. A cell with more than `limit` orders raises PlaceError before any is examined."""
     pairs = pair_columns(fingers)
     if not pairs:
         return Placement([], 0, 0, [])
+    needed = order_count(pairs)
+    if needed > limit:
+        plural = "s" if len(pairs) > 1 else ""
+        raise PlaceError(f"{cell.name}: {needed:,} orders for {len(pairs)} column{plural} are more than the placer's "
+                         f"limit of {limit:,}; the limit can be raised with {OPTION}", needed=needed)
     degree = net_degrees(fingers, cell)
-    best, examined = None, 0
-    for order in itertools.permutations(range(len(pairs))):
-        choices = [list(itertools.product(orientations(pairs[i][0]), orientations(pairs[i][1]))) for i in order]
-        for turned in itertools.product(*choices):
-            if examined >= limit:
-                raise PlaceError(f"{cell.name}: placement stopped after {examined} orders without finishing; "
-                                 f"the exhaustive placer cannot order {len(pairs)} columns", examined)
-            examined += 1
-            columns = [Column(n=n, p=p) for n, p in turned]
-            breaks = count_breaks(columns)
-            if best and breaks > best[0]:
-                continue
-            width = lay_out(columns, degree, template)
-            if not best or (breaks, width) < best[:2]:
-                best = (breaks, width, columns)
-    breaks, width, columns = best
+    (breaks, width, columns), examined = evaluate(orders(pairs), degree, template)
     return Placement(columns, breaks, width, strips(columns, degree, template), examined)
 
 

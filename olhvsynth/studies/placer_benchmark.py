@@ -2,13 +2,14 @@
 
 import argparse
 import dataclasses
+import itertools
 import os
 import sys
 import time
 from pathlib import Path
 
 from ..layout.fold import fold_all
-from ..layout.place import PlaceError, pair_columns, place
+from ..layout.place import evaluate, net_degrees, order_count, orders, pair_columns, place
 from ..netlist import NetlistError, read
 from ..rules import RuleError, Rules
 from ..template import TemplateError, load
@@ -16,8 +17,10 @@ from ..template import TemplateError, load
 ROOT = Path(__file__).resolve().parents[2]
 NETLISTS = ROOT / "tests" / "cases" / "placer"
 LIMIT = 1_000_000
-HEADER = ["| Netlist | Columns | Fingers | Orders examined | Result | Breaks | Sites | Time (s) |",
-          "|---|---|---|---|---|---|---|---|"]
+HEADER = ["| Netlist | Columns | Fingers | Orders needed | Orders examined | Result | Breaks | Sites | Time (s) |",
+          "|---|---|---|---|---|---|---|---|---|"]
+# a needed count this large or larger is shown to three figures (9.51e10)
+FULL_BELOW = 10 ** 10
 
 
 @dataclasses.dataclass(frozen=True)
@@ -25,6 +28,7 @@ class Result:
     cell: str
     columns: int
     fingers: int
+    needed: int
     examined: int
     finished: bool
     breaks: int | None
@@ -43,29 +47,47 @@ def prepare(paths, template):
     """Every netlist read and folded before any is placed, so a bad file stops the run at once."""
     prepared = []
     for path in paths:
+        if Path(path).is_dir():
+            raise NetlistError(f"{path}: a folder, not a netlist")
         cell = read(path, template.rules)
-        prepared.append((cell, fold_all(cell, template)))
+        fingers = fold_all(cell, template)
+        if not fingers:
+            raise NetlistError(f"{cell.name} ({path}): no devices to place")
+        prepared.append((cell, fingers))
     return prepared
 
 
 def measure(cell, fingers, template, limit=LIMIT):
-    start = time.perf_counter()
-    try:
+    """A full placement where the orders needed are within the limit, else the first `limit` of them."""
+    pairs = pair_columns(fingers)
+    needed = order_count(pairs)
+    if needed <= limit:
+        start = time.perf_counter()
         placement = place(fingers, cell, template, limit=limit)
-    except PlaceError as error:
         seconds = time.perf_counter() - start
-        return Result(cell.name, len(pair_columns(fingers)), len(fingers), error.examined, False, None, None, seconds)
+        return Result(cell.name, len(pairs), len(fingers), needed, placement.examined, True, placement.breaks,
+                      template.sites(placement.width), seconds)
+
+    degree = net_degrees(fingers, cell)
+    start = time.perf_counter()
+    _, examined = evaluate(itertools.islice(orders(pairs), limit), degree, template)
     seconds = time.perf_counter() - start
-    return Result(cell.name, len(placement.columns), len(fingers), placement.examined, True, placement.breaks,
-                  template.sites(placement.width), seconds)
+    return Result(cell.name, len(pairs), len(fingers), needed, examined, False, None, None, seconds)
+
+
+def figure(count):
+    if count < FULL_BELOW:
+        return f"{count:,}"
+    mantissa, exponent = f"{count:.2e}".split("e")
+    return f"{mantissa}e{int(exponent)}"
 
 
 def row(result):
     outcome = "finished" if result.finished else "stopped"
     breaks = "" if result.breaks is None else str(result.breaks)
     sites = "" if result.sites is None else str(result.sites)
-    return (f"| {result.cell} | {result.columns} | {result.fingers} | {result.examined:,} | {outcome} | "
-            f"{breaks} | {sites} | {result.seconds:.3f} |")
+    return (f"| {result.cell} | {result.columns} | {result.fingers} | {figure(result.needed)} | {result.examined:,} | "
+            f"{outcome} | {breaks} | {sites} | {result.seconds:.3f} |")
 
 
 def main(argv=None):

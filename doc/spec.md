@@ -180,7 +180,7 @@ The placer tries every order of the gate columns with both turns of every finger
 
 The table is the output of `make bench` on a clean clone of commit 619c431, pinned to CPU 0 of an 8-core machine while other jobs ran on the other cores. An earlier run of the same placer in the working tree of commit 1e498a0 gave the same counts and times 5 to 36% shorter, so the times move by about a third from run to run. The placer examined from 19,800 orders per second (C18_CARRY3, 1,000,000 in 50.5 s) to 152,000 (C06_MAJ3, 1,000,000 in 6.6 s). The time for 1,000,000 orders grows with the columns, and C12_CARRY2 and C18_CARRY3 are slower than their neighbours because fewer of their orders are pruned on their breaks before the width is worked out. A one-off count over their first 200,000 orders (not kept) found the width worked out for about one order in four, against fewer than one in a hundred for C06_MAJ3, C13_MAJ3_AOI22_NAND3 and C20_FA_MAJ3.
 
-The build has a limit of its own, `LIMIT` in `olhvsynth/layout/place.py`, of 1,500,000 orders. At the slowest rate above that is about 76 s, so a cell that the placer cannot order stops the build with its name and the count instead of hanging. Built alone with that default (`.venv/bin/python -m olhvsynth tests/cases/placer/C18_CARRY3.cdl`, on commit 1e498a0 with the limit not yet committed on top, not pinned), C18_CARRY3 stopped after 50.2 s with "C18_CARRY3: placement stopped after 1500000 orders without finishing; the exhaustive placer cannot order 18 columns". No cell of the library and no layout case comes near it. The most that any of them needs is 32 orders (two columns, each with an NMOS and a PMOS finger).
+The build has a limit of its own, `LIMIT` in `olhvsynth/layout/place.py`, of 3,000,000 orders. It is set just above the 6! x 4^6 = 2,949,120 orders of six columns of N and P fingers, so every such cell is placed in full. The placer works out its exact count before it starts, as n! times the turns of every finger in the columns (two, or one where source and drain are the same net). A cell over the limit stops the build at once with its name, the count, the columns and the limit, and the option `--placer-limit N` of `python -m olhvsynth` raises the limit. Built alone with the default (`taskset -c 1-7 .venv/bin/python -m olhvsynth tests/cases/placer/C07_BUF_F6.cdl --gds /tmp/y/gds --lef /tmp/y/lef`), C07_BUF_F6 stopped within 0.4 s with "C07_BUF_F6: 82,575,360 orders for 7 columns are more than the placer's limit of 3,000,000; the limit can be raised with --placer-limit". C06_MAJ3 built the same way took 24.3 s and stopped in the router with "C06_MAJ3: net X2 has terminals at 2 positions; this router joins one", after the placer had examined all of its orders. No cell of the library and no layout case comes near the limit. The most that any of them needs is 32 orders (two columns, each with an NMOS and a PMOS finger).
 
 ## Deliverables
 
