@@ -420,3 +420,106 @@ the reviewer's array cells, were not run.
      - A window that cannot close inside the band stops the build with TAP and the pSD left named.
      - ``tests/test_draw.py::test_a_window_that_cannot_close_stops_the_build`` (at and one grid step past
        ``pSD_a``, at both ends of the band)
+
+Review of the set-up and structure repairs
+------------------------------------------
+
+The set-up and structure repairs moved the code into folders (``olhvsynth/layout``, ``olhvsynth/views``,
+``olhvsynth/studies`` and ``checks``), gathered the kit's facts in ``olhvsynth/kit.py`` and the shared
+geometry in ``olhvsynth/layout/geometry.py``, let ``make`` bootstrap its own uv and added the placer
+benchmark with a count limit in the placer. One fresh reviewer, who had the specification, the review
+table and the change from commit ce88788 to 619c431, built every cell and layout case with both commits and
+found the GDS, LEF and printed tables byte-identical, apart from the timestamps in ``TAP_STAGGER.gds``
+(DR38). The reviewer also ran ``make`` and ``make check`` on fresh clones with an empty HOME and a Python
+3.12 interpreter without pip or uv, interrupted first installs, and checked the 19 benchmark netlists
+against their functions at switch level. The findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 30 7 30 27
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR30
+     - The placer's limit refused every six-column cell
+     - ``tests/cases/placer/C06_MAJ3.cdl`` (the mirror carry with its output inverter) placed in about 25 s
+       before the limit, and stopped after 13 s with an untrue "cannot order 6 columns" after it. Six
+       columns of N and P fingers need 6! x 4^6 = 2,949,120 orders, above the limit of 1,500,000.
+     - medium
+     - The placer works out its exact count before the search and refuses a cell over the limit at once,
+       with the count, the columns and the limit. The limit is 3,000,000, so every six-column cell places,
+       and ``--placer-limit`` raises it.
+     - ``tests/test_place.py`` (the hand count, a limit equal to the count and one below, seven columns
+       refused and six accepted at the default, the command line and the option)
+   * - DR31
+     - An environment could be left without bytecode
+     - A first ``make`` interrupted while packages were compiled, or a ``.venv`` made before the change,
+       was completed by a later ``make`` with 116 and 0 ``.pyc`` files instead of 11,380, and
+       ``make cells`` took 10 to 12 s instead of 5 s.
+     - medium
+     - After the installs, ``compileall`` compiles whatever has no bytecode (it leaves out aenum's Python 2
+       module, which Python 3 never imports).
+     - Makefile probe run on a clean clone (below the table)
+   * - DR32
+     - The pinned versions were no prerequisites
+     - Changing ``UV_VERSION`` or the ihp-gdsfactory pin in the Makefile gave "Nothing to be done for
+       'venv'".
+     - low
+     - Each environment's stamp file names its pins, so a changed pin makes a new stamp and a rebuild.
+     - Makefile probe run
+   * - DR33
+     - A killed first ``make`` left a broken uv
+     - A SIGKILL while pip wrote uv into ``.tools`` left a file that was not executable, and every later
+       ``make`` failed with "Permission denied".
+     - low
+     - The uv stamp is written last, and its recipe removes ``.tools`` first, so an interrupted install
+       starts again.
+     - Makefile probe run
+   * - DR34
+     - ``PYTHON312`` was not checked
+     - ``make PYTHON312=/usr/bin/python3`` built the library on Python 3.13.
+     - low
+     - Both environment recipes stop unless the interpreter is Python 3.12.
+     - Makefile probe run
+   * - DR35
+     - A figure's row could name no evidence
+     - A figure row whose evidence path did not exist passed the deliverables check.
+     - low
+     - A figure whose evidence path is missing is reported. Taking a row out of both the table and
+       ``signoff/pending`` still passes, as it does for every kind of deliverable.
+     - ``tests/test_deliverables.py::test_a_figure_whose_evidence_is_missing_is_reported``
+   * - DR36
+     - The benchmark's run named a commit that cannot run it
+     - The table in the specification came from a working tree with the benchmark not yet committed, and
+       the reviewer's times were 1.3 to 1.9 times longer.
+     - low
+     - The table is run again with ``make bench`` on a clean clone of a committed tree, and its spread
+       between runs is stated.
+     - The Placer benchmark section of the specification
+   * - DR37
+     - Kit facts outside the kit module
+     - ``tests/cases/arrays/arrays.py`` typed the boundary layer as (189, 4), and without ``PDK_ROOT`` the
+       template looked for the technology LEF at a relative path.
+     - low
+     - The array writer takes the boundary layer from the kit's layer map, and every kit file is found
+       through ``olhvsynth.kit``, which names the file that cannot be found without ``PDK_ROOT``.
+     - ``tests/test_kit.py``
+   * - DR38
+     - ``TAP_STAGGER.gds`` changed from run to run
+     - Two runs of ``tests/cases/arrays/arrays.py`` on the same TAP gave GDS files that differed in their
+       header timestamps.
+     - low
+     - The array writer leaves the timestamps out.
+     - ``tests/test_layout_cases.py::test_tap_stagger_is_the_same_bytes_each_run``
+   * - DR39
+     - The benchmark took a folder or an empty cell
+     - A folder given as a netlist gave "no such netlist", and ``cells/TAP.cdl`` gave a "finished, 0
+       sites" row.
+     - low
+     - Both stop the benchmark with the file named, and the netlist reader refuses a folder as such.
+     - ``tests/test_placer_benchmark.py`` (folder and no-device cases);
+       ``tests/test_netlist.py::test_a_folder_is_no_netlist``

@@ -76,6 +76,8 @@ def logical_lines(path):
 def read(path, rules, settings=None):
     """Read cells/NAME.cdl and its NAME.toml beside it (or the settings path given)."""
     path = Path(path)
+    if path.is_dir():
+        raise NetlistError(f"{path}: a folder, not a netlist")
     if not path.is_file():
         raise NetlistError(f"{path}: no such netlist")
     settings_path = Path(settings) if settings else path.with_suffix(".toml")

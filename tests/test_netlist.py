@@ -45,6 +45,11 @@ def test_missing_file(rules, tmp_path):
         read(tmp_path / "NONE.cdl", rules)
 
 
+def test_a_folder_is_no_netlist(rules, tmp_path):
+    with pytest.raises(NetlistError, match="a folder, not a netlist"):
+        read(tmp_path, rules)
+
+
 def test_missing_settings(rules, tmp_path):
     (tmp_path / "INV.cdl").write_text((ROOT / "cells/INV_X1.cdl").read_text().replace("INV_X1", "INV"))
     with pytest.raises(NetlistError, match="settings file is missing"):

@@ -154,33 +154,33 @@ A second known miss is pin access. Pins are given port by port, and a port never
 
 ## Placer benchmark
 
-The placer tries every order of the gate columns with both turns of every finger, so its work grows with n! times up to 4^n for n columns. The benchmark `olhvsynth/studies/placer_benchmark.py` (`make bench`) places each fixed netlist of `tests/cases/placer/` (one for every count from 2 to 20 columns, written by `generate.py` in that folder) on one core and counts the orders it examined, where an order is one permutation with one choice of turns, pruned or not. A netlist stops at 1,000,000 orders, and the time covers the placement alone. The general placer must place the 20-column netlist within 10 s on one core (`placer_20_columns` below), which the present exhaustive placer does not, because it stops at the limit on every netlist of 6 columns or more. C06_MAJ3 alone would need 6! x 4^6 = 2,949,120 orders.
+The placer tries every order of the gate columns with both turns of every finger, so its work grows with n! times up to 4^n for n columns. The benchmark `olhvsynth/studies/placer_benchmark.py` (`make bench`) places each fixed netlist of `tests/cases/placer/` (one for every count from 2 to 20 columns, written by `generate.py` in that folder) on one core. It gives the orders that a full search needs, counted before the search, and the orders it examined, where an order is one permutation with one choice of turns, pruned or not. A netlist whose count is within 1,000,000 orders is placed in full. Any other is stopped after its first 1,000,000 orders. The time covers the placement alone. The general placer must place the 20-column netlist within 10 s on one core (`placer_20_columns` below), which the present exhaustive placer does not, because it would examine 2.68e30 orders there and stops at the limit on every netlist of 6 columns or more.
 
-| Netlist | Columns | Fingers | Orders examined | Result | Breaks | Sites | Time (s) |
-|---|---|---|---|---|---|---|---|
-| C02_NAND2 | 2 | 4 | 32 | finished | 0 | 5 | 0.001 |
-| C03_NAND3 | 3 | 6 | 384 | finished | 0 | 7 | 0.004 |
-| C04_AOI22 | 4 | 8 | 6,144 | finished | 0 | 8 | 0.057 |
-| C05_BUF_F4 | 5 | 10 | 122,880 | finished | 0 | 10 | 0.701 |
-| C06_MAJ3 | 6 | 12 | 1,000,000 | stopped |  |  | 6.572 |
-| C07_BUF_F6 | 7 | 14 | 1,000,000 | stopped |  |  | 6.776 |
-| C08_AOI22_AOI22 | 8 | 16 | 1,000,000 | stopped |  |  | 8.347 |
-| C09_BUF_F8 | 9 | 18 | 1,000,000 | stopped |  |  | 8.564 |
-| C10_MAJ3_AOI22 | 10 | 20 | 1,000,000 | stopped |  |  | 10.495 |
-| C11_BUF_F10 | 11 | 22 | 1,000,000 | stopped |  |  | 11.291 |
-| C12_CARRY2 | 12 | 24 | 1,000,000 | stopped |  |  | 37.861 |
-| C13_MAJ3_AOI22_NAND3 | 13 | 26 | 1,000,000 | stopped |  |  | 14.612 |
-| C14_FA | 14 | 28 | 1,000,000 | stopped |  |  | 19.229 |
-| C15_CARRY2_NAND3 | 15 | 30 | 1,000,000 | stopped |  |  | 21.164 |
-| C16_AOI22_X4 | 16 | 32 | 1,000,000 | stopped |  |  | 19.672 |
-| C17_MAJ3_AOI22_AOI22_NAND3 | 17 | 34 | 1,000,000 | stopped |  |  | 20.595 |
-| C18_CARRY3 | 18 | 36 | 1,000,000 | stopped |  |  | 50.464 |
-| C19_CARRY2_AOI22_NAND3 | 19 | 38 | 1,000,000 | stopped |  |  | 21.877 |
-| C20_FA_MAJ3 | 20 | 40 | 1,000,000 | stopped |  |  | 27.564 |
+| Netlist | Columns | Fingers | Orders needed | Orders examined | Result | Breaks | Sites | Time (s) |
+|---|---|---|---|---|---|---|---|---|
+| C02_NAND2 | 2 | 4 | 32 | 32 | finished | 0 | 5 | 0.001 |
+| C03_NAND3 | 3 | 6 | 384 | 384 | finished | 0 | 7 | 0.004 |
+| C04_AOI22 | 4 | 8 | 6,144 | 6,144 | finished | 0 | 8 | 0.053 |
+| C05_BUF_F4 | 5 | 10 | 122,880 | 122,880 | finished | 0 | 10 | 0.728 |
+| C06_MAJ3 | 6 | 12 | 2,949,120 | 1,000,000 | stopped |  |  | 6.638 |
+| C07_BUF_F6 | 7 | 14 | 82,575,360 | 1,000,000 | stopped |  |  | 7.520 |
+| C08_AOI22_AOI22 | 8 | 16 | 2,642,411,520 | 1,000,000 | stopped |  |  | 8.758 |
+| C09_BUF_F8 | 9 | 18 | 9.51e10 | 1,000,000 | stopped |  |  | 11.539 |
+| C10_MAJ3_AOI22 | 10 | 20 | 3.81e12 | 1,000,000 | stopped |  |  | 11.859 |
+| C11_BUF_F10 | 11 | 22 | 1.67e14 | 1,000,000 | stopped |  |  | 12.042 |
+| C12_CARRY2 | 12 | 24 | 8.04e15 | 1,000,000 | stopped |  |  | 35.794 |
+| C13_MAJ3_AOI22_NAND3 | 13 | 26 | 4.18e17 | 1,000,000 | stopped |  |  | 13.795 |
+| C14_FA | 14 | 28 | 2.34e19 | 1,000,000 | stopped |  |  | 14.003 |
+| C15_CARRY2_NAND3 | 15 | 30 | 1.40e21 | 1,000,000 | stopped |  |  | 17.197 |
+| C16_AOI22_X4 | 16 | 32 | 8.99e22 | 1,000,000 | stopped |  |  | 20.122 |
+| C17_MAJ3_AOI22_AOI22_NAND3 | 17 | 34 | 6.11e24 | 1,000,000 | stopped |  |  | 19.338 |
+| C18_CARRY3 | 18 | 36 | 4.40e26 | 1,000,000 | stopped |  |  | 59.636 |
+| C19_CARRY2_AOI22_NAND3 | 19 | 38 | 3.34e28 | 1,000,000 | stopped |  |  | 26.597 |
+| C20_FA_MAJ3 | 20 | 40 | 2.68e30 | 1,000,000 | stopped |  |  | 26.751 |
 
-The table is the output of `make bench` on a clean clone of commit 619c431, pinned to CPU 0 of an 8-core machine while other jobs ran on the other cores. An earlier run of the same placer in the working tree of commit 1e498a0 gave the same counts and times 5 to 36% shorter, so the times move by about a third from run to run. The placer examined from 19,800 orders per second (C18_CARRY3, 1,000,000 in 50.5 s) to 152,000 (C06_MAJ3, 1,000,000 in 6.6 s). The time for 1,000,000 orders grows with the columns, and C12_CARRY2 and C18_CARRY3 are slower than their neighbours because fewer of their orders are pruned on their breaks before the width is worked out. A one-off count over their first 200,000 orders (not kept) found the width worked out for about one order in four, against fewer than one in a hundred for C06_MAJ3, C13_MAJ3_AOI22_NAND3 and C20_FA_MAJ3.
+The table is the output of `make bench` on a clean clone of commit 99557f8, pinned to CPU 0 of an 8-core machine. The same counts came from two runs of earlier commits (1e498a0 with the benchmark not yet committed, and 619c431), whose times for the same orders were between 37% shorter and 37% longer than these, so a time here can move by about a third from run to run. The placer examined from 16,800 orders per second (C18_CARRY3, 1,000,000 in 59.6 s) to 169,000 (C05_BUF_F4, all 122,880 in 0.73 s). C12_CARRY2 and C18_CARRY3 are slower than their neighbours because fewer of their orders are pruned on their breaks before the width is worked out. A one-off count over their first 200,000 orders (not kept) found the width worked out for about one order in four, against fewer than one in a hundred for C06_MAJ3, C13_MAJ3_AOI22_NAND3 and C20_FA_MAJ3.
 
-The build has a limit of its own, `LIMIT` in `olhvsynth/layout/place.py`, of 3,000,000 orders. It is set just above the 6! x 4^6 = 2,949,120 orders of six columns of N and P fingers, so every such cell is placed in full. The placer works out its exact count before it starts, as n! times the turns of every finger in the columns (two, or one where source and drain are the same net). A cell over the limit stops the build at once with its name, the count, the columns and the limit, and the option `--placer-limit N` of `python -m olhvsynth` raises the limit. Built alone with the default (`taskset -c 1-7 .venv/bin/python -m olhvsynth tests/cases/placer/C07_BUF_F6.cdl --gds /tmp/y/gds --lef /tmp/y/lef`), C07_BUF_F6 stopped within 0.4 s with "C07_BUF_F6: 82,575,360 orders for 7 columns are more than the placer's limit of 3,000,000; the limit can be raised with --placer-limit". C06_MAJ3 built the same way took 24.3 s and stopped in the router with "C06_MAJ3: net X2 has terminals at 2 positions; this router joins one", after the placer had examined all of its orders. No cell of the library and no layout case comes near the limit. The most that any of them needs is 32 orders (two columns, each with an NMOS and a PMOS finger).
+The build has a limit of its own, `LIMIT` in `olhvsynth/layout/place.py`, of 3,000,000 orders. It is set just above the 6! x 4^6 = 2,949,120 orders of six columns of N and P fingers, so every such cell is placed in full. The placer works out its exact count before it starts, as n! times the turns of every finger in the columns (two, or one where source and drain are the same net). A cell over the limit stops the build at once with its name, the count, the columns and the limit, and the option `--placer-limit N` of `python -m olhvsynth` raises the limit. Built alone with the default (`taskset -c 1-7 .venv/bin/python -m olhvsynth tests/cases/placer/C07_BUF_F6.cdl --gds /tmp/y/gds --lef /tmp/y/lef`, on the working tree that became commit 99557f8), C07_BUF_F6 stopped within 0.4 s with "C07_BUF_F6: 82,575,360 orders for 7 columns are more than the placer's limit of 3,000,000; the limit can be raised with --placer-limit". C06_MAJ3 built the same way took 24.3 s and stopped in the router with "C06_MAJ3: net X2 has terminals at 2 positions; this router joins one", after the placer had examined all of its orders. No cell of the library and no layout case comes near the limit. The most that any of them needs is 32 orders (two columns, each with an NMOS and a PMOS finger).
 
 ## Deliverables
 
