@@ -523,3 +523,13 @@ against their functions at switch level. The findings are below.
      - Both stop the benchmark with the file named, and the netlist reader refuses a folder as such.
      - ``tests/test_placer_benchmark.py`` (folder and no-device cases);
        ``tests/test_netlist.py::test_a_folder_is_no_netlist``
+
+The Makefile probe was run on a clean clone of commit cca45b6 with an empty HOME and ``PYTHON312`` set to
+a Python 3.12.1 virtual environment made ``--without-pip``, so that neither uv nor pip was in the
+interpreter. ``make`` passed in 39 s and left ``git status`` clean, with 11,381 ``.pyc`` files in
+``.venv``. With every ``.pyc`` file and the stamp deleted, ``make venv`` brought back all 11,381. With
+the uv stamp deleted and ``.tools/bin/uv`` overwritten by a file that is not executable, ``make venv``
+installed uv 0.13.15 again, and a second ``make venv`` had nothing to do. ``make -n venv`` with
+``UV_VERSION=0.13.14`` or ``IHP_GDSFACTORY=ihp-gdsfactory==2.0.0`` listed the installs again, and
+``PYTHON312=/usr/bin/python3`` (Python 3.13.5) stopped with "is not a Python 3.12 interpreter". ``make
+check`` then passed on the same clone. An interrupt in the middle of an install was not repeated.

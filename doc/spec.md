@@ -251,3 +251,5 @@ Extraction, characterisation and the block are not built yet, so they take no ti
 ### Library build
 
 Building the library (`rm -rf build; make cells`, INV_X1 and TAP) took 3.0, 3.1 and 3.2 s in three runs on a clean clone of commit c7412cb, whose `.venv` was installed with bytecode. The same three runs on a clean clone of commit ce88788, whose `.venv` was installed without it, took 7.4, 7.1 and 6.8 s, because the machines set `PYTHONDONTWRITEBYTECODE` and every run compiled gdsfactory and its dependencies again. Both were run on the same 8-core machine.
+
+On a fresh clone of commit cca45b6 with an empty HOME, `make` took 39 s in all, which covers uv, the virtual environment with its bytecode and the library. The Makefile probe in the design review gives that run.
