@@ -232,19 +232,19 @@ The build has a limit of its own, `LIMIT` in `olhvsynth/layout/place.py`, of 3,0
 
 ## CI time
 
-Each step of `make check`, as `bash .ci/run` printed it on a clean clone of commit 8800280 with an empty HOME, on an 8-core machine:
+Each step of `make check`, as `bash .ci/run` printed it on a clean clone of commit 50759ae with an empty HOME, on an 8-core machine:
 
 | Step | Time | Share of the plan's budget on 2 cores |
 |---|---|---|
-| Virtual environment (uv, pinned versions) | 4 s | 2 min |
-| Regenerate all cells (INV_X1, TAP) | 7 s | 1 min |
-| `signoff run signoff/olhv.toml` | 5 s | 20 min |
-| Layout cases: build and `signoff run signoff/cases.toml` (42 cells) | 23 s | part of the sign-off's 20 min |
-| Project tests and studies (141 tests, 2 expected failures) | 14 s | 5 min |
+| Virtual environments (uv into `.tools`, pinned packages with their bytecode) | 33 s | 2 min |
+| Regenerate all cells (INV_X1, TAP) | 5 s | 1 min |
+| `signoff run signoff/olhv.toml` | 9 s | 20 min |
+| Layout cases: build and `signoff run signoff/cases.toml` (42 cells) | 30 s | part of the sign-off's 20 min |
+| Project tests and studies (182 tests, 2 expected failures) | 19 s | 5 min |
 | Print `signoff/pending` | 0 s | |
-| Whole `make check` | 53 s | 50 min |
+| Whole `make check` | 96 s | 50 min |
 
-The same command on commits 38fdcca, f9b6ca8 and 56d588f of this work took 97, 102 and 105 s on this machine, so a run can take twice as long as this one.
+The environment step grew from 4 s on commit 8800280, when uv came from the interpreter and nothing was compiled, because `make` now installs its own uv and compiles every package. The same command on commits 38fdcca, f9b6ca8, 56d588f and 8800280 took 97, 102, 105 and 53 s on this machine, and `make check` alone on clean clones of c7412cb and cca45b6 took 52 and 80 s, so a run can take twice as long as another.
 
 Extraction, characterisation and the block are not built yet, so they take no time here. The specification allows 60 minutes.
 
@@ -252,4 +252,4 @@ Extraction, characterisation and the block are not built yet, so they take no ti
 
 Building the library (`rm -rf build; make cells`, INV_X1 and TAP) took 3.0, 3.1 and 3.2 s in three runs on a clean clone of commit c7412cb, whose `.venv` was installed with bytecode. The same three runs on a clean clone of commit ce88788, whose `.venv` was installed without it, took 7.4, 7.1 and 6.8 s, because the machines set `PYTHONDONTWRITEBYTECODE` and every run compiled gdsfactory and its dependencies again. Both were run on the same 8-core machine.
 
-On a fresh clone of commit cca45b6 with an empty HOME, `make` took 39 s in all, which covers uv, the virtual environment with its bytecode and the library. The Makefile probe in the design review gives that run.
+On a fresh clone of commit cca45b6 with an empty HOME, `make` took 39 s in all, which covers uv, the virtual environment with its bytecode and the library. The review of the set-up and structure repairs, in the design review, describes that run.
