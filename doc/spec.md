@@ -244,7 +244,7 @@ Each step of `make check`, as `bash .ci/run` printed it on a clean clone of comm
 | Print `signoff/pending` | 0 s | |
 | Whole `make check` | 96 s | 50 min |
 
-The environment step grew from 4 s on commit 8800280, when uv came from the interpreter and nothing was compiled, because `make` now installs its own uv and compiles every package. The same command on commits 38fdcca, f9b6ca8, 56d588f and 8800280 took 97, 102, 105 and 53 s on this machine, and `make check` alone on clean clones of c7412cb and cca45b6 took 52 and 80 s, so a run can take twice as long as another.
+The environment step grew from 4 s on commit 8800280, when uv came from the interpreter and nothing was compiled, because `make` now installs its own uv and compiles every package. The same command on commits 38fdcca, f9b6ca8, 56d588f and 8800280 took 97, 102, 105 and 53 s on this machine, and `make check` on clean clones of c7412cb (through `.ci/run`) and cca45b6 (after `make`, so with the environments already made) took 52 and 80 s, so a run can take twice as long as another.
 
 Extraction, characterisation and the block are not built yet, so they take no time here. The specification allows 60 minutes.
 
