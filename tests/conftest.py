@@ -1,3 +1,4 @@
+import importlib.util
 import json
 from pathlib import Path
 
@@ -36,3 +37,11 @@ def table_copy(tmp_path):
         return path
 
     return write
+
+
+def load_script(path, name):
+    """A script of tests/cases as a module, for its constants and functions."""
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

@@ -1,9 +1,8 @@
-import importlib.util
 import subprocess
 import sys
 import tomllib
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, load_script
 
 LAYOUT = CASES / "layout"
 ARRAYS = CASES / "arrays"
@@ -11,10 +10,7 @@ GENERATOR = LAYOUT / "generate.py"
 
 
 def generator():
-    spec = importlib.util.spec_from_file_location("generate", GENERATOR)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script(GENERATOR, "generate")
 
 
 def test_committed_cases_are_the_generators(tmp_path):

@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import re
 import subprocess
@@ -13,17 +12,14 @@ from olhvsynth.netlist import read
 from olhvsynth.studies import placer_benchmark
 from olhvsynth.studies.placer_benchmark import Result, figure, measure, row
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, load_script
 
 PLACER = CASES / "placer"
 GENERATOR = PLACER / "generate.py"
 
 
 def generator():
-    spec = importlib.util.spec_from_file_location("generate_placer", GENERATOR)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script(GENERATOR, "generate_placer")
 
 
 def prepared(name, template):
