@@ -237,3 +237,19 @@ def test_a_bad_placer_limit_is_refused(value, reason, capsys):
         cli.main([str(ROOT / "cells/INV_X1.cdl"), "--placer-limit", value])
     assert refused.value.code == 2
     assert f"argument --placer-limit: {reason}" in capsys.readouterr().err
+
+
+def test_fewer_breaks_then_narrower_wins_in_either_order(template):
+    fingers, cell = three_columns()
+    degree = net_degrees(fingers, cell)
+    scored = []
+    for order in orders(pair_columns(fingers)):
+        best, _ = evaluate([order], degree, template)
+        scored.append((best[0], best[1], order))
+    fewer = next((a, b) for a in scored for b in scored if a[0] < b[0])
+    narrower = next((a, b) for a in scored for b in scored if a[0] == b[0] and a[1] < b[1])
+    for better, worse in (fewer, narrower):
+        for sequence in ([better[2], worse[2]], [worse[2], better[2]]):
+            best, _ = evaluate(sequence, degree, template)
+            assert best[:2] == better[:2]
+            assert [(column.n, column.p) for column in best[2]] == list(better[2])
