@@ -16,6 +16,8 @@ CELLS := $(sort $(basename $(notdir $(wildcard cells/*.cdl))))
 SOURCES := $(wildcard olhvsynth/*.py olhvsynth/*/*.py) template/olhv.toml
 BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/olhv_site.lef
 LAYOUT_CASES := $(sort $(wildcard tests/cases/layout/*.cdl))
+# benchmark netlists of the placer that the layout cases also build: several stages, Metal2, the largest
+PLACER_CASES := $(patsubst %,tests/cases/placer/%.cdl,C04_AOI22 C10_MAJ3_AOI22 C12_CARRY2 C14_FA C16_AOI22_X4 C20_FA_MAJ3)
 # signoff/cases.toml has no Verilog, Liberty or routed block, so only the drawn checks are run
 CASE_CHECKS := lock,drc,abutment,lvs,pex,lef
 
@@ -68,10 +70,10 @@ build/cells.done: $(VENV_DONE) $(SOURCES) $(wildcard cells/*.cdl cells/*.toml)
 # layout cases into build/cases/: every netlist of tests/cases/layout, TAP and the arrays of tests/cases/arrays
 cases: build/cases.done
 
-build/cases.done: $(VENV_DONE) $(SOURCES) $(LAYOUT_CASES) $(wildcard tests/cases/layout/*.toml tests/cases/arrays/*) cells/TAP.cdl cells/TAP.toml
+build/cases.done: $(VENV_DONE) $(SOURCES) $(LAYOUT_CASES) $(PLACER_CASES) $(PLACER_CASES:.cdl=.toml) $(wildcard tests/cases/layout/*.toml tests/cases/arrays/*) cells/TAP.cdl cells/TAP.toml
 	rm -rf build/cases
 	mkdir -p build/cases
-	$(PY) -m olhvsynth $(LAYOUT_CASES) cells/TAP.cdl --gds build/cases/gds --lef build/cases/lef
+	$(PY) -m olhvsynth $(LAYOUT_CASES) $(PLACER_CASES) cells/TAP.cdl --gds build/cases/gds --lef build/cases/lef
 	$(PY) tests/cases/arrays/arrays.py build/cases/gds build/cases/lef/olhv_site.lef
 	touch $@
 

@@ -69,8 +69,11 @@ whose part is not built yet names the deliverable that will cover it, which stan
      - medium
      - A gap is uncontacted only where both its N and P nets are internal series nets, at most the smaller count
        of such nets; every other gap costs 2 ``Cnt_f`` + ``Cnt_a``. The placer already prices gaps this way.
-     - ``tests/test_build.py::test_series_pair_shares_diffusion`` (a series N node beside a contacted P node
-       takes the contacted pitch); the bound itself is the deliverable ``width_bound``
+     - ``tests/test_bound.py::test_maj3`` and ``test_xor2`` (the bound against the hand counts of
+       ``doc/studies/width_bound.md``: 12 and 11 sites), ``test_one_device_past_a_break``,
+       ``test_xnor2_the_other_way_round`` and ``test_never_above_the_placer``;
+       ``tests/test_build.py::test_series_pair_shares_diffusion`` (a series N node beside a contacted P node
+       takes the contacted pitch)
    * - DR7
      - Too few Metal1 tracks in the N to P gap
      - The 1.24 um gap leaves room for two tracks beside the gate contacts, while MAJ3_X1 needs three and FA_X1
@@ -86,8 +89,8 @@ whose part is not built yet names the deliverable that will cover it, which stan
      - medium
      - A mirror pull-up has the same graph and gate labels as its pull-down, so every column is shared; only a
        transistor without a partner of the other type leaves a column open on one side.
-     - the placer pairs P and N by gate net (``olhvsynth/layout/place.py``); the six-column MAJ3_X1 test comes with
-       ``MAJ3_X1``
+     - ``tests/test_place.py::test_maj3_shares_every_column_without_a_break`` (six shared columns, no break);
+       MAJ3_X1 in ``signoff run signoff/olhv.toml`` (drc, lvs, abutment) at 12 sites
    * - DR9
      - Rule table holds areas, maxima and strings
      - A reader that snaps every value up and stops on any non-number fails on the kit's own file

@@ -17,9 +17,9 @@ def order_limit(text):
     try:
         limit = int(text)
     except ValueError:
-        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number of orders") from None
+        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number of search nodes") from None
     if limit < 0:
-        raise argparse.ArgumentTypeError(f"{limit} is negative; give a count of orders, 0 or more")
+        raise argparse.ArgumentTypeError(f"{limit} is negative; give a count of search nodes, 0 or more")
     return limit
 
 
@@ -31,7 +31,7 @@ def main(argv=None):
     parser.add_argument("--gds", default="build/gds", help="folder for the GDS")
     parser.add_argument("--lef", default="lef", help="folder for the LEF")
     parser.add_argument(OPTION, type=order_limit, default=LIMIT, metavar="N",
-                        help=f"orders the placer may examine in one cell (default {LIMIT:,})")
+                        help=f"search nodes the placer may examine in one cell (default {LIMIT:,})")
     arguments = parser.parse_args(argv)
 
     try:
@@ -45,10 +45,13 @@ def main(argv=None):
     folder = Path(arguments.lef)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{template.site}.lef").write_text(lef.site(template))
-    print(f"{'cell':<12} {'sites':>5} {'width um':>9}")
+    name = max([12] + [len(one.cell.name) + 1 for one in built])
+    print(f"{'cell':<{name}} {'sites':>5} {'width um':>9} {'bound':>5} {'over':>4}")
     for one in built:
         one.write(arguments.gds, folder)
-        print(f"{one.cell.name:<12} {one.width // template.site_width:>5} {one.width / 1000:>9.2f}")
+        sites = one.width // template.site_width
+        least, over = (one.bound.sites, sites - one.bound.sites) if one.bound else ("-", "-")
+        print(f"{one.cell.name:<{name}} {sites:>5} {one.width / 1000:>9.2f} {least:>5} {over:>4}")
     return 0
 
 

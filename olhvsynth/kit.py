@@ -20,6 +20,8 @@ LAYERS = {
     "GatPoly": "GatPolydrawing",
     "Cont": "Contdrawing",
     "Metal1": "Metal1drawing",
+    "Via1": "Via1drawing",
+    "Metal2": "Metal2drawing",
     "pin": "Metal1pin",
     "text": "Metal1text",
     "pSD": "pSDdrawing",

@@ -6,8 +6,9 @@ from pathlib import Path
 from .kit import SUPPLIES
 from .layout import draw
 from .layout.fold import fold_all
-from .layout.geometry import Shapes
-from .layout.place import LIMIT, place
+from .layout.bound import bound
+from .layout.geometry import RouteError
+from .layout.place import LIMIT, Placement, placements
 from .layout.route import route
 from .netlist import read
 from .views import lef
@@ -21,6 +22,7 @@ class Built:
     placement: object
     labels: dict
     lef: str
+    bound: object = None    # the width bound of a logic cell
 
     def write(self, gds_folder, lef_folder):
         draw.write_gds(self.cell.name, self.shapes, self.labels, Path(gds_folder) / f"{self.cell.name}.gds")
@@ -30,21 +32,19 @@ class Built:
 def synthesise(netlist, template, limit=LIMIT):
     cell = read(netlist, template.rules)
     kind = cell.settings.get("kind", "logic")
-    placement = None
+    placement, least = None, None
     if kind == "tap":
         if cell.devices:
             raise ValueError(f"{cell.name}: a tap cell has no devices")
-        shapes = Shapes()
-        width = draw.tap(shapes, template, cell.name)
+        width, ties = draw.tap_ties(template, cell.name)
+        placement = Placement([], 0, width, [])
+        shapes = route(cell, placement, template, width, ties)
+        draw.tap(shapes, template, width, ties, cell.name)
     elif kind == "logic":
-        placement = place(fold_all(cell, template), cell, template, limit)
-        width = template.sites(placement.width) * template.site_width
-        shift = (width - placement.width) // 2 // template.rules.grid * template.rules.grid
-        for column in placement.columns:
-            column.x += shift
-        placement = place_shifted(placement, shift)
-        shapes = route(cell, placement, template, width)
+        fingers = fold_all(cell, template)
+        placement, shapes, width = best_routed(cell, placements(fingers, cell, template, limit), template)
         draw.implant(shapes, template, width)
+        least = bound(fingers, cell, template)
     else:
         raise ValueError(f"{cell.name}: unknown kind '{kind}'")
 
@@ -54,7 +54,35 @@ def synthesise(netlist, template, limit=LIMIT):
         shapes.add("pin", (box.left, box.bottom, box.right, box.top), supply)
     draw.frame(shapes, template, width)
     text = lef.macro(cell, shapes, template, width, f"cells/{cell.name}.cdl", kind)
-    return Built(cell, width, shapes, placement, draw.labels(shapes, cell.ports), text)
+    return Built(cell, width, shapes, placement, draw.labels(shapes, cell.ports), text, least)
+
+
+def best_routed(cell, candidates, template):
+    """The candidate placement whose routing takes the fewest Metal2 shapes, the first among equals.
+
+    Candidates come fewest breaks and sites first, so every one is as narrow as the best. A
+    candidate that cannot be routed is passed over; if none can, the first one's error stands.
+    """
+    best, failure = None, None
+    for candidate in candidates:
+        width = template.sites(candidate.width) * template.site_width
+        shift = (width - candidate.width) // 2 // template.rules.grid * template.rules.grid
+        for column in candidate.columns:
+            column.x += shift
+        candidate = place_shifted(candidate, shift)
+        try:
+            shapes = route(cell, candidate, template, width)
+        except RouteError as error:
+            failure = failure or error
+            continue
+        metal2 = len(shapes.boxes.get("Metal2", []))
+        if best is None or metal2 < best[0]:
+            best = (metal2, candidate, shapes, width)
+        if metal2 == 0:
+            break
+    if best is None:
+        raise failure
+    return best[1:]
 
 
 def place_shifted(placement, shift):

@@ -106,13 +106,9 @@ def test_device_order_in_the_netlist_does_not_change_the_placement(rules, templa
 
 
 # A's nearest tracks are too close to Y1's contact column, so A must jog to a track that B could also use.
-# Full rows leave the inputs only the middle tracks, and pins are given port by port without going back.
-FULL_ROWS_MISS = pytest.mark.xfail(strict=True, raises=RouteError,
-                                   reason="known miss: pins are given port by port, and A takes the track that B needs")
-
-
-@pytest.mark.parametrize("widths", [(295, 300, 150, 2540), (640, 155, 2000, 250),
-                                    pytest.param((1560, 1560, 2540, 2000), marks=FULL_ROWS_MISS)])
+# Full rows were a known miss while every contact position was filled and the columns left the inputs
+# only the middle tracks; with one contact a node they pass, though pins are still given port by port.
+@pytest.mark.parametrize("widths", [(295, 300, 150, 2540), (640, 155, 2000, 250), (1560, 1560, 2540, 2000)])
 def test_two_inverters_side_by_side_get_their_pins(template, tmp_path, widths):
     first, second, third, fourth = (f"{width / 1000:g}u" for width in widths)
     (tmp_path / "DUAL.cdl").write_text(

@@ -16,8 +16,8 @@ TABLE = """## Deliverables
 def test_the_project_keeps_pending_in_step():
     deliverables, built, problems = check(ROOT)
     assert problems == []
-    assert built["project:cell:INV_X1"] and built["project:cell:TAP"]
-    assert not built["project:cell:XOR2_X1"]
+    assert built["project:cell:INV_X1"] and built["project:cell:TAP"] and built["project:cell:XOR2_X1"]
+    assert not built["project:cell:XNOR2_X1"]
 
 
 def test_table_rows():

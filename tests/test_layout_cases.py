@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 import tomllib
@@ -53,11 +54,23 @@ def test_every_width_is_built():
     assert len({module.name(*case) for case in cases}) == len(cases)
 
 
+def placer_cases():
+    """The benchmark netlists that the Makefile's layout cases build."""
+    found = re.search(r"^PLACER_CASES := \$\(patsubst %,tests/cases/placer/%\.cdl,([\w ]+)\)$",
+                      (ROOT / "Makefile").read_text(), re.M)
+    assert found, "the Makefile has no PLACER_CASES line"
+    return set(found.group(1).split())
+
+
 def test_configuration_lists_every_case():
     configuration = tomllib.loads((ROOT / "signoff/cases.toml").read_text())
     listed = set(configuration["library"]["cells"]) | {cell["name"] for cell in configuration.get("cell", [])}
     built = {path.stem for path in LAYOUT.glob("*.cdl")} | {path.stem for path in ARRAYS.glob("*.cdl")} | {"TAP"}
-    assert listed == built
+    assert listed == built | placer_cases()
+    schematics = {cell["name"]: cell.get("schematic") for cell in configuration.get("cell", [])}
+    for name in placer_cases():
+        assert schematics[name] == f"tests/cases/placer/{name}.cdl"
+        assert (CASES / "placer" / f"{name}.cdl").is_file()
 
 
 def test_tap_stagger_is_the_same_bytes_each_run(tmp_path):

@@ -1,22 +1,24 @@
 import itertools
-import math
+import os
 import subprocess
 import sys
-import types
 
 import pytest
 
-from olhvsynth import cli
-from olhvsynth.layout.fold import Finger, fold_all
-from olhvsynth.netlist import read
+from olhvsynth import cli, synth
+from olhvsynth.layout.fold import fold_all
 from olhvsynth.layout.geometry import LayoutError, halves
-from olhvsynth.layout import place as placer
-from olhvsynth.layout.place import (LIMIT, PlaceError, Side, contact_gap, evaluate, net_degrees, order_count, orders,
-                                    pair_columns, place)
+from olhvsynth.layout.place import (KEEP, LIMIT, ChainSearch, Column, Context, Counter, PlaceError, Side,
+                                    StageSearch, contact_gap, count_breaks, end, lay_out, net_degrees,
+                                    placements, place)
+from olhvsynth.layout.stages import column_count, split
+from olhvsynth.netlist import read
 
 from conftest import CASES, ROOT
 
+PLACE = CASES / "place"
 PLACER = CASES / "placer"
+CELLS = ROOT / "cells"
 
 
 def cell(tmp_path, rules, name, devices, function):
@@ -113,121 +115,313 @@ def test_odd_gate_lengths_place_on_the_grid(rules, template, tmp_path):
     assert all(node.x % rules.grid == 0 for strip in placement.strips for node in strip.nodes)
 
 
-def three_columns():
-    # A on both types, B on NMOS alone, C with an NMOS whose source is its drain (a gate capacitor)
-    fingers = [
-        Finger("MN0", 0, "n", "Y", "A", "VSS", 600, 450), Finger("MP0", 0, "p", "Y", "A", "VDD", 1800, 400),
-        Finger("MN1", 0, "n", "Y", "B", "VSS", 600, 450),
-        Finger("MN2", 0, "n", "Z", "C", "Z", 600, 450), Finger("MP2", 0, "p", "Y", "C", "VDD", 1800, 400),
-    ]
-    return fingers, types.SimpleNamespace(name="THREE", ports=["A", "B", "C", "Y", "VDD", "VSS"])
-
-
-# 3! orders of the columns, times the turns: A 2 x 2, B 2 x 1 (no PMOS), C 1 x 2 (source == drain)
-THREE_ORDERS = math.factorial(3) * (2 * 2) * (2 * 1) * (1 * 2)
-
-
-def test_order_count_is_the_hand_count():
-    fingers, _ = three_columns()
-    assert THREE_ORDERS == 96
-    assert order_count(pair_columns(fingers)) == 96
-
-
-def test_orders_examined_are_every_permutation_with_every_turn(template):
-    fingers, cell = three_columns()
-    assert place(fingers, cell, template).examined == 96
-    assert len(set(orders(pair_columns(fingers)))) == 96
-
-
-def mirrored(order):
-    return tuple(tuple(side and Side(side.finger, side.right, side.left) for side in column) for column in reversed(order))
-
-
-def test_a_tie_goes_to_the_earlier_order(template):
-    # an order and its mirror image have the same breaks and width
-    fingers, cell = three_columns()
-    degree = net_degrees(fingers, cell)
-    first = next(orders(pair_columns(fingers)))
-    mirror = mirrored(first)
-    assert mirror != first
-    forward, examined = evaluate([first, mirror], degree, template)
-    backward, _ = evaluate([mirror, first], degree, template)
-    assert examined == 2
-    assert forward[:2] == backward[:2]
-    assert [(column.n, column.p) for column in forward[2]] == list(first)
-    assert [(column.n, column.p) for column in backward[2]] == list(mirror)
-
-
-def test_evaluate_counts_only_what_it_is_given(template):
-    fingers, cell = three_columns()
-    best, examined = evaluate(itertools.islice(orders(pair_columns(fingers)), 10), net_degrees(fingers, cell), template)
-    assert examined == 10 and best is not None
-    assert evaluate([], net_degrees(fingers, cell), template) == (None, 0)
-
-
-def test_a_limit_equal_to_the_orders_finishes(template):
-    fingers, cell = three_columns()
-    assert place(fingers, cell, template, limit=THREE_ORDERS).examined == THREE_ORDERS
-
-
-def test_a_limit_one_below_the_orders_stops_before_the_search(template):
-    fingers, cell = three_columns()
-    with pytest.raises(PlaceError) as stopped:
-        place(fingers, cell, template, limit=THREE_ORDERS - 1)
-    assert str(stopped.value) == ("THREE: 96 orders for 3 columns are more than the placer's limit of 95; "
-                                  "the limit can be raised with --placer-limit")
-    assert (stopped.value.examined, stopped.value.needed) == (0, 96)
-    assert isinstance(stopped.value, LayoutError)
-
-
-def test_a_negative_limit_stops_at_once(template):
-    fingers, cell = three_columns()
-    with pytest.raises(PlaceError, match="limit of -1;") as stopped:
-        place(fingers, cell, template, limit=-1)
-    assert stopped.value.examined == 0
-
-
-def placer_case(name, template):
-    cell = read(PLACER / f"{name}.cdl", template.rules)
+def case(name, template, folder=PLACE):
+    cell = read(folder / f"{name}.cdl", template.rules)
     return cell, fold_all(cell, template)
 
 
-def test_seven_columns_are_refused_at_the_default_limit(template):
-    # the A column and six fingers of X1, each an NMOS and a PMOS with two turns
-    cell, fingers = placer_case("C07_BUF_F6", template)
-    needed = math.factorial(7) * 4 ** 7
-    assert needed == 82_575_360 > LIMIT
-    with pytest.raises(PlaceError, match="^C07_BUF_F6: 82,575,360 orders for 7 columns are more than the placer's "
-                                         "limit of 3,000,000; the limit can be raised with --placer-limit$") as stopped:
-        place(fingers, cell, template)
-    assert (stopped.value.examined, stopped.value.needed) == (0, needed)
+def turns(finger):
+    if finger is None:
+        return [None]
+    return [Side(finger, finger.source, finger.drain)] + ([Side(finger, finger.drain, finger.source)]
+                                                          if finger.source != finger.drain else [])
 
 
-def test_six_columns_pass_the_default_limit(template, monkeypatch):
-    # A and B have two columns each, C and X1 one; the search itself is cut to its first 100 orders
-    cell, fingers = placer_case("C06_MAJ3", template)
-    assert order_count(pair_columns(fingers)) == math.factorial(6) * 4 ** 6 == 2_949_120 <= LIMIT
-    every = placer.orders
-    monkeypatch.setattr(placer, "orders", lambda pairs: itertools.islice(every(pairs), 100))
-    assert place(fingers, cell, template).examined == 100
+def every_order(stage):
+    """Every column sequence of a stage: every way to pair the NMOS and PMOS fingers of a gate, with the
+    rest alone, in every order and with every turn."""
+    by_gate = {}
+    for finger in stage:
+        by_gate.setdefault(finger.gate, ([], []))[finger.kind == "p"].append(finger)
+    groupings = []
+    for gate in sorted(by_gate):
+        n, p = by_gate[gate]
+        if len(n) >= len(p):
+            groupings.append([list(zip(chosen, p)) + [(finger, None) for finger in n if finger not in chosen]
+                              for chosen in itertools.permutations(n, len(p))])
+        else:
+            groupings.append([list(zip(n, chosen)) + [(None, finger) for finger in p if finger not in chosen]
+                              for chosen in itertools.permutations(p, len(n))])
+    for grouping in itertools.product(*groupings):
+        for order in itertools.permutations([pair for group in grouping for pair in group]):
+            for turned in itertools.product(*[list(itertools.product(turns(n), turns(p))) for n, p in order]):
+                yield [Column(n=n, p=p) for n, p in turned]
 
 
-def test_the_command_line_reports_a_refused_cell(tmp_path):
-    command = [sys.executable, "-m", "olhvsynth", str(PLACER / "C07_BUF_F6.cdl"),
+def context(cell, fingers, template, limit=LIMIT):
+    return Context(template, net_degrees(fingers, cell), Counter(cell.name, limit))
+
+
+def sides(placement):
+    return [(column.gate, column.n and (column.n.finger.device, column.n.left, column.n.right),
+             column.p and (column.p.finger.device, column.p.left, column.p.right), column.x)
+            for column in placement.columns]
+
+
+# placement of whole cells
+
+def test_maj3_shares_every_column_without_a_break(template):
+    cell, fingers = case("MAJ3_X1", template, CELLS)
+    placement = place(fingers, cell, template)
+    assert len(placement.columns) == 6
+    assert all(column.n and column.p for column in placement.columns)
+    assert placement.breaks == 0
+    assert [strip.kind for strip in placement.strips] == ["n", "p"]
+    # 6 x 0.45 + one uncontacted gap 0.25 + four contacted 0.38 + two ends of 0.105 + 0.34 um
+    assert placement.width == 5360 and template.sites(placement.width) == 12
+
+
+def test_xor2_gets_its_one_forced_break_in_the_pmos(template):
+    # the PMOS graph has four odd nets (VDD, P2, N1, Y), so it needs two strips; the NMOS graph has none
+    cell, fingers = case("XOR2_X1", template, CELLS)
+    placement = place(fingers, cell, template)
+    assert placement.breaks == 1
+    assert [strip.kind for strip in placement.strips] == ["n", "p", "p"]
+    assert len(placement.columns) == 5 and all(column.n and column.p for column in placement.columns)
+    assert template.sites(placement.width) == 11
+
+
+def test_two_stages_meet_on_a_shared_supply(template):
+    cell, fingers = case("BUF_X1", template)
+    assert len(split(fingers)) == 2
+    placement = place(fingers, cell, template)
+    assert placement.breaks == 0
+    assert [strip.kind for strip in placement.strips] == ["n", "p"]
+    middle = {strip.kind: strip.nodes[1].net for strip in placement.strips}
+    assert middle == {"n": "VSS", "p": "VDD"}
+    assert placement.width == 2 * 450 + 380 + 2 * (105 + 340)
+
+
+def test_lone_columns_only_where_a_gate_has_more_fingers_of_one_type(template):
+    # A and B have NMOS only and the keeper (gate Y) PMOS only, while CLK and D have one of each
+    cell, fingers = case("DOMOR2_X1", template)
+    placement = place(fingers, cell, template)
+    lone = sorted(column.gate for column in placement.columns if not (column.n and column.p))
+    assert lone == ["A", "B", "Y"]
+    assert len(placement.columns) == 5 == sum(column_count(stage) for stage in split(fingers))
+
+
+def test_device_order_in_the_netlist_does_not_change_the_placement(template, tmp_path):
+    text = (CELLS / "MAJ3_X1.cdl").read_text().splitlines()
+    devices = [line for line in text if line.startswith("M")]
+    others = [line for line in text if not line.startswith("M")]
+    (tmp_path / "MAJ3_X1.cdl").write_text("\n".join(others[:-1] + devices[::-1] + others[-1:]) + "\n")
+    (tmp_path / "MAJ3_X1.toml").write_text((CELLS / "MAJ3_X1.toml").read_text())
+    found = []
+    for folder in (CELLS, tmp_path):
+        cell, fingers = case("MAJ3_X1", template, folder)
+        found.append(sides(place(fingers, cell, template)))
+    assert found[0] == found[1]
+
+
+# the searches against every order
+
+@pytest.mark.parametrize("name, folder", [("C04_AOI22", PLACER), ("XOR2_X1", CELLS), ("DOMOR2_X1", PLACE)])
+def test_each_stage_keeps_the_best_of_every_order_for_each_pair_of_ends(template, name, folder):
+    cell, fingers = case(name, template, folder)
+    degree = net_degrees(fingers, cell)
+    for stage in split(fingers):
+        best = {}
+        for columns in every_order(stage):
+            cost = (count_breaks(columns), lay_out(columns, degree, template))
+            key = (end(columns[0], "left", template.rules), end(columns[-1], "right", template.rules))
+            best[key] = min(best.get(key, cost), cost)
+        kept = StageSearch(stage, context(cell, fingers, template)).run()
+        assert {(order.left, order.right): (order.breaks, order.width) for order in kept} == best
+
+
+@pytest.mark.parametrize("name", ["BUF_X1", "INV2_ODN_X1", "DOMOR2_X1"])
+def test_the_chain_is_the_best_of_every_order_that_keeps_stages_together(template, name):
+    cell, fingers = case(name, template)
+    degree = net_degrees(fingers, cell)
+    stages = split(fingers)
+    orders = [list(every_order(stage)) for stage in stages]
+    best = None
+    for sequence in itertools.permutations(range(len(stages))):
+        for chosen in itertools.product(*[orders[index] for index in sequence]):
+            columns = [Column(n=column.n, p=column.p) for order in chosen for column in order]
+            cost = (count_breaks(columns), lay_out(columns, degree, template))
+            best = min(best or cost, cost)
+    placement = place(fingers, cell, template)
+    assert (placement.breaks, placement.width) == best
+
+
+@pytest.mark.xfail(strict=True, reason="columns pair fingers within a stage, so XOR2_X1 stops at 5,170 nm")
+def test_xor2_reaches_the_best_order_of_all(template):
+    # Pairing the NOR's NMOS of A and B with the AOI's PMOS of A and B gives 5,040 nm, the bound, which a
+    # search over every order of the whole cell finds. Both widths are 11 sites.
+    cell, fingers = case("XOR2_X1", template, CELLS)
+    assert place(fingers, cell, template).width == 5040
+
+
+# choices between unequal and equal costs
+
+def stage_search(template, keep=1):
+    cell, fingers = case("C03_NAND3", template, PLACER)
+    search = StageSearch(split(fingers)[0], context(cell, fingers, template), keep)
+    # three orders with the same ends, which differ in the turns of the middle column
+    first = [next(index for index, choice in enumerate(search.choices) if choice.gate == gate) for gate in range(3)]
+    middles = [index for index, choice in enumerate(search.choices) if choice.gate == 1 and index != first[1]]
+    second, third = (first[:1] + [middle] + first[2:] for middle in middles[:2])
+    return search, first, second, third
+
+
+def kept(search, sequence):
+    key = (search.choices[sequence[0]].left, search.choices[sequence[-1]].right)
+    return [(cost, list(order)) for cost, _, order in search.best[key]]
+
+
+@pytest.mark.parametrize("better, worse", [((0, 3000), (1, 2500)), ((1, 2500), (1, 2600))])
+def test_a_stage_keeps_fewer_breaks_then_narrower_in_either_order(template, better, worse):
+    for costs in ((better, worse), (worse, better)):
+        search, first, second, _ = stage_search(template, keep=2)
+        for sequence, cost in zip((first, second), costs):
+            search.sequence = sequence
+            search.register(*cost)
+        assert kept(search, first) == [(better, first if costs[0] == better else second)]
+
+
+@pytest.mark.parametrize("keep", [1, 2])
+def test_a_stage_keeps_the_first_of_equal_orders_and_ties_up_to_keep(template, keep):
+    search, first, second, third = stage_search(template, keep)
+    assert len({tuple(first), tuple(second), tuple(third)}) == 3
+    for sequence in (first, second, third):
+        search.sequence = sequence
+        search.register(0, 3000)
+    assert kept(search, first) == [((0, 3000), first), ((0, 3000), second)][:keep]
+
+
+def chain_search(template, keep=KEEP):
+    cell, fingers = case("BUF_X1", template)
+    return ChainSearch([], context(cell, fingers, template), keep)
+
+
+@pytest.mark.parametrize("better, worse", [
+    ((0, 3000), (1, 2000)),     # fewer breaks, though wider by more than a site
+    ((0, 2000), (0, 2500)),     # 5 sites against 6
+    ((0, 2000), (0, 2390)),     # both 5 sites: kept, narrower first
+])
+def test_the_chain_keeps_fewer_breaks_then_sites_then_narrower_in_either_order(template, better, worse):
+    for costs in ((better, worse), (worse, better)):
+        search = chain_search(template)
+        for name, cost in zip(("one", "two"), costs):
+            search.chain = [name]
+            search.offer(*cost)
+        assert search.found[0][0] == (better[0], template.sites(better[1]), better[1])
+        assert search.found[0][2] == ["one" if costs[0] == better else "two"]
+        same_sites = template.sites(better[1]) == template.sites(worse[1]) and better[0] == worse[0]
+        assert len(search.found) == (2 if same_sites else 1)
+
+
+def test_the_chain_keeps_the_first_of_equal_chains_and_at_most_keep(template):
+    search = chain_search(template, keep=2)
+    for name in ("one", "two", "three"):
+        search.chain = [name]
+        search.offer(0, 2000)
+    assert [chain for _, _, chain in search.found] == [["one"], ["two"]]
+
+
+def test_equal_orders_resolve_the_same_way_in_every_run():
+    script = ("import sys; from olhvsynth.rules import Rules; from olhvsynth.template import load; "
+              "from olhvsynth.netlist import read; from olhvsynth.layout.fold import fold_all; "
+              "from olhvsynth.layout.place import placements; template = load(Rules()); "
+              "cell = read(sys.argv[1], template.rules); "
+              "found = placements(fold_all(cell, template), cell, template); "
+              "print([[(c.gate, c.n and (c.n.finger.device, c.n.left), c.p and (c.p.finger.device, c.p.left), c.x) "
+              "for c in p.columns] for p in found])")
+    runs = []
+    for seed in ("1", "2"):
+        done = subprocess.run([sys.executable, "-c", script, str(PLACE / "DOMOR2_X1.cdl")], capture_output=True,
+                              text=True, cwd=ROOT, env={**os.environ, "PYTHONHASHSEED": seed}, check=True)
+        runs.append(done.stdout)
+    assert runs[0] == runs[1]
+    # ties to resolve: more than one placement of the same breaks and sites
+    assert runs[0].count("[(") > 1
+
+
+# candidates
+
+def test_placements_are_the_best_breaks_and_sites_narrowest_first(template):
+    cell, fingers = case("DOMOR2_X1", template)
+    found = placements(fingers, cell, template)
+    assert 1 < len(found) <= KEEP
+    assert len({(placement.breaks, template.sites(placement.width)) for placement in found}) == 1
+    assert [placement.width for placement in found] == sorted(placement.width for placement in found)
+    assert sides(found[0]) == sides(place(fingers, cell, template))
+    assert len(placements(fingers, cell, template, keep=2)) == 2
+
+
+def test_placements_are_independent(template):
+    cell, fingers = case("DOMOR2_X1", template)
+    first, second = placements(fingers, cell, template)[:2]
+    assert all(a is not b for a, b in zip(first.columns, second.columns))
+    before = sides(second)
+    for column in first.columns:
+        column.x += 1000
+    assert sides(second) == before
+
+
+def test_keep_below_one_is_refused(template):
+    cell, fingers = case("BUF_X1", template)
+    with pytest.raises(ValueError, match="keep must be 1 or more"):
+        placements(fingers, cell, template, keep=0)
+
+
+def test_identical_fingers_are_one_class(template):
+    # C11_BUF_F10's output inverter has ten NMOS and ten PMOS fingers of one device each
+    cell, fingers = case("C11_BUF_F10", template, PLACER)
+    output = max(split(fingers), key=len)
+    assert len(output) == 20
+    assert len(StageSearch(output, context(cell, fingers, template)).classes) == 2
+
+
+# the node limit
+
+def test_a_limit_at_the_count_finishes_and_one_below_stops(template):
+    cell, fingers = case("MAJ3_X1", template, CELLS)
+    full = place(fingers, cell, template)
+    assert 0 < full.examined < LIMIT
+    at = place(fingers, cell, template, limit=full.examined)
+    assert (at.examined, sides(at)) == (full.examined, sides(full))
+    with pytest.raises(PlaceError) as stopped:
+        place(fingers, cell, template, limit=full.examined - 1)
+    assert stopped.value.examined == full.examined - 1
+    assert str(stopped.value) == (f"MAJ3_X1: the placer stopped at its limit of {full.examined - 1:,} search nodes; "
+                                  "the limit can be raised with --placer-limit")
+    assert isinstance(stopped.value, LayoutError)
+
+
+def test_a_limit_of_zero_stops_at_once(template):
+    cell, fingers = case("MAJ3_X1", template, CELLS)
+    with pytest.raises(PlaceError, match="limit of 0 search nodes;") as stopped:
+        place(fingers, cell, template, limit=0)
+    assert stopped.value.examined == 0
+
+
+def test_the_command_line_reports_a_stopped_placement(tmp_path):
+    command = [sys.executable, "-m", "olhvsynth", str(CELLS / "MAJ3_X1.cdl"), "--placer-limit", "100",
                "--gds", str(tmp_path / "gds"), "--lef", str(tmp_path / "lef")]
     done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
     assert done.returncode == 1
-    assert done.stderr == ("olhvsynth: C07_BUF_F6: 82,575,360 orders for 7 columns are more than the placer's limit "
-                           "of 3,000,000; the limit can be raised with --placer-limit\n")
+    assert done.stderr == ("olhvsynth: MAJ3_X1: the placer stopped at its limit of 100 search nodes; "
+                           "the limit can be raised with --placer-limit\n")
     assert done.stdout == "" and not list(tmp_path.iterdir())
 
 
-def test_the_placer_limit_option_reaches_the_placer(tmp_path, capsys):
-    # INV_X1 is one column of an NMOS and a PMOS finger: 2 x 2 orders
+def test_the_placer_limit_option_reaches_the_placer(template, tmp_path, capsys, monkeypatch):
+    cell, fingers = case("INV_X1", template, ROOT / "cells")
+    needed = place(fingers, cell, template).examined
     folders = ["--gds", str(tmp_path / "gds"), "--lef", str(tmp_path / "lef")]
-    assert cli.main([str(ROOT / "cells/INV_X1.cdl"), *folders, "--placer-limit", "3"]) == 1
-    assert "INV_X1: 4 orders for 1 column are more than the placer's limit of 3;" in capsys.readouterr().err
-    assert cli.main([str(ROOT / "cells/INV_X1.cdl"), *folders, "--placer-limit", "4"]) == 0
+    assert cli.main([str(ROOT / "cells/INV_X1.cdl"), *folders, "--placer-limit", str(needed - 1)]) == 1
+    assert f"INV_X1: the placer stopped at its limit of {needed - 1} search nodes;" in capsys.readouterr().err
+
+    # past the placer the build is cut short, so this test does not depend on the router
+    def placed(cell, placement, *rest):
+        raise LayoutError(f"{cell.name}: placed after {placement.examined} search nodes")
+
+    monkeypatch.setattr(synth, "route", placed)
+    assert cli.main([str(ROOT / "cells/INV_X1.cdl"), *folders, "--placer-limit", str(needed)]) == 1
+    assert capsys.readouterr().err == f"olhvsynth: INV_X1: placed after {needed} search nodes\n"
 
 
 @pytest.mark.parametrize("value, reason", [("-1", "-1 is negative"), ("x", "'x' is not a whole number"),
@@ -237,19 +431,3 @@ def test_a_bad_placer_limit_is_refused(value, reason, capsys):
         cli.main([str(ROOT / "cells/INV_X1.cdl"), "--placer-limit", value])
     assert refused.value.code == 2
     assert f"argument --placer-limit: {reason}" in capsys.readouterr().err
-
-
-def test_fewer_breaks_then_narrower_wins_in_either_order(template):
-    fingers, cell = three_columns()
-    degree = net_degrees(fingers, cell)
-    scored = []
-    for order in orders(pair_columns(fingers)):
-        best, _ = evaluate([order], degree, template)
-        scored.append((best[0], best[1], order))
-    fewer = next((a, b) for a in scored for b in scored if a[0] < b[0])
-    narrower = next((a, b) for a in scored for b in scored if a[0] == b[0] and a[1] < b[1])
-    for better, worse in (fewer, narrower):
-        for sequence in ([better[2], worse[2]], [worse[2], better[2]]):
-            best, _ = evaluate(sequence, degree, template)
-            assert best[:2] == better[:2]
-            assert [(column.n, column.p) for column in best[2]] == list(better[2])

@@ -1,133 +1,243 @@
 import klayout.db as db
 import pytest
 
-from olhvsynth.layout.geometry import LayoutError, contact_rows
-from olhvsynth.layout.route import RouteError, gate_row, jogs, joins_cleanly, meeting, node_span, signal_column
+from olhvsynth.layout import grid as routing
+from olhvsynth.layout import pathfinder, route as router
+from olhvsynth.layout.grid import METAL1, METAL2, Grid
+from olhvsynth.layout.geometry import Shapes
+from olhvsynth.layout.route import (RouteError, check_areas, contact_rows, gate_rows, grow_small_pieces, growths, meeting,
+                                    node_span, pin_spans)
+from olhvsynth.synth import synthesise
+
+from conftest import ROOT
+
+# The NMOS row runs from 0.27 to 1.83 um and the PMOS row from 3.07 to 5.61 um. Metal1 rows lie every
+# 0.42 um; a contact keeps Cnt_c (0.07 um) inside its diffusion, so its centre is 0.15 um from an edge.
 
 
-def test_contacts_fill_a_span_at_the_least_pitch(rules):
-    # two contacts need 2 x 0.16 + 0.18 plus 0.07 of Activ at each end: 0.64 um
-    assert contact_rows(0, 640, rules) == [(70, 230), (410, 570)]
-    assert len(contact_rows(0, 635, rules)) == 1
+def test_contacts_sit_on_the_metal1_rows_inside_the_span(template):
+    assert contact_rows(270, 1830, template) == [420, 840, 1260, 1680]
+    assert contact_rows(3070, 5610, template) == [3360, 3780, 4200, 4620, 5040, 5460]
 
 
-def test_diffusion_too_short_for_a_contact_fails(rules):
-    assert len(contact_rows(0, 300, rules)) == 1
-    with pytest.raises(LayoutError, match="cannot hold a contact"):
-        contact_rows(0, 295, rules)
+def test_a_landing_holds_one_contact_and_a_step_less_none(template):
+    assert contact_rows(270, 570, template) == [420]
+    assert contact_rows(270, 565, template) == []
+    assert contact_rows(275, 570, template) == []
 
 
-def test_gate_contacts_sit_on_the_lowest_gap_row(template):
-    # NMOS row ends at 1.83 um: a contact centred on 2.10 um keeps 0.19 um to it, 1.68 um would not fit
-    assert gate_row(template) == 2100
+def test_a_span_with_no_row_names_the_cell_and_the_net(template, monkeypatch):
+    monkeypatch.setattr(router, "contact_rows", lambda bottom, top, template: [])
+    with pytest.raises(RouteError, match=r"^INV_X1: net \w+ on [NP] diffusion at x = [\d.]+ um: no Metal1 row"):
+        synthesise(ROOT / "cells/INV_X1.cdl", template)
 
 
-# rail side of a signal contact column: the VSS rail's Metal1 ends at 0.15 um, so Metal1 of
-# another net starts at 0.33 um (M1_b) or higher; the end cap M1_c1 is 0.05 um
+def test_gate_contacts_fit_two_rows_of_the_gap(template):
+    # Cnt_e (0.14 um) from both diffusions: 2.10 and 2.52 um fit, 2.94 um is 0.05 um from the PMOS row
+    assert gate_rows(template) == [2100, 2520]
 
 
-def test_signal_column_keeps_its_end_cap_above_the_limit(template):
-    rows, low, high, side = signal_column([(380, 540)], "n", template, "X")
-    assert (rows, low, high, side) == ([(380, 540)], 330, 590, None)
+# the rails' Metal1 ends 0.15 um from the row edge, and other Metal1 keeps M1_b (0.18 um) from it
 
 
-def test_signal_column_turns_the_end_cap_just_past_the_limit(template):
-    rows, low, high, side = signal_column([(375, 535), (715, 875)], "n", template, "X")
-    assert rows == [(375, 535), (715, 875)]
-    assert (low, high, side) == (375, 925, (375, 535))
+def test_a_contact_pad_lies_down_where_its_end_caps_would_meet_a_rail(template):
+    # an upright pad reaches 0.13 um from its contact centre
+    assert not routing.pad_is_upright(420, template)
+    assert routing.pad_is_upright(460, template)
+    assert not routing.pad_is_upright(455, template)
+    assert routing.pad_is_upright(840, template)
+    assert routing.pad_is_upright(5420, template)
+    assert not routing.pad_is_upright(5425, template)
 
 
-def test_signal_column_drops_a_contact_too_close_for_either_cap(template):
-    rows, low, high, side = signal_column([(325, 485), (665, 825)], "n", template, "X")
-    assert rows == [(665, 825)]
-    assert (low, side) == (615, None)
+def test_a_via_landing_keeps_its_spacing_from_the_rails(template):
+    # a Via1 landing reaches V1_a / 2 + V1_c = 0.105 um from its centre
+    assert routing.via_fits(435, template)
+    assert not routing.via_fits(430, template)
+    assert not routing.via_fits(420, template)
+    assert routing.via_fits(5445, template)
+    assert not routing.via_fits(5450, template)
 
 
-def test_signal_column_with_no_contact_left_names_the_net(template):
-    with pytest.raises(RouteError, match="INVW: net Y .*no contact keeps M1_b"):
-        signal_column([(325, 485)], "n", template, "INVW: net Y on N diffusion at x = 1.1 um")
+def node_at(grid, x, y):
+    return METAL1, grid.xs.index(x), grid.ys.index(y)
 
 
-def test_signal_column_at_the_vdd_rail(template):
-    # VDD's Metal1 starts at 5.73 um, so another net ends at 5.55 um or lower
-    assert signal_column([(5340, 5500)], "p", template, "X")[1:] == (5290, 5550, None)
-    assert signal_column([(5345, 5505)], "p", template, "X")[1:] == (5295, 5505, (5345, 5505))
-    assert signal_column([(5055, 5215), (5395, 5555)], "p", template, "X")[0] == [(5055, 5215)]
+def test_wires_one_spacing_apart_do_not_clash_and_a_grid_step_closer_do(template):
+    # two wires of M1_a (0.16 um) with centres 0.34 um apart leave exactly M1_b
+    grid = routing.build(template, 4800, [1000, 1340, 2000, 2335], set())
+    assert node_at(grid, 1000, 840) not in grid.conflicts[node_at(grid, 1340, 840)]
+    assert node_at(grid, 2000, 840) in grid.conflicts[node_at(grid, 2335, 840)]
+    assert node_at(grid, 2335, 840) in grid.conflicts[node_at(grid, 2000, 840)]
 
 
-def test_a_narrow_node_grows_a_landing_from_the_rail_side(template):
-    landing = 300
-    assert node_span("n", [(270, 420)], template) == (270, 270 + landing)
-    assert node_span("p", [(5460, 5610)], template) == (5610 - landing, 5610)
-    assert node_span("n", [(270, 570)], template) == (270, 570)
-    assert node_span("n", [(270, 565)], template) == (270, 570)
-    # a shared node takes the overlap of its two fingers
-    assert node_span("n", [(270, 1270), (270, 870)], template) == (270, 870)
-    assert node_span("n", [(270, 870), (270, 1270)], template) == (270, 870)
+def test_a_via_landing_clashes_where_a_wire_would_not(template):
+    # a Via1 landing is 0.145 um wide each side of its centre: with a wire that needs 0.405 um between centres
+    grid = routing.build(template, 4800, [1000], set())
+    track = grid.xs.index(1200)
+    landing, wire = grid.shape(track, 1, "via"), grid.shape(track, 1, "wire")
+    assert landing == (145, 105) and wire == (80, 80)
+    far, near = (METAL1, 0, 1), (METAL1, track, 1)
+    grid.xs[0] = 1200 - 405
+    assert not grid.clash(far, (80, 80), near, landing)
+    grid.xs[0] = 1200 - 400
+    assert grid.clash(far, (80, 80), near, landing)
+    assert grid.clash(near, landing, far, (80, 80))
+    assert not grid.clash(far, (80, 80), near, wire)
 
 
-def test_router_errors_name_the_cell_and_the_net(rules):
-    with pytest.raises(LayoutError, match=r"^INVW: net Y .*: a 295 nm diffusion cannot hold a contact"):
-        contact_rows(0, 295, rules, "INVW: net Y on N diffusion at x = 1.1 um")
+def test_upright_pads_clash_one_row_apart_and_wires_do_not(template):
+    # two pads 0.26 um high on rows 0.42 um apart leave 0.16 um, below M1_b; two wires leave 0.26 um
+    grid = routing.build(template, 4800, [1000, 2000], {(1000, 840), (1000, 1260)})
+    assert node_at(grid, 1000, 1260) in grid.conflicts[node_at(grid, 1000, 840)]
+    assert node_at(grid, 2000, 1260) not in grid.conflicts[node_at(grid, 2000, 840)]
 
 
-def box(left, bottom, right, top):
-    return db.Box(left, bottom, right, top)
+def test_columns_in_the_side_margin_are_not_used(template):
+    # Metal1 keeps M1_b / 2 from the cell's sides, so a neighbour's wire keeps M1_b
+    grid = routing.build(template, 4800, [170, 165, 4630, 4635], set())
+    assert (grid.xs.index(170), 1) in grid.usable
+    assert (grid.xs.index(165), 1) not in grid.usable
+    assert (grid.xs.index(4630), 1) in grid.usable
+    assert (grid.xs.index(4635), 1) not in grid.usable
 
 
-def first_clean(own, pad, rules):
-    return next((route for route in jogs(own, pad, rules) if joins_cleanly(own, route + [pad], rules)), None)
+def cross(columns=3, tracks=()):
+    """A small grid of wires 0.40 um apart on three rows; net H runs across the middle row, net V up the middle column."""
+    xs, ys = [400 * index for index in range(columns)], [0, 420, 840]
+    usable = {(i, j) for i in range(columns) for j in range(3)}
+    vias = {(i, j) for i in tracks for j in range(3)}
+    conflicts = {(METAL1, i, j): () for i, j in usable}
+    conflicts.update({(METAL2, i, j): tuple((METAL2, i, l) for l in (j - 1, j + 1) if 0 <= l < 3)
+                      for i in tracks for j in range(3)})
+    shapes = {(i, j): {"wire": (80, 80), "via": (145, 105)} for i, j in usable}
+    grid = Grid(xs, ys, set(tracks), vias, usable, {}, conflicts, shapes, 180)
+    nets = [pathfinder.Net("H", [[((METAL1, 0, 1), 0)], [((METAL1, 2, 1), 0)]]),
+            pathfinder.Net("V", [[((METAL1, 1, 0), 0)], [((METAL1, 1, 2), 0)]])]
+    return grid, nets
 
 
-def joined(own, route, pad):
-    return (own + db.Region(route) + db.Region(pad)).merged()
+def test_two_crossing_nets_take_metal2_only_for_the_crossing():
+    grid, nets = cross(tracks=[1])
+    trees = pathfinder.route(grid, nets)
+    assert {layer for layer, _, _ in trees["H"].nodes()} == {METAL1}
+    assert (METAL2, 1, 1) in trees["V"].nodes()
+    assert not trees["H"].nodes() & trees["V"].nodes()
 
 
-def test_jog_runs_straight_where_the_net_faces_the_pad(rules):
-    own = db.Region(box(1055, 440, 1215, 700))
-    assert first_clean(own, box(1055, 735, 1345, 1365), rules) == [box(1055, 700, 1215, 735)]
+def test_a_detour_on_metal1_beats_metal2():
+    grid, nets = cross(columns=3, tracks=[1])
+    grid.xs.append(1200)
+    grid.usable |= {(3, j) for j in range(3)}
+    grid.conflicts.update({(METAL1, 3, j): () for j in range(3)})
+    grid.shapes.update({(3, j): {"wire": (80, 80)} for j in range(3)})
+    # V holds the middle row at x = 0.8 um, so H goes round it on the top row, 0.84 um longer
+    nets[0] = pathfinder.Net("H", [[((METAL1, 0, 1), 0)], [((METAL1, 3, 1), 0)]])
+    nets[1] = pathfinder.Net("V", [[((METAL1, 2, 0), 0)], [((METAL1, 2, 1), 0)]])
+    trees = pathfinder.route(grid, nets)
+    assert all(layer == METAL1 for tree in trees.values() for layer, _, _ in tree.nodes())
+    assert not trees["H"].nodes() & trees["V"].nodes()
 
 
-def test_jog_leaves_no_notch_beside_the_pad(rules):
-    # a gate contact's Metal1 beside a pad that starts 25 nm higher: a leg only M1_a wide, centred,
-    # left a 0.17 um notch between the contact and the pad, against M1_b 0.18
-    own = db.Region(box(725, 1970, 885, 2230))
-    pad = box(1055, 1995, 1345, 2625)
-    narrow = [box(885, 2070, 1055, 2230)]
-    assert not joins_cleanly(own, narrow + [pad], rules)
-    route = first_clean(own, pad, rules)
-    assert route == [box(885, 1995, 1055, 2230)]
-    assert joined(own, route, pad).notch_check(rules["M1_b"]).is_empty()
+def test_crossing_nets_with_no_metal2_cannot_be_routed():
+    grid, nets = cross()
+    with pytest.raises(pathfinder.Unroutable) as error:
+        pathfinder.route(grid, nets, passes=5)
+    assert {error.value.net, error.value.other} == {"H", "V"}
+    assert error.value.node[2] == 1
 
 
-def test_a_pad_that_only_just_overlaps_the_net_is_not_clean(rules):
-    # a column ending 155 nm inside a pad that it overlaps by 30 nm leaves a neck below M1_a
-    own = db.Region(box(355, 340, 515, 890))
-    assert not joins_cleanly(own, [box(95, 735, 385, 1365)], rules)
-    assert joins_cleanly(own, [box(355, 735, 645, 1365)], rules)
+def test_a_terminal_cut_off_from_the_grid_cannot_be_routed():
+    grid, nets = cross()
+    grid.usable -= {(1, 1), (0, 0), (0, 2)}
+    with pytest.raises(pathfinder.Unroutable) as error:
+        pathfinder.route(grid, nets[:1])
+    assert error.value.net == "H" and error.value.other is None
 
 
-def test_jog_bends_once_where_neither_faces_the_other(rules):
-    own = db.Region(box(200, 300, 360, 600))
-    pad = box(900, 735, 1190, 1365)
-    route = first_clean(own, pad, rules)
-    assert len(route) == 2
-    assert joined(own, route, pad).count() == 1
-    assert all(min(wire.width(), wire.height()) == rules["M1_a"] for wire in route)
-    assert joined(own, route, pad).width_check(rules["M1_a"]).is_empty()
+def test_an_unroutable_net_stops_the_build_with_the_cell_and_net_named(template, monkeypatch):
+    def refuse(grid, nets, passes=pathfinder.PASSES):
+        raise pathfinder.Unroutable("Y", "A", (METAL1, 0, 0))
+    monkeypatch.setattr(pathfinder, "route", refuse)
+    with pytest.raises(RouteError, match=r"^INV_X1: net Y cannot be routed, which stays too close to net A at x = "):
+        synthesise(ROOT / "cells/INV_X1.cdl", template)
 
 
-def test_jog_routes_come_fewest_square_nm_first(rules):
-    own = db.Region(box(200, 800, 360, 1300))
-    routes = jogs(own, box(900, 735, 1190, 1365), rules)
-    areas = [sum(wire.area() for wire in route) for route in routes]
-    assert areas == sorted(areas)
-    assert [box(360, 800, 900, 1300)] in routes
+def test_routing_is_the_same_each_run():
+    grid, nets = cross(tracks=[1])
+    first, second = pathfinder.route(grid, nets), pathfinder.route(*cross(tracks=[1]))
+    assert {name: tree.paths for name, tree in first.items()} == {name: tree.paths for name, tree in second.items()}
 
 
-def test_jog_gives_up_on_a_piece_narrower_than_a_wire(rules):
-    own = db.Region(box(200, 300, 300, 360))
-    assert jogs(own, box(900, 735, 1190, 1365), rules) == []
+def test_inverter_and_tap_use_no_metal2(template):
+    for name in ("INV_X1", "TAP"):
+        built = synthesise(ROOT / f"cells/{name}.cdl", template)
+        assert "Metal2" not in built.shapes.boxes and "Via1" not in built.shapes.boxes
+
+
+def contacts_by_net(built):
+    found = {}
+    for box, net in built.shapes.boxes["Cont"]:
+        found.setdefault(net, []).append((box.center().x, box.center().y))
+    return found
+
+
+def test_pins_stand_on_metal2_tracks_over_two_rows_where_a_via_fits(template):
+    spans = pin_spans(template, 960)
+    assert {x for x, _ in spans} == {240, 720}
+    assert sorted({y for _, y in spans}) == [840, 1260, 1680, 2100, 2520, 2940, 3360, 3780, 4200, 4620]
+
+
+def test_every_signal_port_gets_one_pin_on_a_track(template):
+    built = synthesise(ROOT / "cells/XOR2_X1.cdl", template)
+    pins = [(box, net) for box, net in built.shapes.boxes["pin"] if net not in ("VDD", "VSS")]
+    assert sorted(net for _, net in pins) == ["A", "B", "Y"]
+    tracks = template.metal2_tracks(built.width)
+    for box, _ in pins:
+        assert box.center().x in tracks
+        assert box.height() == template.track_pitch + 2 * 105 and box.width() == 290
+
+
+def test_a_small_piece_grows_from_its_longest_edge(rules):
+    # an L of a 0.16 x 0.26 um pad and a 0.29 x 0.21 um landing: 0.0416 + 0.0609 - 0.0168 overlap
+    piece = (db.Region(db.Box(0, 0, 160, 260)) + db.Region(db.Box(0, 100, 290, 310))).merged()
+    polygon = next(piece.each())
+    missing = rules["M1_d"] - polygon.area()
+    up, down, right, left = growths(polygon, missing, rules)
+    assert (up.left, up.right, up.bottom) == (0, 290, 310)
+    assert (down.left, down.right, down.top) == (0, 160, 0)
+    assert (right.bottom, right.top, right.left) == (100, 310, 290)
+    assert (left.bottom, left.top, left.right) == (0, 310, 0)
+    for box in (up, down, right, left):
+        assert box.area() >= missing and box.area() - missing < 5 * max(box.width(), box.height())
+
+
+def test_a_small_piece_that_cannot_grow_stops_the_build(template):
+    rules = template.rules
+    shapes = Shapes()
+    shapes.add("Metal1", (1000, 2000, 1160, 2260), "N1")
+    # Y surrounds it 0.18 um away on every side, so N1's 0.0416 um2 stays below M1_d
+    for box in ((640, 1640, 1520, 1820), (640, 2440, 1520, 2620), (640, 1820, 820, 2440), (1340, 1820, 1520, 2440)):
+        shapes.add("Metal1", box, "Y")
+    grow_small_pieces(shapes, template, 4800)
+    with pytest.raises(RouteError, match=r"^CELL: net N1 has Metal1 of 0.0416 um2 at x = 1 um, y = 2 um, below M1_d"):
+        check_areas(type("Cell", (), {"name": "CELL"}), shapes, rules)
+
+
+def test_tap_ties_take_a_contact_on_every_row(template):
+    found = contacts_by_net(synthesise(ROOT / "cells/TAP.cdl", template))
+    assert sorted(y for _, y in found["VDD"]) == [3360, 3780, 4200, 4620, 5040, 5460]
+    # the P+ tie starts at 0.20 um, below the NMOS row
+    assert sorted(y for _, y in found["VSS"]) == [420, 840, 1260, 1680]
+
+
+def test_inverter_contacts(template):
+    # Wn = 0.60 um holds one row; Wp = 1.80 um holds four, of which Y takes the gap side and VDD fills from the rail
+    found = contacts_by_net(synthesise(ROOT / "cells/INV_X1.cdl", template))
+    assert sorted(y for _, y in found["VSS"]) == [420]
+    assert sorted(y for _, y in found["VDD"]) == [4200, 4620, 5040, 5460]
+    assert sorted(y for _, y in found["Y"]) == [420, 4200]
+    assert sorted(y for _, y in found["A"]) == [2100]
 
 
 def test_a_finger_meets_a_wider_neighbour_at_the_node(rules):

@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from ..kit import GROUND, POWER, layer_map
-from .geometry import contact_rows, rails
+from .geometry import Tie
 
 
 def frame(shapes, template, width):
@@ -36,31 +36,37 @@ def implant(shapes, template, width, holes=(), name="TAP"):
             shapes.add("pSD", (box.left, box.bottom, box.right, box.top))
 
 
-def tap(shapes, template, name="TAP"):
-    """An N+ tie in the NWell on the PMOS row and a P+ tie on the NMOS row, strapped to the rails."""
+def tap_ties(template, name="TAP"):
+    """The TAP's width and its two ties as (Tie, bottom, top): N+ in the NWell on the PMOS row, P+ on the NMOS row."""
     rules = template.rules
     tie = rules["Cnt_a"] + 2 * rules["Cnt_c"]
     width = template.sites(2 * rules["NW_e1"] + tie) * template.site_width
-    left = template.rules.snap_down((width - tie) // 2)
-    right = left + tie
-    centre = left + tie // 2
-    half, cap = rules["Cnt_a"] // 2, rules["M1_c1"]
-
-    rails(shapes, template, width)
+    centre = template.rules.snap_down((width - tie) // 2) + tie // 2
     # the substrate tie's pSD keeps pSD_b from its mirror in the row below, and pSD_j1 from gates there
-    patch = max(rules.snap_up(rules["pSD_b"] // 2), rules["pSD_j1"] - template.end)
-    low_tie = max(patch + rules["pSD_c1"], template.tgo_bottom + rules["TGO_a"])
-    for net, bottom, top in ((POWER, template.p_bottom, template.p_top), (GROUND, low_tie, template.n_top)):
-        shapes.add("Activ", (left, bottom, right, top))
-        rows = contact_rows(bottom, top, rules, f"{name}: {net} tie")
-        for low, high in rows:
-            shapes.add("Cont", (centre - half, low, centre + half, high), net)
-        low, high = (0, rows[-1][1] + cap) if net == GROUND else (rows[0][0] - cap, template.height)
-        shapes.add("Metal1", (centre - half, low, centre + half, high), net)
-    enclosure = rules["pSD_c1"]
-    shapes.add("pSD", (left - enclosure, patch, right + enclosure, template.n_top + enclosure))
-    implant(shapes, template, width, holes=[(left, template.p_bottom, right, template.p_top)], name=name)
-    return width
+    low_tie = max(substrate_patch(template) + rules["pSD_c1"], template.tgo_bottom + rules["TGO_a"])
+    return width, [(Tie("p", POWER, centre), template.p_bottom, template.p_top),
+                   (Tie("n", GROUND, centre), low_tie, template.n_top)]
+
+
+def substrate_patch(template):
+    rules = template.rules
+    return max(rules.snap_up(rules["pSD_b"] // 2), rules["pSD_j1"] - template.end)
+
+
+def tap(shapes, template, width, ties, name="TAP"):
+    """The ties' diffusion, pSD over the P+ tie and a window in the PMOS band's pSD round the N+ tie."""
+    rules = template.rules
+    half = (rules["Cnt_a"] + 2 * rules["Cnt_c"]) // 2
+    holes = []
+    for tie, bottom, top in ties:
+        box = (tie.x - half, bottom, tie.x + half, top)
+        shapes.add("Activ", box)
+        if tie.net == POWER:
+            holes.append(box)
+        else:
+            enclosure = rules["pSD_c1"]
+            shapes.add("pSD", (box[0] - enclosure, substrate_patch(template), box[2] + enclosure, top + enclosure))
+    implant(shapes, template, width, holes=holes, name=name)
 
 
 def component(name, shapes, labels):
@@ -102,4 +108,4 @@ def labels(shapes, ports):
     return found
 
 
-__all__ = ["frame", "implant", "tap", "component", "write_gds", "labels"]
+__all__ = ["frame", "implant", "tap_ties", "tap", "component", "write_gds", "labels"]

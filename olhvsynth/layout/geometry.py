@@ -1,4 +1,4 @@
-"""Shapes by layer and the geometry that every cell shares: gates, contacts and rails."""
+"""Shapes by layer and the geometry that every cell shares: gates, contact landings, ties and rails."""
 
 import dataclasses
 
@@ -8,6 +8,10 @@ from ..kit import GROUND, POWER
 
 
 class LayoutError(Exception):
+    pass
+
+
+class RouteError(LayoutError):
     pass
 
 
@@ -31,6 +35,16 @@ class Shapes:
         return sorted({net for _, net in self.boxes.get(layer, []) if net})
 
 
+@dataclasses.dataclass(frozen=True)
+class Tie:
+    """A well or substrate tie: diffusion of a supply net that the router joins to its rail."""
+
+    kind: str
+    net: str
+    x: int
+    contacted: bool = True
+
+
 def halves(length, grid):
     """Gate centre to its left and right edge. The left half takes the odd grid step of a length
     such as 0.455 um, so that both edges and the centre stay on the grid."""
@@ -41,18 +55,6 @@ def halves(length, grid):
 def landing(rules):
     """The least diffusion height that holds a contact."""
     return rules["Cnt_a"] + 2 * rules["Cnt_c"]
-
-
-def contact_rows(bottom, top, rules, what="a diffusion"):
-    """Contact y ranges that fill a diffusion span at the least pitch, centred."""
-    size, space, inset = rules["Cnt_a"], rules["Cnt_b"], rules["Cnt_c"]
-    span = top - bottom - 2 * inset
-    count = (span - size) // (size + space) + 1
-    if count < 1:
-        raise LayoutError(f"{what}: a {top - bottom} nm diffusion cannot hold a contact")
-    used = count * size + (count - 1) * space
-    start = rules.snap_down(bottom + inset + (span - used) // 2)
-    return [(start + index * (size + space), start + index * (size + space) + size) for index in range(count)]
 
 
 def rails(shapes, template, width):

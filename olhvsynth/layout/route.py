@@ -1,18 +1,15 @@
-"""Cell wiring on GatPoly and Metal1, and the pins.
-
-This first router serves single-stage cells: each net's diffusion contacts that sit in one column
-position are joined by a straight Metal1 strip, gates get a contact in the N to P gap, and supply
-strips run to the rails. A net that needs more stops the build with the cell and net named.
-"""
+"""Cell wiring: diffusion, contacts, GatPoly and the nets routed on Metal1 and Metal2."""
 
 import klayout.db as db
 
 from ..kit import GROUND, POWER, SUPPLIES
-from .geometry import LayoutError, Shapes, contact_rows, halves, landing, rails
+from . import grid as routing
+from . import pathfinder
+from .geometry import RouteError, Shapes, Tie, halves, landing, rails
+from .pathfinder import METAL1, METAL2
 
-
-class RouteError(LayoutError):
-    pass
+# tie-breaks between contact rows of one group, far below any wire length
+ROW_STEP = 20
 
 
 def finger_span(side, template):
@@ -47,54 +44,26 @@ def meeting(span, neighbour, node_x, clear_x):
     return clear_x
 
 
-def signal_column(rows, kind, template, what):
-    """The contacts and Metal1 y range of a signal node, clear of the rail by M1_b.
-
-    A rail-side contact too close for the usual end cap takes its end caps sideways instead, which
-    the contact enclosure rules allow, and one closer still is left out. Returns the rows, the
-    Metal1 range and the rail-side row that needs the sideways cap (or None).
-    """
-    rules = template.rules
-    cap = rules["M1_c1"]
-    clear = template.rail_width // 2 + rules["M1_b"]
-    if kind == "n":
-        kept = [row for row in rows if row[0] >= clear]
-        sideways = kept and kept[0][0] - cap < clear
-    else:
-        limit = template.height - clear
-        kept = [row for row in rows if row[1] <= limit]
-        sideways = kept and kept[-1][1] + cap > limit
-    if not kept:
-        raise RouteError(f"{what}: no contact keeps M1_b from the rail")
-    low, high = kept[0][0] - cap, kept[-1][1] + cap
-    side_row = None
-    if sideways:
-        side_row = kept[0] if kind == "n" else kept[-1]
-        low, high = (side_row[0], high) if kind == "n" else (low, side_row[1])
-    return kept, low, high, side_row
-
-
-def gate_row(template, what=None):
-    """The Metal1 track in the gap for gate contacts: the lowest that keeps Cnt_e from both diffusions."""
+def gate_rows(template):
+    """Metal1 rows in the N to P gap where a gate contact keeps Cnt_e from both diffusions."""
     rules = template.rules
     half = rules["Cnt_a"] // 2
-    for y in template.metal1_tracks():
-        if y - half >= template.n_top + rules["Cnt_e"] and y + half <= template.p_bottom - rules["Cnt_e"]:
-            return y
-    raise RouteError(f"{what or template.site}: the N to P gap holds no gate contact on a Metal1 track")
+    return [y for y in template.metal1_tracks()
+            if y - half >= template.n_top + rules["Cnt_e"] and y + half <= template.p_bottom - rules["Cnt_e"]]
 
 
-def route(cell, placement, template, width):
+def contact_rows(bottom, top, template):
+    """Metal1 rows where a contact keeps Cnt_c inside the diffusion span."""
     rules = template.rules
-    shapes = Shapes()
-    half_contact = rules["Cnt_a"] // 2
-    cap = rules["M1_c1"]
+    reach = rules["Cnt_a"] // 2 + rules["Cnt_c"]
+    return [y for y in template.metal1_tracks()[1:-1] if y - reach >= bottom and y + reach <= top]
 
-    rails(shapes, template, width)
 
-    # diffusion: each finger towards its neighbours, and a landing around every contact
-    terminals = {}
-    reach = half_contact + rules["Cnt_c"]
+def diffusion(shapes, placement, template):
+    """Activ of every finger, and each contacted node with its span and kind."""
+    rules = template.rules
+    reach = rules["Cnt_a"] // 2 + rules["Cnt_c"]
+    nodes = []
     for strip in placement.strips:
         spans = [finger_span(side, template) for side in strip.sides]
         last = len(spans) - 1
@@ -109,163 +78,297 @@ def route(cell, placement, template, width):
                 right = meeting(span, spans[index + 1], strip.nodes[index + 1].x, strip.gates[index + 1][0] - rules["Gat_d"])
             shapes.add("Activ", (left, span[0], right, span[1]))
         for index, node in enumerate(strip.nodes):
-            if not node.contacted:
-                continue
-            what = f"{cell.name}: net {node.net} on {strip.kind.upper()} diffusion at x = {node.x / 1000:g} um"
-            bottom, top = node_span(strip.kind, spans[max(0, index - 1):index + 1], template)
-            rows = contact_rows(bottom, top, rules, what)
-            shapes.add("Activ", (node.x - reach, rows[0][0] - rules["Cnt_c"], node.x + reach, rows[-1][1] + rules["Cnt_c"]))
-            if node.net == GROUND and strip.kind == "n":
-                low, high = 0, rows[-1][1] + cap
-            elif node.net == POWER and strip.kind == "p":
-                low, high = rows[0][0] - cap, template.height
-            elif node.net in SUPPLIES:
-                raise RouteError(f"{what}: a supply on this diffusion needs the general router")
-            else:
-                rows, low, high, side_row = signal_column(rows, strip.kind, template, what)
-                if side_row:
-                    shapes.add("Metal1", (node.x - half_contact - cap, side_row[0], node.x + half_contact + cap, side_row[1]), node.net)
-            for row_low, row_high in rows:
-                shapes.add("Cont", (node.x - half_contact, row_low, node.x + half_contact, row_high), node.net)
-            shapes.add("Metal1", (node.x - half_contact, low, node.x + half_contact, high), node.net)
-            terminals.setdefault(node.net, []).append((node.x, low, high))
+            if node.contacted:
+                nodes.append((strip.kind, node, node_span(strip.kind, spans[max(0, index - 1):index + 1], template)))
+    return nodes
 
-    # gates: GatPoly narrows in the gap to the shorter gate, Gat_d from that gate's diffusion
-    row = gate_row(template, cell.name)
+
+def terminals(cell, placement, template, width, nodes):
+    """Every net's terminal groups as lists of (x, y, extra cost), and what each group is."""
+    rules = template.rules
+    found = {}
+    for kind, node, (bottom, top) in nodes:
+        rows = contact_rows(bottom, top, template)
+        where = f"{cell.name}: net {node.net} on {kind.upper()} diffusion at x = {node.x / 1000:g} um"
+        if not rows:
+            raise RouteError(f"{where}: no Metal1 row crosses a contact in its {top - bottom} nm span")
+        # supply contacts sit at the rail side, all others at the gap side
+        upward = (kind == "n") == (node.net in SUPPLIES)
+        ranked = rows if upward else rows[::-1]
+        group = [(node.x, y, ROW_STEP * rank) for rank, y in enumerate(ranked)]
+        found.setdefault(node.net, []).append((("diffusion", kind), group))
+
+    rows = gate_rows(template)
+    if not rows:
+        raise RouteError(f"{cell.name}: the N to P gap holds no gate contact on a Metal1 row")
     for column in placement.columns:
-        lengths = {kind: side.finger.length for kind, side in (("n", column.n), ("p", column.p)) if side}
-        if min(lengths.values()) < rules["Cnt_a"] + 2 * rules["Cnt_d"]:
+        lengths = [side.finger.length for side in (column.n, column.p) if side]
+        if min(lengths) < rules["Cnt_a"] + 2 * rules["Cnt_d"]:
             raise RouteError(f"{cell.name}: gate {column.gate} is too short for a contact without a pad")
-        if lengths.get("n", 0) >= lengths.get("p", 0):
-            step = template.p_bottom - rules["Gat_d"]
-        else:
-            step = template.n_top + rules["Gat_d"]
-        bottom = template.n_bottom - rules["Gat_c"] if column.n else row - half_contact - rules["Cnt_d"]
-        top = template.p_top + rules["Gat_c"] if column.p else row + half_contact + rules["Cnt_d"]
-        for kind, length in lengths.items():
-            left, right = halves(length, rules.grid)
-            low = bottom if kind == "n" or not column.n else step
-            high = top if kind == "p" or not column.p else step
-            shapes.add("GatPoly", (column.x - left, low, column.x + right, high))
-        shapes.add("Cont", (column.x - half_contact, row - half_contact, column.x + half_contact, row + half_contact), column.gate)
-        low, high = row - half_contact - cap, row + half_contact + cap
-        shapes.add("Metal1", (column.x - half_contact, low, column.x + half_contact, high), column.gate)
-        terminals.setdefault(column.gate, []).append((column.x, low, high))
+        group = [(column.x, y, ROW_STEP * rank) for rank, y in enumerate(rows)]
+        found.setdefault(column.gate, []).append((("gate", column), group))
 
-    # nets whose terminals share one x become one strip
-    for net, places in terminals.items():
-        if net in SUPPLIES:
-            continue
-        xs = {x for x, _, _ in places}
-        if len(xs) > 1:
-            raise RouteError(f"{cell.name}: net {net} has terminals at {len(xs)} positions; this router joins one")
-        x = xs.pop()
-        low, high = min(low for _, low, _ in places), max(high for _, _, high in places)
-        shapes.add("Metal1", (x - half_contact, low, x + half_contact, high), net)
+    spans = pin_spans(template, width)
+    for port in cell.signals:
+        if port not in found:
+            raise RouteError(f"{cell.name}: port {port} is on no device")
+        found[port].append((("pin", port), [(x, y, 0) for x, y in spans]))
+    return found
 
-    add_pins(cell, shapes, template, width)
+
+def pin_spans(template, width):
+    """Where a pin can stand: on a Metal2 track, from a row where a Via1 fits up over template.pin_rows rows."""
+    rows = [y for y in template.metal1_tracks() if routing.via_fits(y, template)]
+    return [(x, y) for x in template.metal2_tracks(width) for y in rows
+            if all(y + step * template.track_pitch in rows for step in range(template.pin_rows))]
+
+
+def nets_to_route(found, grid, cell, template):
+    nets = []
+    # supplies first, then the nets with most terminals, each by name
+    for name in sorted(found, key=lambda net: (net not in SUPPLIES, -len(found[net]), net)):
+        groups, pins, pin_group = [], {}, None
+        for (what, _), group in found[name]:
+            usable = group_nodes(group, grid)
+            if what == "pin":
+                rows = len(grid.ys)
+                usable = [(node, extra) for node, extra in usable
+                          if node[2] + template.pin_rows <= rows
+                          and all((node[1], node[2] + step) in grid.usable for step in range(template.pin_rows))]
+                for node, _ in usable:
+                    pins[node] = tuple((METAL1, node[1], node[2] + step) for step in range(1, template.pin_rows))
+                pin_group = len(groups)
+            if not usable:
+                raise RouteError(f"{cell.name}: net {name}: a terminal at x = {group[0][0] / 1000:g} um lies in the cell's side margin")
+            groups.append(usable)
+        rail = []
+        if name in SUPPLIES:
+            row = 0 if name == GROUND else len(grid.ys) - 1
+            rail = [((METAL1, i, row), 0) for i in range(len(grid.xs)) if (i, row) in grid.usable]
+        nets.append(pathfinder.Net(name, groups, rail, pins, pin_group))
+    return nets
+
+
+def route(cell, placement, template, width, ties=()):
+    """The routed shapes of a placed cell. `ties` holds (Tie, bottom, top) for a tap cell's diffusion."""
+    rules = template.rules
+    shapes = Shapes()
+    rails(shapes, template, width)
+
+    nodes = diffusion(shapes, placement, template) + [(tie.kind, tie, (bottom, top)) for tie, bottom, top in ties]
+    found = terminals(cell, placement, template, width, nodes)
+    columns = {x for groups in found.values() for _, group in groups for x, _, _ in group}
+    contacts = {(x, y) for groups in found.values() for _, group in groups for x, y, _ in group}
+    grid = routing.build(template, width, columns, contacts)
+    nets = nets_to_route(found, grid, cell, template)
+    try:
+        trees = pathfinder.route(grid, nets)
+    except pathfinder.Unroutable as error:
+        where = ""
+        if error.node:
+            _, i, j = error.node
+            where = f" at x = {grid.xs[i] / 1000:g} um, y = {grid.ys[j] / 1000:g} um"
+        against = f", which stays too close to net {error.other}" if error.other else ""
+        raise RouteError(f"{cell.name}: net {error.net} cannot be routed{against}{where}") from None
+
+    for name in sorted(trees):
+        draw_tree(shapes, trees[name], name, found[name], grid, template)
+    close_gaps(shapes, rules)
+    fill_supply_contacts(shapes, trees, found, grid, template)
+    grow_small_pieces(shapes, template, width)
+    check_areas(cell, shapes, rules)
     return shapes
 
 
-def add_pins(cell, shapes, template, width):
-    """Every signal port gets one Metal1 pin under a Metal2 track, crossing template.pin_rows track rows.
+def draw_tree(shapes, tree, net, groups, grid, template):
+    rules = template.rules
+    wire = rules["M1_a"] // 2
+    via = rules["V1_a"] // 2
+    landing_x, landing_y = via + rules["V1_c1"], via + rules["V1_c"]
+    metal2 = rules["Mn_a"] // 2
+    end2 = via + metal2
 
-    A pad that overlaps the net's Metal1 is taken first. Where none does, the nearest clear pad is
-    joined to the net by a Metal1 jog.
+    def place(node):
+        _, i, j = node
+        return grid.xs[i], grid.ys[j]
+
+    for path in tree.paths:
+        for one, other in zip(path, path[1:]):
+            (x0, y0), (x1, y1) = place(one), place(other)
+            left, right, bottom, top = min(x0, x1), max(x0, x1), min(y0, y1), max(y0, y1)
+            if one[0] != other[0]:
+                shapes.add("Via1", (x0 - via, y0 - via, x0 + via, y0 + via), net)
+                shapes.add("Metal1", (x0 - landing_x, y0 - landing_y, x0 + landing_x, y0 + landing_y), net)
+                shapes.add("Metal2", (x0 - metal2, y0 - end2, x0 + metal2, y0 + end2), net)
+            elif one[0] == METAL2:
+                shapes.add("Metal2", (left - metal2, bottom - end2, right + metal2, top + end2), net)
+            else:
+                shapes.add("Metal1", (left - wire, bottom - wire, right + wire, top + wire), net)
+        if len(path) == 1:
+            x, y = place(path[0])
+            shapes.add("Metal1", (x - wire, y - wire, x + wire, y + wire), net)
+
+    for node in tree.straps:
+        x, y = place(node)
+        if net == GROUND:
+            shapes.add("Metal1", (x - wire, 0, x + wire, y + wire), net)
+        else:
+            shapes.add("Metal1", (x - wire, y - wire, x + wire, template.height), net)
+
+    for span in tree.pins:
+        (x, bottom), (_, top) = place(span[0]), place(span[-1])
+        box = (x - landing_x, bottom - landing_y, x + landing_x, top + landing_y)
+        shapes.add("Metal1", box, net)
+        shapes.add("pin", box, net)
+
+    for index, (what, _) in enumerate(groups):
+        if what[0] != "pin":
+            contact(shapes, tree.contacts[index], what, grid, template, net)
+
+
+def contact(shapes, node, what, grid, template, net):
+    """A contact with its Metal1 pad, and its Activ landing or its column's GatPoly.
+
+    `what` is ("diffusion", type) for a source, drain or tie, ("gate", column) for a gate.
     """
     rules = template.rules
-    space, edge = rules["M1_b"], rules.snap_up(rules["M1_b"] // 2)
-    landing_x = rules["V1_a"] // 2 + rules["V1_c1"]
-    landing_y = rules["V1_a"] // 2 + rules["V1_c"]
-    rows = template.metal1_tracks()
-    usable = db.Box(edge, template.rail_width // 2 + space, width - edge, template.height - template.rail_width // 2 - space)
-    for port in cell.signals:
-        own = shapes.region("Metal1", net=port)
-        if own.is_empty():
-            raise RouteError(f"{cell.name}: port {port} has no Metal1 to put a pin on")
-        keep_out = shapes.region("Metal1", other_than=port).sized(space - 1)
-        centre = own.bbox().center()
-        pads = []
-        for _, x, y in sorted((abs(x - centre.x) + abs(y - centre.y), x, y)
-                              for x in template.metal2_tracks(width) for y in rows[:-template.pin_rows]):
-            top = y + (template.pin_rows - 1) * template.track_pitch
-            pad = db.Box(x - landing_x, y - landing_y, x + landing_x, top + landing_y)
-            if usable.contains(pad.p1) and usable.contains(pad.p2) and (keep_out & db.Region(pad)).is_empty():
-                pads.append(pad)
-        wires = next(([pad] for pad in pads if not (own & db.Region(pad)).is_empty() and joins_cleanly(own, [pad], rules)), None)
-        if wires is None:
-            wires = next((route + [pad] for pad in pads for route in jogs(own, pad, rules)
-                          if all(usable.contains(box.p1) and usable.contains(box.p2)
-                                 and (keep_out & db.Region(box)).is_empty() for box in route)
-                          and joins_cleanly(own, route + [pad], rules)), None)
-        if wires is None:
-            raise RouteError(f"{cell.name}: no Metal2 track reaches a pin for {port}")
-        for box in wires:
-            shapes.add("Metal1", (box.left, box.bottom, box.right, box.top), port)
-        pad = wires[-1]
-        shapes.add("pin", (pad.left, pad.bottom, pad.right, pad.top), port)
+    _, i, j = node
+    x, y = grid.xs[i], grid.ys[j]
+    wire = rules["M1_a"] // 2
+    half_contact = rules["Cnt_a"] // 2
+    cap = half_contact + rules["M1_c1"]
+    shapes.add("Cont", (x - half_contact, y - half_contact, x + half_contact, y + half_contact), net)
+    if routing.pad_is_upright(y, template):
+        shapes.add("Metal1", (x - wire, y - cap, x + wire, y + cap), net)
+    else:
+        shapes.add("Metal1", (x - cap, y - wire, x + cap, y + wire), net)
+    if what[0] == "diffusion":
+        reach = half_contact + rules["Cnt_c"]
+        shapes.add("Activ", (x - reach, y - reach, x + reach, y + reach))
+    else:
+        gate(shapes, what[1], y, template)
 
 
-def joins_cleanly(own, wires, rules):
-    """Whether added Metal1 leaves the net without a new notch below M1_b or neck below M1_a.
+def fill_supply_contacts(shapes, trees, found, grid, template):
+    """More contacts on supply diffusion, row by row away from the rail, while no other net comes near.
 
-    A pad that only just overlaps the end of a column leaves two inner corners closer than a wire.
+    The router gives every node one contact. A supply node whose contact sits at the rail side then
+    takes further ones up its column, for a lower source resistance, and a tie fills its diffusion.
+    This runs once every net is routed, so it only takes rows that nothing else needs.
     """
-    joined = (own + db.Region(wires)).merged()
-    return (joined.notch_check(rules["M1_b"]).count() <= own.notch_check(rules["M1_b"]).count()
-            and joined.width_check(rules["M1_a"]).count() <= own.width_check(rules["M1_a"]).count())
+    rules = template.rules
+    wire = rules["M1_a"] // 2
+    cap = rules["Cnt_a"] // 2 + rules["M1_c1"]
+    for name in SUPPLIES:
+        if name not in trees:
+            continue
+        others = shapes.region("Metal1", other_than=name)
+        for index, (what, group) in enumerate(found[name]):
+            if what[0] != "diffusion":
+                continue
+            ranked = [node for node, _ in sorted(group_nodes(group, grid), key=lambda item: item[1])]
+            if not ranked or trees[name].contacts[index] != ranked[0]:
+                continue
+            previous = ranked[0]
+            for node in ranked[1:]:
+                x, low, high = grid.xs[node[1]], grid.ys[previous[2]], grid.ys[node[2]]
+                low, high = min(low, high), max(low, high)
+                wire_box = db.Box(x - wire, low - cap, x + wire, high + cap)
+                if not (others & db.Region(wire_box.enlarged(rules["M1_b"] - 1, rules["M1_b"] - 1))).is_empty():
+                    break
+                shapes.add("Metal1", (wire_box.left, wire_box.bottom, wire_box.right, wire_box.top), name)
+                contact(shapes, node, what, grid, template, name)
+                previous = node
 
 
-def jogs(own, pad, rules):
-    """Metal1 routes from the net to a pad, fewest added square nm first.
+def group_nodes(group, grid):
+    """(node, extra cost) of a terminal group given as (x, y, extra cost), on the usable grid."""
+    index_x = {x: i for i, x in enumerate(grid.xs)}
+    index_y = {y: j for j, y in enumerate(grid.ys)}
+    return [((METAL1, index_x[x], index_y[y]), extra) for x, y, extra in group
+            if (index_x[x], index_y[y]) in grid.usable]
 
-    Straight legs span the whole overlap where a piece of the net faces the pad. Otherwise each
-    route bends once, with legs at M1_a anchored at either end or the middle of what they start
-    and end in. The caller keeps the first one that is clear of other nets and joins cleanly.
-    """
-    half = rules["M1_a"] // 2
-    pieces = sorted((box for polygon in own.each()
-                     for box in (piece.bbox() for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids))),
-                    key=lambda box: (apart(box, pad), box.left, box.bottom))
+
+def gate(shapes, column, y, template):
+    """GatPoly of a column, narrowed in the gap to the shorter gate, Gat_d from that gate's diffusion."""
+    rules = template.rules
+    reach = rules["Cnt_a"] // 2 + rules["Cnt_d"]
+    lengths = {kind: side.finger.length for kind, side in (("n", column.n), ("p", column.p)) if side}
+    if lengths.get("n", 0) >= lengths.get("p", 0):
+        step = template.p_bottom - rules["Gat_d"]
+    else:
+        step = template.n_top + rules["Gat_d"]
+    bottom = template.n_bottom - rules["Gat_c"] if column.n else y - reach
+    top = template.p_top + rules["Gat_c"] if column.p else y + reach
+    for kind, length in lengths.items():
+        left, right = halves(length, rules.grid)
+        low = bottom if kind == "n" or not column.n else step
+        high = top if kind == "p" or not column.p else step
+        shapes.add("GatPoly", (column.x - left, low, column.x + right, high))
+
+
+def close_gaps(shapes, rules):
+    """Metal1 of one net closer than M1_b to itself is filled in, so no notch or gap is left."""
+    half = rules.snap_up(rules["M1_b"] // 2)
+    for net in shapes.nets("Metal1"):
+        own = shapes.region("Metal1", net=net)
+        closed = own.sized(half).sized(-half)
+        for polygon in (closed - own).each():
+            for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+                box = piece.bbox()
+                shapes.add("Metal1", (box.left, box.bottom, box.right, box.top), net)
+
+
+def grow_small_pieces(shapes, template, width):
+    """A Metal1 piece below M1_d (a contact joined only to a Via1) grows up, down, right or left, the
+    first way that keeps M1_b from every other net and from the rails and the cell's sides."""
+    rules = template.rules
+    space = rules["M1_b"]
+    clear = template.rail_width // 2 + space
+    edge = rules.snap_up(space // 2)
+    inside = db.Box(edge, clear, width - edge, template.height - clear)
+    for net in shapes.nets("Metal1"):
+        for polygon in shapes.region("Metal1", net=net).each():
+            if polygon.area() >= rules["M1_d"]:
+                continue
+            others = shapes.region("Metal1", other_than=net)
+            missing = rules["M1_d"] - polygon.area()
+            for grown in growths(polygon, missing, rules):
+                if inside.contains(grown.p1) and inside.contains(grown.p2) and \
+                        (others & db.Region(grown.enlarged(space - 1, space - 1))).is_empty():
+                    shapes.add("Metal1", (grown.left, grown.bottom, grown.right, grown.top), net)
+                    break
+
+
+def growths(polygon, missing, rules):
+    """Boxes that add `missing` nm2 to a polygon, each standing on its longest edge on one side of its
+    bounding box, so that nothing overhangs: up, down, right, left."""
+    box = polygon.bbox()
     found = []
-    for box in pieces:
-        low, high = max(box.left, pad.left), min(box.right, pad.right)
-        if high - low >= 2 * half:
-            found.append([db.Box(low, min(box.top, pad.top), high, max(box.bottom, pad.bottom))])
-        low, high = max(box.bottom, pad.bottom), min(box.top, pad.top)
-        if high - low >= 2 * half:
-            found.append([db.Box(min(box.right, pad.right), low, max(box.left, pad.left), high)])
-        for start_x in anchors(box.left, box.right, half, rules):
-            for start_y in anchors(box.bottom, box.top, half, rules):
-                for end_x in anchors(pad.left, pad.right, half, rules):
-                    for end_y in anchors(pad.bottom, pad.top, half, rules):
-                        found.append(bend(start_x, start_y, end_x, start_y, end_x, end_y, half))
-                        found.append(bend(start_x, start_y, start_x, end_y, end_x, end_y, half))
-    unique = {tuple((box.left, box.bottom, box.right, box.top) for box in wires if not box.empty()): wires
-              for wires in found}
-    routes = [[box for box in wires if not box.empty()] for wires in unique.values()]
-    return sorted((wires for wires in routes if wires),
-                  key=lambda wires: (sum(box.area() for box in wires), [(box.left, box.bottom) for box in wires]))
+    for side in ("top", "bottom", "right", "left"):
+        edges = []
+        for edge in polygon.each_edge():
+            if side in ("top", "bottom") and edge.p1.y == edge.p2.y == getattr(box, side):
+                edges.append((abs(edge.p2.x - edge.p1.x), min(edge.p1.x, edge.p2.x), max(edge.p1.x, edge.p2.x)))
+            if side in ("right", "left") and edge.p1.x == edge.p2.x == getattr(box, side):
+                edges.append((abs(edge.p2.y - edge.p1.y), min(edge.p1.y, edge.p2.y), max(edge.p1.y, edge.p2.y)))
+        length, low, high = max(edges)
+        depth = rules.snap_up(-(-missing // length))
+        found.append({"top": db.Box(low, box.top, high, box.top + depth),
+                      "bottom": db.Box(low, box.bottom - depth, high, box.bottom),
+                      "right": db.Box(box.right, low, box.right + depth, high),
+                      "left": db.Box(box.left - depth, low, box.left, high)}[side])
+    return found
 
 
-def anchors(low, high, half, rules):
-    """Centres of a leg of width 2 half inside [low, high]: both ends and the middle, on the grid."""
-    if high - low < 2 * half:
-        return []
-    return sorted({low + half, high - half, rules.snap_down((low + high) // 2)})
+def check_areas(cell, shapes, rules):
+    for layer, rule in (("Metal1", "M1_d"), ("Metal2", "Mn_d")):
+        for net in shapes.nets(layer):
+            for polygon in shapes.region(layer, net=net).each():
+                if polygon.area() < rules[rule]:
+                    box = polygon.bbox()
+                    raise RouteError(f"{cell.name}: net {net} has {layer} of {polygon.area() / 1e6:g} um2 at "
+                                     f"x = {box.left / 1000:g} um, y = {box.bottom / 1000:g} um, below {rule}")
 
 
-def bend(x0, y0, x1, y1, x2, y2, half):
-    """Two legs of width 2 half through three points, the middle one the corner."""
-    legs = []
-    for (ax, ay), (bx, by) in (((x0, y0), (x1, y1)), ((x1, y1), (x2, y2))):
-        if (ax, ay) != (bx, by):
-            legs.append(db.Box(min(ax, bx) - half, min(ay, by) - half, max(ax, bx) + half, max(ay, by) + half))
-    return legs
-
-
-def apart(one, other):
-    """Manhattan distance between two boxes, zero where they touch."""
-    dx = max(0, other.left - one.right, one.left - other.right)
-    dy = max(0, other.bottom - one.top, one.bottom - other.top)
-    return dx + dy
+__all__ = ["route", "RouteError", "Tie", "finger_span", "node_span", "meeting", "gate_rows", "contact_rows"]

@@ -1,15 +1,16 @@
-"""Placer benchmark: orders examined and time of each fixed netlist, on one core, up to a count limit."""
+"""Placer benchmark: search nodes and time of each fixed netlist, on one core, up to a count limit."""
 
 import argparse
 import dataclasses
-import itertools
 import os
 import sys
 import time
 from pathlib import Path
 
+from ..layout.bound import bound
 from ..layout.fold import fold_all
-from ..layout.place import evaluate, net_degrees, order_count, orders, pair_columns, place
+from ..layout.place import PlaceError, place
+from ..layout.stages import column_count, split
 from ..netlist import NetlistError, read
 from ..rules import RuleError, Rules
 from ..template import TemplateError, load
@@ -17,10 +18,9 @@ from ..template import TemplateError, load
 ROOT = Path(__file__).resolve().parents[2]
 NETLISTS = ROOT / "tests" / "cases" / "placer"
 LIMIT = 1_000_000
-HEADER = ["| Netlist | Columns | Fingers | Orders needed | Orders examined | Result | Breaks | Sites | Time (s) |",
-          "|---|---|---|---|---|---|---|---|---|"]
-# a needed count this large or larger is shown to three figures (9.51e10)
-FULL_BELOW = 10 ** 10
+HEADER = ["| Netlist | Columns | Fingers | Stages | Nodes examined | Result | Breaks | Sites | Bound (sites) "
+          "| Time (s) |",
+          "|---|---|---|---|---|---|---|---|---|---|"]
 
 
 @dataclasses.dataclass(frozen=True)
@@ -28,11 +28,12 @@ class Result:
     cell: str
     columns: int
     fingers: int
-    needed: int
+    stages: int
     examined: int
     finished: bool
     breaks: int | None
     sites: int | None
+    bound: int
     seconds: float
 
 
@@ -58,42 +59,36 @@ def prepare(paths, template):
 
 
 def measure(cell, fingers, template, limit=LIMIT):
-    """A full placement where the orders needed are within the limit, else the first `limit` of them."""
-    pairs = pair_columns(fingers)
-    needed = order_count(pairs)
-    if needed <= limit:
-        start = time.perf_counter()
-        placement = place(fingers, cell, template, limit=limit)
-        seconds = time.perf_counter() - start
-        return Result(cell.name, len(pairs), len(fingers), needed, placement.examined, True, placement.breaks,
-                      template.sites(placement.width), seconds)
-
-    degree = net_degrees(fingers, cell)
+    """A full placement, or the search nodes examined up to the limit where it stops there."""
+    stages = split(fingers)
+    columns = sum(column_count(stage) for stage in stages)
+    least = bound(fingers, cell, template).sites
     start = time.perf_counter()
-    _, examined = evaluate(itertools.islice(orders(pairs), limit), degree, template)
+    try:
+        placement = place(fingers, cell, template, limit=limit)
+    except PlaceError as stopped:
+        seconds = time.perf_counter() - start
+        return Result(cell.name, columns, len(fingers), len(stages), stopped.examined, False, None, None, least,
+                      seconds)
     seconds = time.perf_counter() - start
-    return Result(cell.name, len(pairs), len(fingers), needed, examined, False, None, None, seconds)
-
-
-def figure(count):
-    if count < FULL_BELOW:
-        return f"{count:,}"
-    mantissa, exponent = f"{count:.2e}".split("e")
-    return f"{mantissa}e{int(exponent)}"
+    return Result(cell.name, columns, len(fingers), len(stages), placement.examined, True, placement.breaks,
+                  template.sites(placement.width), least, seconds)
 
 
 def row(result):
     outcome = "finished" if result.finished else "stopped"
     breaks = "" if result.breaks is None else str(result.breaks)
     sites = "" if result.sites is None else str(result.sites)
-    return (f"| {result.cell} | {result.columns} | {result.fingers} | {figure(result.needed)} | {result.examined:,} | "
-            f"{outcome} | {breaks} | {sites} | {result.seconds:.3f} |")
+    return (f"| {result.cell} | {result.columns} | {result.fingers} | {result.stages} | {result.examined:,} | "
+            f"{outcome} | {breaks} | {sites} | {result.bound} | {result.seconds:.3f} |")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="placer_benchmark", description="Time the placer on fixed netlists.")
-    parser.add_argument("netlists", nargs="*", help=f"CDL netlists (default: every one in {NETLISTS.relative_to(ROOT)})")
-    parser.add_argument("--limit", type=int, default=LIMIT, help=f"orders per netlist before it stops (default {LIMIT})")
+    parser.add_argument("netlists", nargs="*",
+                        help=f"CDL netlists (default: every one in {NETLISTS.relative_to(ROOT)})")
+    parser.add_argument("--limit", type=int, default=LIMIT,
+                        help=f"search nodes per netlist before it stops (default {LIMIT})")
     arguments = parser.parse_args(argv)
     if arguments.limit < 0:
         parser.error("--limit must not be negative")
@@ -109,7 +104,7 @@ def main(argv=None):
         return 1
 
     core = pin_to_one_core()
-    print(f"placer benchmark on CPU {core}, limit {arguments.limit:,} orders per netlist\n")
+    print(f"placer benchmark on CPU {core}, limit {arguments.limit:,} search nodes per netlist\n")
     print("\n".join(HEADER), flush=True)
     for cell, fingers in prepared:
         print(row(measure(cell, fingers, template, arguments.limit)), flush=True)

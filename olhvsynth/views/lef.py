@@ -47,8 +47,14 @@ def macro(cell, shapes, template, width, source, kind=None):
     for box, net in shapes.boxes.get("Metal1", []):
         if net not in cell.ports:
             inner.insert(box)
-    if not inner.is_empty():
-        lines += ["  OBS", "    LAYER Metal1 ;"] + rect_lines(inner, "      ") + ["  END"]
+    upper = shapes.region("Metal2")
+    if not inner.is_empty() or not upper.is_empty():
+        lines.append("  OBS")
+        if not inner.is_empty():
+            lines += ["    LAYER Metal1 ;"] + rect_lines(inner, "      ")
+        if not upper.is_empty():
+            lines += ["    LAYER Metal2 ;"] + rect_lines(upper, "      ")
+        lines.append("  END")
     lines += [f"END {cell.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
 

@@ -30,19 +30,19 @@ Every number below is computed by `olhvsynth/template.py` from the kit's rule ta
 | NWell | y = 2.45 to 6.23 um, full width, 0.35 um past the VDD edge | `NW_c1` below the PMOS row and `NW_c1` minus the end cap above it |
 | pSD | y = 2.67 to 6.01 um, full width, 0.13 um past the VDD edge | `pSD_i1` from the PMOS gates, at least `pSD_j1` (0.40 um) from the NMOS gates |
 | ThickGateOx | y = -0.07 to 5.95 um, full width | `TGO_c` minus the end cap past both rail edges |
-| Gate contacts | on the Metal1 row at y = 2.10 um in the gap | the lowest row that keeps `Cnt_e` from both diffusions |
+| Gate contacts | on the Metal1 row at y = 2.10 or 2.52 um in the gap, 2.10 um where the router has the choice | the rows that keep `Cnt_e` from both diffusions |
 | Second gate contact of a split column | y = 2.58 um, for the PMOS gate | 0.48 um above the first: `Cnt_a` + 2 `Cnt_d` + `Gat_b` between the poly pads |
 | Contacted gate pitch | 0.83 um | longest gate in the column + 2 `Cnt_f` + `Cnt_a` |
 | Uncontacted gate pitch | 0.70 um | longest gate in the column + `Gat_b1` |
 | Side margin of diffusion | 0.105 um | `Act_b` / 2 |
-| Pins | Metal1 under a Metal2 track, 0.29 um wide, crossing 2 Metal1 track rows | a Via1 landing: `V1_a` + 2 `V1_c1` wide, `V1_a` + 2 `V1_c` high |
-| Pin jog | Metal1 from the net to the nearest pad that it can reach cleanly, where no pad overlaps the net cleanly: straight across the whole overlap where the two face each other, else one bend of 0.16 um legs | `M1_b` from every other net; no new notch below `M1_b` or neck below `M1_a` in the net, which a pad overlapping by a few nm would leave |
-| Signal Metal1 at a rail | from y = 0.33 um up over NMOS, up to y = 5.55 um over PMOS | `M1_b` from the rail edge; the rail-side contact takes its `M1_c1` end caps sideways where the usual cap would come closer, and one closer still is left out |
+| Pins | Metal1 under a Metal2 track, 0.29 um wide, over 2 Metal1 rows from y = 0.84 up to 5.04 um, placed by the router | a Via1 landing: `V1_a` + 2 `V1_c1` wide, `V1_a` + 2 `V1_c` beyond each row; the rows next to the rails hold no Via1 landing |
+| Contact pads | Metal1 of 0.16 by 0.26 um, upright, and lying down (0.26 by 0.16 um) on the rows at y = 0.42 and 5.46 um | `M1_c1` end caps; an upright pad on the row next to a rail would end 0.14 um from it, below `M1_b` |
+| Contact rows | contacts sit on the Metal1 rows, 0.42 um apart, wherever they keep `Cnt_c` inside the node's diffusion | the NMOS row's edges lie 0.15 um outside the rows at 0.42 and 1.68 um, the PMOS row's outside 3.36 and 5.46 um: `Cnt_a` / 2 + `Cnt_c` |
 | Narrowest finger | 0.15 um | `Act_a`; the reader refuses a finger one grid step below it |
 | Diffusion step | where neighbouring fingers differ in width, at least 0.30 um between their gates; the wider finger's diffusion ends 0.07 um short of the other gate | `Act_c` past the wider finger's gate plus `Gat_d` |
 | Narrow finger contacts | below 0.30 um, the diffusion widens to a 0.30 um landing from the rail side, and the contact sits 0.14 um from the gate | `Cnt_a` + 2 `Cnt_c`; `Gat_d` + `Cnt_c` instead of `Cnt_f`, as the kit's own narrow devices are drawn |
 
-The cells drawn so far fill every contact position of a source or drain node. The track count assumes one contact row per node, supply contacts at the rail side and all others at the gap side, and that is the policy wherever a cell needs Metal1 rows over its diffusion.
+Every signal source or drain node gets one contact, on the row nearest the gap that its diffusion holds, so that the Metal1 rows over the rest of the diffusion stay free for tracks. A supply node gets its first contact on the row at the rail side and then, once the cell is routed and its pins are placed, one more on each row away from the rail for as long as no Metal1 of another net comes within `M1_b`. A tie fills its diffusion in the same way. This is the policy that the track count assumed.
 
 A column with a narrow finger of either type keeps 0.14 um from the gate to its contacts on both types, so the N and P contacts of one net stay at one x.
 
@@ -99,8 +99,9 @@ Besides the unknown devices, off-grid sizes, short lengths, floating gates, miss
 | TIEHI, TIELO | Y = 1, Y = 0 | static | not built |
 | TAP | well and substrate ties | no logic | drawn, 4 sites |
 | FILL1, FILL4 | none | no logic | not built |
-| XOR2_X1, XNOR2_X1 | Y = A ^ B, Y = !(A ^ B) | static | not built |
-| MAJ3_X1 | Y = AB + AC + BC | mirror carry | not built |
+| XOR2_X1 | Y = A ^ B | static, two stages | drawn, 11 sites |
+| XNOR2_X1 | Y = !(A ^ B) | static, two stages | not built |
+| MAJ3_X1 | Y = AB + AC + BC | mirror carry | drawn, 12 sites |
 | FA_X1 | S = A ^ B ^ CI, CO = MAJ(A, B, CI) | mirror adder | not built |
 | DOMCARRY_X1 | Y = MAJ(A, B, C) while CLK is high, 0 in precharge | domino | not built |
 | DFFR_X1 | Q = D on the rising CLK, Q = 0 while RN is low | static register | not built |
@@ -108,6 +109,28 @@ Besides the unknown devices, off-grid sizes, short lengths, floating gates, miss
 The widths above are those that `make cells` printed in the CI run on commit 9a4c51c: INV_X1 is 3 sites (1.44 um) and TAP 4 sites (1.92 um), both 5.88 um high.
 
 DFFR_X1 joins the list because counters and CRC registers need a register, and none of the other cells stores a bit. Its clocked stages put CLK on the NMOS and the inverted clock on the PMOS of the same column, so placement needs split-gate columns, the settings need a state function, and the characteriser needs setup, hold, recovery and removal.
+
+### XOR2_X1
+
+XOR2_X1 is a NOR2 followed by an AOI21, Y = !(A B + N1) with N1 = !(A + B), in ten transistors and five gate columns. A static XOR needs the complement of its inputs somewhere. Inverting both inputs and using an AOI22 takes twelve transistors and six columns. A transmission-gate XOR takes fewer, but its output is not driven from the rails and its pass devices do not form the pull-up and pull-down graphs that the placer works on. The NOR2 form also loads each input with only two gate pairs.
+
+The inner node is N1, the NOR2 output. It is drawn with three contacts: one on the NMOS diffusion between the NOR2's two parallel NMOS, one on the PMOS diffusion at the end of its series pair, and one gate contact on the AOI21's N1 column. The planted fault `xor_inner_contact` drops the NMOS one, which is the only path from those two drains to the rest of N1.
+
+| Device | W (um) | Why |
+|---|---|---|
+| NOR2 NMOS (A, B) | 0.60 | single devices to VSS, as INV_X1 |
+| NOR2 PMOS (A, B) | 2.54 | two in series; the full PMOS row, so that neither folds |
+| AOI21 NMOS (A, B) | 1.20 | two in series, twice INV_X1's 0.60 |
+| AOI21 NMOS (N1) | 0.60 | single device to VSS |
+| AOI21 PMOS (A, B, N1) | 2.54 | two in series on every path; the full PMOS row |
+
+Two 2.54 um PMOS in series pull up about as hard as one of 1.27 um, against INV_X1's 1.80 um, so the rising output is expected to be the slower edge. Folding each PMOS into two fingers would add columns to the cell. These sizes are a first choice that the characterised delays will show up, not a simulated optimum.
+
+The PMOS graph has four nets of odd degree (VDD, N1, P2 and Y), so no common order of the gates can keep the PMOS diffusion in one strip, and the cell has one diffusion break.
+
+### MAJ3_X1
+
+MAJ3_X1 is a mirror carry, CN = !(A B + C (A + B)), followed by an inverter. The mirror pull-up has the same graph and gate labels as the pull-down, so every column holds an NMOS and a PMOS of one gate, and the cell places in six columns with no break. The stacks are two devices deep, so every NMOS of the carry is 1.20 um and every PMOS 2.54 um (the full row). The inverter is INV_X1's (0.60 and 1.80 um) and gives the cell its X1 drive.
 
 ### INV_X1 sizing
 
@@ -126,6 +149,16 @@ DOMCARRY_X1 precharges while CLK is low (`precharge = "!CLK"`) and evaluates whi
 
 For every arc, the characteriser writes a `when` arc for each sensitising side state, for unate cells too, and a default arc with the slowest of them. Minimum-delay analysis then sees the fastest state and maximum-delay analysis the slowest. In MAJ3_X1, A to Y is sensitised by B = 1, C = 0 and by B = 0, C = 1, which use different stacks. FA_X1's carry and sum are the same.
 
+## Routing
+
+The router works on a grid of the Metal1 rows (y = 0.42 to 5.46 um, the rows between the rails) and of columns at every gate centre, every contacted source or drain node and every Metal2 track. A node of the grid holds Metal1 of one net. Horizontal Metal1 runs along the rows, vertical Metal1 along any column, and Metal2 runs vertically on the Metal2 tracks only, joined to Metal1 by a Via1 where its landing keeps `M1_b` from the rails. GatPoly is not routed: each column's line joins its NMOS and PMOS gates and carries one gate contact in the gap.
+
+Each net has terminal groups, and a group is joined through any one of its nodes: the contact rows of a source or drain node, the two gate contact rows of a column, for VDD and VSS the row next to their rail, where a strap to the rail lands, and for every signal port its pin, which may stand on any Metal2 track over any two rows where a Via1 fits. Routing the pins with the nets lets a crowded cell trade a pin position against a track. The router is a negotiated-congestion (PathFinder) router with A* search. Every pass rips up and reroutes each net in a fixed order (VSS and VDD first, then the nets with most terminals, then by name). A node costs its wire length in nm, a Metal2 step four times its length and a Via1 8 um of Metal1, so Metal2 is taken only where Metal1 cannot get through. A node costs 1.5 um more for each other net that holds it or a node within spacing of it, growing by half in each pass, and 1 um more for each pass in which it stayed contested. Two nodes clash when the largest shapes that they can hold (a wire, a contact pad, a Via1 landing) would come closer than `M1_b`, or on Metal2 closer than `Mn_b`. A cell whose nets still clash after 40 passes, or a net that cannot reach one of its terminals, stops the build with the cell and the net named, in the form "CELL: net NET cannot be routed, which stays too close to net OTHER at x = X um, y = Y um".
+
+After routing, Metal1 of one net that comes within `M1_b` of itself is filled in and the supply contacts are filled as described above. A Metal1 piece below `M1_d` (a contact joined only to a Via1) grows from its longest edge on one side, up, down, right or left, the first way that keeps `M1_b` from everything else. A piece that still falls short, or Metal2 below `Mn_d`, stops the build. Metal2 inside a cell appears in its LEF as an obstruction.
+
+The router's own constants (Metal2 four times the cost of Metal1, a Via1 worth 8 um of Metal1, 1.5 um for each crowding net growing by 40% a pass, 2 um of history a pass, 60 passes) were chosen from four settings of growth, history and passes tried on the placer's benchmark netlists, as the one that routed all of them. The placer hands the router up to eight placements of the fewest breaks and sites, and the cell keeps the first of those whose routing takes the fewest Metal2 shapes, stopping at the first that takes none.
+
 ## Layout cases
 
 Apart from the library, `make check` builds and judges a fixed set of layout cases with `signoff run signoff/cases.toml --only lock,drc,abutment,lvs,pex,lef`. The cases have no Verilog, Liberty or block, so the other checks do not apply to them and the run ends in SIGNOFF PARTIAL when everything passed.
@@ -135,10 +168,11 @@ Apart from the library, `make check` builds and judges a fixed set of layout cas
 | 30 inverters `INVW_Nnnnn_Pnnnn` | one finger each, at every width where the contact count changes (0.30 + 0.34 k um) and a grid step either side, at `Act_a` and one step above it, at 0.20 and 0.25 um, and at the full rows, for both types; and the three widths of DR16 |
 | 3 cells `DUAL_Nnnnn_Nnnnn_Pnnnn_Pnnnn` | two inverters sharing their VSS and VDD contacts, with fingers of unequal width (narrow, wide and equal) either side of the shared nodes |
 | 2 cells `DUAL_N0295_N0300_P0150_P2540`, `DUAL_N0640_N0155_P2000_P0250` | the same, with A's nearest tracks too close to Y1's contact column, so A and B compete for the free tracks |
-| ODN_X1 | an open-drain NMOS of 0.60 um whose only Metal1 lies between the pin rows, so its pin needs a jog |
-| ODN2_X1, ODP2_X1 | open-drain stacks of two 0.64 um NMOS or PMOS, whose output column ends just inside a pad or between two pads |
+| ODN_X1 | an open-drain NMOS of 0.60 um whose output contact lies on the row next to the VSS rail, below the lowest pin row |
+| ODN2_X1, ODP2_X1 | open-drain stacks of two 0.64 um NMOS or PMOS in series, written for the pads of the first router, whose output column ended just inside a pad or between two pads |
 | INVL_P0500 | a 0.50 um PMOS gate, longer than the NMOS gate, over a full PMOS row |
 | INVL_ODD | gate lengths of 0.455 and 0.405 um, an odd number of grid steps, over 0.15 and 0.295 um fingers |
+| C04_AOI22, C10_MAJ3_AOI22, C12_CARRY2, C14_FA, C16_AOI22_X4, C20_FA_MAJ3 | netlists of the placer benchmark (below): several stages, lone and folded columns, cells that need Metal2, and the largest, 20 columns |
 | TAP | the library's TAP |
 | TAP_STAGGER | TAP and the TAP of the next row, mirrored about the shared VDD rail and one site over, as an array cell |
 
@@ -148,9 +182,9 @@ The inverters are written by `tests/cases/layout/generate.py`. In the CI run on 
 
 Signoff's abutment check lays a sample of the side-by-side and row-to-row pairs, which is the same in every run but depends on the cell list. A pair that must always be judged is therefore drawn as an array cell of its own, as TAP_STAGGER is.
 
-LVS compares widths within 1%. A finger width rounded down by one 5 nm grid step loses less than 5 nm over a whole 1.56 or 2.54 um row (0.20% to 0.32%), which LVS cannot see. The fold's own tests (`tests/test_fold.py`) catch that case: the drawn total must be at least the netlist width and below it plus one grid step a finger, including a device one grid step past a fold boundary. The other direction is a known miss of the fold: equal fingers snapped up can overshoot by more than 1% on a small device split by `ng`. A 0.305 um NMOS with `ng=2` is drawn as two 0.155 um fingers, 1.6% wide, which LVS would refuse. The case stands in `tests/test_fold.py` as an expected failure until the fold draws fingers that differ by a grid step. No cell of the library is affected, because the router does not build a device in several fingers yet.
+LVS compares widths within 1%. A finger width rounded down by one 5 nm grid step loses less than 5 nm over a whole 1.56 or 2.54 um row (0.20% to 0.32%), which LVS cannot see. The fold's own tests (`tests/test_fold.py`) catch that case: the drawn total must be at least the netlist width and below it plus one grid step a finger, including a device one grid step past a fold boundary. The other direction is a known miss of the fold: equal fingers snapped up can overshoot by more than 1% on a small device split by `ng`. A 0.305 um NMOS with `ng=2` is drawn as two 0.155 um fingers, 1.6% wide, which LVS would refuse. The case stands in `tests/test_fold.py` as an expected failure until the fold draws fingers that differ by a grid step. No cell of the library is affected, because none of them has a device of more than one finger.
 
-A second known miss is pin access. Pins are given port by port, and a port never gives up its pad for a later one. Two full-row inverters side by side ((Wn, Wp) = (1.56, 2.54) and (1.56, 2.00) um) leave their inputs only the middle tracks, A takes the one that B could reach, and the build stops with "no Metal2 track reaches a pin for B". The case stands in `tests/test_build.py` as an expected failure until pins are assigned together or the cell can grow by a site.
+Pins are given port by port, and a port never gives up its pad for a later one. While every contact position was filled, two full-row inverters side by side ((Wn, Wp) = (1.56, 2.54) and (1.56, 2.00) um) left their inputs only the middle tracks, A took the one that B could reach, and the build stopped with "no Metal2 track reaches a pin for B". With one contact a signal node the case passes, and it stays in `tests/test_build.py`. The order of the pins is still a weakness that a more crowded cell could meet.
 
 ## Placer benchmark
 
@@ -203,7 +237,7 @@ The build has a limit of its own, `LIMIT` in `olhvsynth/layout/place.py`, of 3,0
 | DOMCARRY_X1 | cell | cells/DOMCARRY_X1.cdl | domino carry |
 | DFFR_X1 | cell | cells/DFFR_X1.cdl | D flip-flop with active-low reset |
 | gate_spacing | fault | tests/faults/gate_spacing.patch | placer spaces two gates one grid step below `Gat_b1`; must fail drc |
-| xor_inner_contact | fault | tests/faults/xor_inner_contact.patch | router drops the contact on the XOR2 inner node, which is drawn with one contact; must fail lvs |
+| xor_inner_contact | fault | tests/faults/xor_inner_contact.patch | router drops the one contact on the NMOS side of the XOR2 inner node N1; must fail lvs |
 | domcarry_swap | fault | tests/faults/domcarry_swap.patch | CLK and A exchange places in DOMCARRY_X1; must fail logic |
 | fold_rounding | fault | tests/faults/fold_rounding.patch | folding rounds the finger count down and caps the finger width at the row, on INV_X4's PMOS written with ng=1 (7.2 um in three fingers of 2.40 um becomes two of 2.54 um, 29% short); must fail lvs |
 | track_demand | study | doc/studies/track_demand.md | Metal1 track demand of MAJ3_X1, FA_X1 and DFFR_X1, with fingers that fill their rows |
