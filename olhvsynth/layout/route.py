@@ -158,7 +158,7 @@ def route(cell, placement, template, width, ties=()):
     nodes = diffusion(shapes, placement, template) + [(tie.kind, tie, (bottom, top)) for tie, bottom, top in ties]
     found = terminals(cell, placement, template, width, nodes)
     columns = {x for groups in found.values() for _, group in groups for x, _, _ in group}
-    contacts = {(x, y) for groups in found.values() for _, group in groups for x, y, _ in group}
+    contacts = {(x, y) for groups in found.values() for (what, _), group in groups if what != "pin" for x, y, _ in group}
     grid = routing.build(template, width, columns, contacts)
     nets = nets_to_route(found, grid, cell, template)
     try:

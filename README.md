@@ -1,6 +1,6 @@
 # olhvsynth
 
-olhvsynth turns a transistor netlist into a 3.3 V thick-oxide row cell for IHP SG13G2, and olhv is the library of cells built with it. A cell starts as a hand-written CDL subcircuit of `sg13_hv_nmos` and `sg13_hv_pmos` devices (`cells/NAME.cdl`) with a short settings file (`cells/NAME.toml`). olhvsynth reads the kit's design rule table, folds wide devices, orders the gates so that neighbours share diffusion, wires the cell on GatPoly and Metal1 and writes its GDS and LEF abstract. The library is meant for parity, CRC and counter logic next to the I/O ring.
+olhvsynth turns a transistor netlist into a 3.3 V thick-oxide row cell for IHP SG13G2, and olhv is the library of cells built with it. A cell starts as a hand-written CDL subcircuit of `sg13_hv_nmos` and `sg13_hv_pmos` devices (`cells/NAME.cdl`) with a short settings file (`cells/NAME.toml`). olhvsynth reads the kit's design rule table, folds wide devices, orders the gates so that neighbours share diffusion, wires the cell on GatPoly and Metal1 (Metal2 only where these run out) and writes its GDS and LEF abstract. The library is meant for parity, CRC and counter logic next to the I/O ring.
 
 The row template, the cell list and the deliverables are in `doc/spec.md`. The design review table is in `doc/design_review.rst`.
 
@@ -16,7 +16,7 @@ make bench    # times the placer on the netlists of tests/cases/placer, on one c
 
 `make` first puts its own uv (0.13.15) into `.tools`, a virtual environment made from the Python 3.12 interpreter (`PYTHON312`, default `/root/.pyenv/versions/3.12.1/bin/python`), so nothing is installed into that interpreter, and it stops if that interpreter is not Python 3.12. uv then creates the virtual environment `.venv` with the versions pinned in `requirements.txt` (compiled from `requirements.in` by `make requirements`) and installs `ihp-gdsfactory==2.0.1` without its dependencies. Packages are installed with their bytecode, because the machines set `PYTHONDONTWRITEBYTECODE`. Each environment's stamp file names its pinned versions, so changing a pin in the Makefile rebuilds it, and an interrupted install starts again. `PDK_ROOT` must point at the folder that holds `ihp-sg13g2` (default `/opt/pdk`). `make distclean` removes both environments.
 
-One cell can be built by hand with `.venv/bin/python -m olhvsynth cells/INV_X1.cdl`. A copy of the rule table can be given with `--rules FILE`.
+One cell can be built by hand with `.venv/bin/python -m olhvsynth cells/INV_X1.cdl`. A copy of the rule table can be given with `--rules FILE`. For every cell it builds, olhvsynth prints the width in sites, the lower bound on that width from the cell's netlist (`doc/studies/width_bound.md`) and the difference, and `make` and `make check` show that table.
 
 ## Layer map
 
@@ -26,7 +26,7 @@ Drawing goes through gdsfactory with the layer table of ihp-gdsfactory (`layers.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `make check` runs `signoff run signoff/olhv.toml` on what it has just built. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make check` prints at the end. That list also holds a row for every cell, fault, study and view of the specification that is not built yet.
 
-The layout cases are judged apart from the library. `make cases` builds every netlist of `tests/cases/layout/` with TAP into `build/cases/`, and writes the arrays of `tests/cases/arrays/` (TAP_STAGGER, two TAPs of neighbouring rows one site apart) from those cells. `make signoff-cases` runs `signoff run signoff/cases.toml` on the drawn checks only (lock, drc, abutment, lvs, pex and lef), because the cases have no Verilog, Liberty or routed block. Such a run ends in SIGNOFF PARTIAL when everything passed and in SIGNOFF FAIL otherwise, which stops `make check`. Most of the inverter cases are written by `tests/cases/layout/generate.py`, and `tests/test_layout_cases.py` checks that they are still its output and that `signoff/cases.toml` lists every case.
+The layout cases are judged apart from the library. `make cases` builds every netlist of `tests/cases/layout/`, six netlists of the placer benchmark in `tests/cases/placer/` and TAP into `build/cases/`, and writes the arrays of `tests/cases/arrays/` (TAP_STAGGER, two TAPs of neighbouring rows one site apart) from those cells. `make signoff-cases` runs `signoff run signoff/cases.toml` on the drawn checks only (lock, drc, abutment, lvs, pex and lef), because the cases have no Verilog, Liberty or routed block. Such a run ends in SIGNOFF PARTIAL when everything passed and in SIGNOFF FAIL otherwise, which stops `make check`. Most of the inverter cases are written by `tests/cases/layout/generate.py`, and `tests/test_layout_cases.py` checks that they are still its output and that `signoff/cases.toml` lists every case.
 
 `signoff/olhv.limits.toml` is an unchanged copy of the locked limits, which set the kit and the corners. It is never edited here, and `signoff lock` compares it with the lock.
 

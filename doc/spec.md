@@ -106,7 +106,7 @@ Besides the unknown devices, off-grid sizes, short lengths, floating gates, miss
 | DOMCARRY_X1 | Y = MAJ(A, B, C) while CLK is high, 0 in precharge | domino | not built |
 | DFFR_X1 | Q = D on the rising CLK, Q = 0 while RN is low | static register | not built |
 
-The widths above are those that `make cells` printed in the CI run on commit 9a4c51c: INV_X1 is 3 sites (1.44 um) and TAP 4 sites (1.92 um), both 5.88 um high.
+The widths above are those that `make cells` printed in the CI run on commit 8e8ba24: INV_X1 is 3 sites (1.44 um), TAP 4 sites (1.92 um), XOR2_X1 11 sites (5.28 um) and MAJ3_X1 12 sites (5.76 um), all 5.88 um high. Each of the three logic cells is as narrow as its width bound (`doc/studies/width_bound.md`).
 
 DFFR_X1 joins the list because counters and CRC registers need a register, and none of the other cells stores a bit. Its clocked stages put CLK on the NMOS and the inverted clock on the PMOS of the same column, so placement needs split-gate columns, the settings need a state function, and the characteriser needs setup, hold, recovery and removal.
 
@@ -176,7 +176,7 @@ Apart from the library, `make check` builds and judges a fixed set of layout cas
 | TAP | the library's TAP |
 | TAP_STAGGER | TAP and the TAP of the next row, mirrored about the shared VDD rail and one site over, as an array cell |
 
-The inverters are written by `tests/cases/layout/generate.py`. In the CI run on commit 8800280 (`bash .ci/run`, which runs `make check`), all 42 cells passed drc, lvs, pex and lef, and abutment laid 500 of 3,403 side-by-side junctions without a violation.
+The inverters are written by `tests/cases/layout/generate.py`. In the CI run on commit 8e8ba24 (`bash .ci/run`, which runs `make check`), all 48 cells passed drc, lvs, pex and lef, and abutment laid 500 of 4,465 side-by-side junctions without a violation.
 
 ## Limits of the checks
 
@@ -188,33 +188,35 @@ Pins are given port by port, and a port never gives up its pad for a later one. 
 
 ## Placer benchmark
 
-The placer tries every order of the gate columns with both turns of every finger, so its work grows with n! times up to 4^n for n columns. The benchmark `olhvsynth/studies/placer_benchmark.py` (`make bench`) places each fixed netlist of `tests/cases/placer/` (one for every count from 2 to 20 columns, written by `generate.py` in that folder) on one core. It gives the orders that a full search needs, counted before the search, and the orders it examined, where an order is one permutation with one choice of turns, pruned or not. A netlist whose count is within 1,000,000 orders is placed in full. Any other is stopped after its first 1,000,000 orders. The time covers the placement alone. The general placer must place the 20-column netlist within 10 s on one core (`placer_20_columns` below), which the present exhaustive placer does not, because it would examine 2.68e30 orders there and stops at the limit on every netlist of 6 columns or more.
+The placer splits a cell into stages that meet only at the supplies. For each stage, a depth-first branch and bound over the column orders keeps the best order for every pair of stage ends. A column is an NMOS and a PMOS finger of one gate, chosen during the search, or a lone finger where a gate has more fingers of one type. A second branch and bound chains the stages. Both count breaks first, then width in sites and then in nm, and a tie goes to the order found first, so the same netlist always gives the same placement. The benchmark `olhvsynth/studies/placer_benchmark.py` (`make bench`) places each fixed netlist of `tests/cases/placer/` (one for every count from 2 to 20 columns, written by `generate.py` in that folder) on one core. It gives the search nodes examined (partial orders extended, in both searches), the result, and the bound of `doc/studies/width_bound.md`. The time covers the placement alone.
 
-| Netlist | Columns | Fingers | Orders needed | Orders examined | Result | Breaks | Sites | Time (s) |
-|---|---|---|---|---|---|---|---|---|
-| C02_NAND2 | 2 | 4 | 32 | 32 | finished | 0 | 5 | 0.001 |
-| C03_NAND3 | 3 | 6 | 384 | 384 | finished | 0 | 7 | 0.004 |
-| C04_AOI22 | 4 | 8 | 6,144 | 6,144 | finished | 0 | 8 | 0.053 |
-| C05_BUF_F4 | 5 | 10 | 122,880 | 122,880 | finished | 0 | 10 | 0.728 |
-| C06_MAJ3 | 6 | 12 | 2,949,120 | 1,000,000 | stopped |  |  | 6.638 |
-| C07_BUF_F6 | 7 | 14 | 82,575,360 | 1,000,000 | stopped |  |  | 7.520 |
-| C08_AOI22_AOI22 | 8 | 16 | 2,642,411,520 | 1,000,000 | stopped |  |  | 8.758 |
-| C09_BUF_F8 | 9 | 18 | 9.51e10 | 1,000,000 | stopped |  |  | 11.539 |
-| C10_MAJ3_AOI22 | 10 | 20 | 3.81e12 | 1,000,000 | stopped |  |  | 11.859 |
-| C11_BUF_F10 | 11 | 22 | 1.67e14 | 1,000,000 | stopped |  |  | 12.042 |
-| C12_CARRY2 | 12 | 24 | 8.04e15 | 1,000,000 | stopped |  |  | 35.794 |
-| C13_MAJ3_AOI22_NAND3 | 13 | 26 | 4.18e17 | 1,000,000 | stopped |  |  | 13.795 |
-| C14_FA | 14 | 28 | 2.34e19 | 1,000,000 | stopped |  |  | 14.003 |
-| C15_CARRY2_NAND3 | 15 | 30 | 1.40e21 | 1,000,000 | stopped |  |  | 17.197 |
-| C16_AOI22_X4 | 16 | 32 | 8.99e22 | 1,000,000 | stopped |  |  | 20.122 |
-| C17_MAJ3_AOI22_AOI22_NAND3 | 17 | 34 | 6.11e24 | 1,000,000 | stopped |  |  | 19.338 |
-| C18_CARRY3 | 18 | 36 | 4.40e26 | 1,000,000 | stopped |  |  | 59.636 |
-| C19_CARRY2_AOI22_NAND3 | 19 | 38 | 3.34e28 | 1,000,000 | stopped |  |  | 26.597 |
-| C20_FA_MAJ3 | 20 | 40 | 2.68e30 | 1,000,000 | stopped |  |  | 26.751 |
+| Netlist | Columns | Fingers | Stages | Nodes examined | Result | Breaks | Sites | Bound (sites) | Time (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| C02_NAND2 | 2 | 4 | 1 | 48 | finished | 0 | 5 | 5 | 0.005 |
+| C03_NAND3 | 3 | 6 | 1 | 208 | finished | 0 | 7 | 7 | 0.011 |
+| C04_AOI22 | 4 | 8 | 1 | 672 | finished | 0 | 8 | 8 | 0.024 |
+| C05_BUF_F4 | 5 | 10 | 2 | 388 | finished | 0 | 10 | 10 | 0.012 |
+| C06_MAJ3 | 6 | 12 | 2 | 5,466 | finished | 0 | 12 | 12 | 0.130 |
+| C07_BUF_F6 | 7 | 14 | 2 | 828 | finished | 0 | 14 | 14 | 0.021 |
+| C08_AOI22_AOI22 | 8 | 16 | 2 | 1,468 | finished | 1 | 16 | 15 | 0.052 |
+| C09_BUF_F8 | 9 | 18 | 2 | 1,460 | finished | 0 | 17 | 17 | 0.032 |
+| C10_MAJ3_AOI22 | 10 | 20 | 3 | 6,538 | finished | 2 | 20 | 19 | 0.164 |
+| C11_BUF_F10 | 11 | 22 | 2 | 1,896 | finished | 0 | 21 | 21 | 0.039 |
+| C12_CARRY2 | 12 | 24 | 4 | 12,332 | finished | 2 | 23 | 23 | 0.280 |
+| C13_MAJ3_AOI22_NAND3 | 13 | 26 | 4 | 8,826 | finished | 3 | 26 | 25 | 0.209 |
+| C14_FA | 14 | 28 | 4 | 56,140 | finished | 2 | 26 | 26 | 0.964 |
+| C15_CARRY2_NAND3 | 15 | 30 | 5 | 15,898 | finished | 4 | 29 | 29 | 0.325 |
+| C16_AOI22_X4 | 16 | 32 | 4 | 4,772 | finished | 3 | 32 | 29 | 0.146 |
+| C17_MAJ3_AOI22_AOI22_NAND3 | 17 | 34 | 5 | 13,404 | finished | 4 | 34 | 32 | 0.264 |
+| C18_CARRY3 | 18 | 36 | 6 | 27,706 | finished | 4 | 34 | 34 | 0.479 |
+| C19_CARRY2_AOI22_NAND3 | 19 | 38 | 6 | 26,261 | finished | 5 | 37 | 36 | 0.421 |
+| C20_FA_MAJ3 | 20 | 40 | 6 | 81,274 | finished | 4 | 37 | 37 | 1.223 |
 
-The table is the output of `make bench` on a clean clone of commit 99557f8, pinned to CPU 0 of an 8-core machine. The same counts came from two runs of earlier commits (1e498a0 with the benchmark not yet committed, and 619c431), whose times for the same orders were between 37% shorter and 37% longer than these, so a time here can move by about a third from run to run. The placer examined from 16,800 orders per second (C18_CARRY3, 1,000,000 in 59.6 s) to 169,000 (C05_BUF_F4, all 122,880 in 0.73 s). C12_CARRY2 and C18_CARRY3 are slower than their neighbours because fewer of their orders are pruned on their breaks before the width is worked out. A one-off count over their first 200,000 orders (not kept) found the width worked out for about one order in four, against fewer than one in a hundred for C06_MAJ3, C13_MAJ3_AOI22_NAND3 and C20_FA_MAJ3.
+The table is the output of `make bench` on a clean clone of commit 8e8ba24, pinned to CPU 7 of an 8-core machine while a CI run used five others. The 20-column netlist places in full in 1.2 s, within the 10 s that the figure `placer_20_columns` asks for. The earlier exhaustive placer stopped at its limit of 1,000,000 orders on every netlist of 6 columns or more, and would have needed 2.68e30 orders for this one.
 
-The build has a limit of its own, `LIMIT` in `olhvsynth/layout/place.py`, of 3,000,000 orders. It is set just above the 6! x 4^6 = 2,949,120 orders of six columns of N and P fingers, so every such cell is placed in full. The placer works out its exact count before it starts, as n! times the turns of every finger in the columns (two, or one where source and drain are the same net). A cell over the limit stops the build at once with its name, the count, the columns and the limit, and the option `--placer-limit N` of `python -m olhvsynth` raises the limit. Built alone with the default (`taskset -c 1-7 .venv/bin/python -m olhvsynth tests/cases/placer/C07_BUF_F6.cdl --gds /tmp/y/gds --lef /tmp/y/lef`, on the working tree that became commit 99557f8), C07_BUF_F6 stopped within 0.4 s with "C07_BUF_F6: 82,575,360 orders for 7 columns are more than the placer's limit of 3,000,000; the limit can be raised with --placer-limit". C06_MAJ3 built the same way took 24.3 s and stopped in the router with "C06_MAJ3: net X2 has terminals at 2 positions; this router joins one", after the placer had examined all of its orders. No cell of the library and no layout case comes near the limit. The most that any of them needs is 32 orders (two columns, each with an NMOS and a PMOS finger).
+Six netlists end above their bound (C08, C10, C13, C16, C17 and C19, by 1 to 3 sites). Whether the bound is loose there or the stage method costs width was not worked out. The stage method does cost width in XOR2_X1. Fingers pair into columns only within a stage, and a search over the whole cell that pairs the NOR2's NMOS with the AOI21's PMOS finds 5.04 um against the stage placer's 5.17 um. Both are 11 sites, so the cell is not wider, and the case stands in `tests/test_place.py` as an expected failure.
+
+The build has a limit of its own, `LIMIT` in `olhvsynth/layout/place.py`, of 1,000,000 search nodes, twelve times what C20_FA_MAJ3 needs. A cell that reaches it stops the build with its name and the limit, and the option `--placer-limit N` of `python -m olhvsynth` raises it. The limit is a count, so a stopped build stops at the same place on every machine.
 
 ## Deliverables
 
@@ -262,21 +264,22 @@ The build has a limit of its own, `LIMIT` in `olhvsynth/layout/place.py`, of 3,0
 | pseudo_nmos | release | cells/MAJ3_PN_X1.cdl | pseudo-NMOS versions of the same functions |
 | two_phase_dynamic | release | cells/MAJ3_D2_X1.cdl | two-phase dynamic versions of the same functions |
 | family_comparison | release | doc/studies/family_comparison.md | area and power of the families after extraction |
-| placer_20_columns | figure | olhvsynth/studies/placer_benchmark.py | the general placer places the 20-column benchmark netlist within 10 s on one core |
 
 ## CI time
 
-Each step of `make check`, as `bash .ci/run` printed it on a clean clone of commit 50759ae with an empty HOME, on an 8-core machine:
+Each step of `make check`, as `bash .ci/run` printed it on a clean clone of commit 8e8ba24 with an empty HOME, on an 8-core machine with the run held to five cores (`taskset -c 1-5`):
 
 | Step | Time | Share of the plan's budget on 2 cores |
 |---|---|---|
-| Virtual environments (uv into `.tools`, pinned packages with their bytecode) | 33 s | 2 min |
-| Regenerate all cells (INV_X1, TAP) | 5 s | 1 min |
-| `signoff run signoff/olhv.toml` | 9 s | 20 min |
-| Layout cases: build and `signoff run signoff/cases.toml` (42 cells) | 30 s | part of the sign-off's 20 min |
-| Project tests and studies (182 tests, 2 expected failures) | 19 s | 5 min |
+| Virtual environments (uv into `.tools`, pinned packages with their bytecode) | 53 s | 2 min |
+| Regenerate all cells (INV_X1, MAJ3_X1, TAP, XOR2_X1) | 10 s | 1 min |
+| `signoff run signoff/olhv.toml`, with the two faults | 59 s | 20 min |
+| Layout cases: build and `signoff run signoff/cases.toml` (48 cells) | 261 s | part of the sign-off's 20 min |
+| Project tests and studies (243 tests, 2 expected failures) | 41 s | 5 min |
 | Print `signoff/pending` | 0 s | |
-| Whole `make check` | 96 s | 50 min |
+| Whole `make check` | 424 s | 50 min |
+
+The layout cases grew from 30 s on commit 50759ae (96 s in all then), because they now build six netlists of the placer benchmark. The largest, C20_FA_MAJ3, needs Metal2 in every placement, so its build tries all eight placements that the placer hands on. Built alone on one core of the same machine at the same commit, two of them routed (with 47 and 61 Metal2 shapes) in about 6 s each, and six stopped in the router after 17 to 23 s each with a net that could not be routed. The cell keeps the first, and the router's misses on the others are a limit of its negotiation rather than of the cell.
 
 The environment step grew from 4 s on commit 8800280, when uv came from the interpreter and nothing was compiled, because `make` now installs its own uv and compiles every package. The same command on commits 38fdcca, f9b6ca8, 56d588f and 8800280 took 97, 102, 105 and 53 s on this machine, and `make check` on clean clones of c7412cb (through `.ci/run`) and cca45b6 (after `make`, so with the environments already made) took 52 and 80 s, so a run can take twice as long as another.
 

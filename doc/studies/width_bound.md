@@ -41,4 +41,13 @@ MAJ3_X1 (mirror carry and inverter, six columns). In the NMOS graph VSS has degr
 
 ## Library
 
-RESULTS
+Every logic cell of the library reaches its bound. TAP has no devices and so no bound.
+
+| Cell | Sites | Width (um) | Bound (sites) | Over |
+|---|---|---|---|---|
+| INV_X1 | 3 | 1.44 | 3 | 0 |
+| MAJ3_X1 | 12 | 5.76 | 12 | 0 |
+| TAP | 4 | 1.92 | - | - |
+| XOR2_X1 | 11 | 5.28 | 11 | 0 |
+
+The table is what `make cells` printed in the CI run (`bash .ci/run`) on a clean clone of commit 8e8ba24. Six of the nineteen netlists of the placer benchmark, which are not library cells, end 1 to 3 sites above their bound (the placer benchmark in the specification lists them).
