@@ -279,7 +279,7 @@ Each step of `make check`, as `bash .ci/run` printed it on a clean clone of comm
 | Print `signoff/pending` | 0 s | |
 | Whole `make check` | 424 s | 50 min |
 
-The layout cases grew from 30 s on commit 50759ae (96 s in all then), because they now build six netlists of the placer benchmark. The largest, C20_FA_MAJ3, needs Metal2 in every placement, so its build tries all eight placements that the placer hands on. Built alone on one core of the same machine at the same commit, two of them routed (with 47 and 61 Metal2 shapes) in about 6 s each, and six stopped in the router after 17 to 23 s each with a net that could not be routed. The cell keeps the first, and the router's misses on the others are a limit of its negotiation rather than of the cell.
+The layout cases grew from 30 s on commit 50759ae (96 s in all then), because they now build six netlists of the placer benchmark. The largest, C20_FA_MAJ3, needs Metal2 in every placement, so its build tries all eight placements that the placer hands on. Built alone on one core of the same machine at the same commit, two of them routed (with 47 and 61 Metal2 shapes) in about 6 s each, and six stopped in the router after 17 to 23 s each with a net that could not be routed. The cell keeps the one with 47. Whether the other six can be routed at all was not worked out.
 
 The environment step grew from 4 s on commit 8800280, when uv came from the interpreter and nothing was compiled, because `make` now installs its own uv and compiles every package. The same command on commits 38fdcca, f9b6ca8, 56d588f and 8800280 took 97, 102, 105 and 53 s on this machine, and `make check` on clean clones of c7412cb (through `.ci/run`) and cca45b6 (after `make`, so with the environments already made) took 52 and 80 s, so a run can take twice as long as another.
 
