@@ -300,21 +300,21 @@ rules and netlists that built when they should not. Each case below is now a tes
      - ``MN0 Y VDD VSS VSS sg13_hv_nmos w=1.3u l=0.45u`` built. The gate contact was never joined to the rail,
        so LVS saw a floating gate, M1.d failed on the stub and the stub went into VDD's LEF pin.
      - medium
-     - The reader refuses a gate on VDD or VSS with the cell, device and line, until the router can strap a
-       gate to its rail (TIEHI and TIELO will need that).
-     - ``tests/cases/INV_GATE_ON_VDD`` and ``INV_GATE_ON_VSS`` in ``tests/test_netlist.py``
+     - The reader refused a gate on VDD or VSS until the router could strap a gate to its rail. The general
+       router now joins such a gate contact to its rail like any supply terminal, and the reader accepts it.
+     - INV_GATE_ON_VDD and INV_GATE_ON_VSS (moved to ``tests/cases/layout``) in ``signoff/cases.toml``
    * - DR20
      - A pin that needed a jog stopped the build
      - A cell whose output is one NMOS drain of 0.60 um stopped with "no Metal2 track reaches a pin for Y",
        because its Metal1 (0.44 to 0.70 um) lies between the two pin rows that the rails allow and the pin
        step only took a pad that already overlapped the net.
      - low
-     - Where no pad overlaps the net, the pin step draws a Metal1 jog to the nearest pad that keeps ``M1_b``
-       from every other net: straight across the whole overlap where the two face each other, else with one
-       bend at ``M1_a``. A jog that would add a Metal1 notch below ``M1_b`` is refused (a leg only ``M1_a``
-       wide beside a gate contact left a 0.17 um notch in a probe run).
-     - ODN_X1 (open-drain pull-down, 0.60 um) in ``signoff/cases.toml``; ``tests/test_route.py`` (straight,
-       sideways, bent, the notch case, and a piece too narrow to start from)
+     - First a Metal1 jog from the net to the nearest clear pad. Since the general router, a pin is a terminal
+       group of its net: it may stand on any Metal2 track over any two rows where a Via1 fits, and the router
+       joins it like any other terminal.
+     - ODN_X1 (open-drain pull-down, 0.60 um) in ``signoff/cases.toml``;
+       ``tests/test_route.py::test_pins_stand_on_metal2_tracks_over_two_rows_where_a_via_fits`` and
+       ``test_every_signal_port_gets_one_pin_on_a_track``
    * - DR21
      - Names used twice were accepted
      - ``.SUBCKT DUP A A Y VDD VSS`` built, with two identical PIN statements in its LEF. A device name used
@@ -366,10 +366,10 @@ the reviewer's array cells, were not run.
        pad overlapped the output column by 20 to 30 nm in x and the column ended 155 nm inside it, leaving
        two inner corners 0.156 um apart. Open-drain PMOS stacks at five widths failed the same way.
      - high
-     - A pad is taken only where it joins the net without a new Metal1 notch below ``M1_b`` or neck below
-       ``M1_a``, the same rule as for a jog. Otherwise a jog is tried.
-     - ODN2_X1 in ``signoff/cases.toml``;
-       ``tests/test_route.py::test_a_pad_that_only_just_overlaps_the_net_is_not_clean``
+     - First a pad was taken only where it joined the net without a new notch or neck. Since the general
+       router, a pin is a whole Via1 landing on nodes of the routing grid, joined by the grid's wires, and
+       Metal1 of one net closer than ``M1_b`` to itself is filled in.
+     - ODN2_X1 in ``signoff/cases.toml``
    * - DR24
      - A PMOS gate longer than the NMOS gate failed Gat.c
      - An inverter with a 0.50 um PMOS gate over a full 2.54 um PMOS row failed Gat.c at y = 3.035 um:
@@ -393,13 +393,11 @@ the reviewer's array cells, were not run.
        stopped with "no Metal2 track reaches a pin": every one-bend jog left a notch. Many random pairs of
        inverters side by side stopped the same way for their second input.
      - low
-     - The pin step tries straight legs across the whole overlap and one-bend routes anchored at either end
-       and the middle of the net's piece and the pad, fewest square nm first, and keeps the first that is
-       clear and adds no notch or neck. Two full-row inverters side by side (1.56 and 1.56 um NMOS, 2.54
-       and 2.00 um PMOS) still stop, because pins are given port by port without going back.
+     - First more jogs (straight legs and one-bend routes), which still left two full-row inverters side by
+       side (1.56 and 1.56 um NMOS, 2.54 and 2.00 um PMOS) without a pin for B. Since the general router,
+       pins are routed together with the nets, and that pair gets its pins too.
      - ODP2_X1, DUAL_N0295_N0300_P0150_P2540 and DUAL_N0640_N0155_P2000_P0250 in ``signoff/cases.toml``;
-       ``tests/test_route.py`` (jog routes); the full-row pair is an expected failure in
-       ``tests/test_build.py::test_two_inverters_side_by_side_get_their_pins``
+       ``tests/test_build.py::test_two_inverters_side_by_side_get_their_pins`` (the full-row pair included)
    * - DR27
      - An internal net with one terminal was read
      - A second NMOS whose drain Z is neither a port nor used elsewhere built, and its lone contact column
@@ -536,3 +534,85 @@ installed uv 0.13.15 again, and a second ``make venv`` had nothing to do. ``make
 ``UV_VERSION=0.13.14`` or ``IHP_GDSFACTORY=ihp-gdsfactory==2.0.0`` listed the installs again, and
 ``PYTHON312=/usr/bin/python3`` (Python 3.13.5) stopped with "is not a Python 3.12 interpreter". ``make
 check`` then passed on the same clone. An interrupt in the middle of an install was not repeated.
+
+Review of the general placer and router
+---------------------------------------
+
+The general placer (stages, a branch and bound for each stage and a chain of the stages), the width
+bound and the PathFinder router replaced the exhaustive placer and the first router, and pins became
+terminals of the router. One fresh reviewer, who had the plan, its review, the specification and the change
+from commit 617188a to 8e8ba24, built twenty cells of shapes that the project had not built (folded devices,
+fingers at ``Act_a``, unequal stacks, lone columns, a six-deep stack, seven ports, transmission gates,
+long chains of stages, tie cells) and judged them with signoff's drc, lvs, lef and abutment. Every layout
+was clean. The reviewer also built six cells under two hash seeds and found identical GDS and LEF,
+compared the placer with a search over every order on small cells, and applied both planted faults to
+copies. The findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 30 7 30 27
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR40
+     - Tie cells came out wider than their layout needs, and the bound above a real layout
+     - A TIEHI of a diode-connected NMOS (gate X on its own drain) and a PMOS on X built at 5 sites. The two
+       devices share no diffusion, so they fell into two stages, and gate X took two lone columns; one shared
+       column gives a clean 3-site cell. The bound paired within stages too and gave 5.
+     - medium
+     - Where a gate has more NMOS than PMOS fingers in one channel-connected group and more PMOS than NMOS
+       in another, those groups form one stage, so that the lone fingers share columns. The bound counts the
+       columns of each gate over the whole cell.
+     - ``tests/test_place.py::test_a_tie_cell_shares_one_column`` and the merge cases beside it;
+       ``tests/test_bound.py::test_a_tie_cell`` and ``test_never_above_every_order_of_a_small_cell``
+   * - DR41
+     - Many small stages ran out of the search limit
+     - Twelve inverters in series stopped at the limit of 1,000,000 search nodes after 5 s; they needed
+       1,788,860, against 81,274 for the 20-column C20_FA_MAJ3.
+     - medium
+     - The chain of the stages is worked out by dynamic programming over the stages still to place and the
+       end of the last one, and a best-first walk takes the chains in the same order of cost and ties as
+       before. Twelve and sixteen inverters now need 8,844 and 18,148 nodes.
+     - ``tests/test_place.py::test_a_long_chain_of_inverters_places_well_within_the_limit`` and
+       ``test_the_chains_are_the_first_of_every_chain_in_cost_and_then_junction_order``
+   * - DR42
+     - The routing section gave the router's constants twice, and differently
+     - One paragraph said 40 passes, growth by half and 1 um of history, the next 60 passes, 40% and 2 um,
+       which the code has.
+     - medium
+     - The first paragraph names the costs without numbers and the constants are given once.
+     - The Routing section of the specification
+   * - DR43
+     - The placer benchmark section described the exhaustive placer
+     - At 8e8ba24 the section still gave n! orders, a limit of 3,000,000 orders and C06_MAJ3 stopping in the
+       router, none of which the code does.
+     - medium
+     - The section describes the branch and bound and holds the table of ``make bench`` on a clean clone of
+       8e8ba24.
+     - The Placer benchmark section of the specification
+   * - DR44
+     - The width bound study ended in a placeholder
+     - At 8e8ba24 the section Library of ``doc/studies/width_bound.md`` held only the word RESULTS.
+     - medium
+     - The table of the CI run on 8e8ba24 stands there.
+     - ``doc/studies/width_bound.md``
+   * - DR45
+     - A paragraph on pin access described the old pin step
+     - Limits of the checks still said that pins are given port by port after routing.
+     - low
+     - The paragraph says how the case failed then and that pins are now routed with the nets.
+     - Limits of the checks in the specification
+   * - DR46
+     - The planted faults did not reach the router's own repairs
+     - Neither fault touched the filling of same-net gaps, the supply contacts or the growth of small pieces,
+       so a regression there would be caught only by the cells' own DRC. ``gate_spacing`` also rests on
+       MAJ3_X1 alone, because XOR2_X1's order has no gap that both types leave uncontacted.
+     - low
+     - A third fault, ``gap_fill``, leaves same-net gaps unfilled; MAJ3_X1 and XOR2_X1 then fail M1.b. The
+       supply fill and the growth of small pieces remain without a fault. No library cell needs the growth,
+       and a cell without the supply fill only has fewer contacts, which no check of the drawn layout fails.
+     - ``gap_fill`` in ``signoff/olhv.toml``

@@ -181,8 +181,6 @@ def device(words, rules, where, line):
         raise NetlistError(f"{where}: {name} bulk is {bulk}; row cells tie it to {expected_bulk}")
     if {drain, source} == set(SUPPLIES):
         raise NetlistError(f"{where}: {name} shorts VDD to VSS")
-    if gate in SUPPLIES:
-        raise NetlistError(f"{where}: {name} gate is on the supply {gate}; the router does not strap gates to rails")
     return Device(name, kind, drain, gate, source, bulk, round(width), round(length), fingers, line)
 
 

@@ -4,10 +4,11 @@ import pytest
 
 from olhvsynth.layout.bound import Bound, BoundError, bound
 from olhvsynth.layout.fold import fold_all
-from olhvsynth.layout.place import place
+from olhvsynth.layout.place import count_breaks, lay_out, net_degrees, place
 from olhvsynth.netlist import NetlistError, read
 
 from conftest import CASES, ROOT
+from test_place import every_order
 
 PLACE = CASES / "place"
 PLACER = CASES / "placer"
@@ -92,9 +93,44 @@ def test_a_lone_column_of_the_other_type_ends_a_strip_without_a_break(template):
     assert (found.strips, found.breaks, found.break_gaps, found.columns) == ((2, 1), 0, 0, 4)
 
 
+@pytest.mark.parametrize("name", ["TIEHI_R", "TIELO_R"])
+def test_a_tie_cell(template, name):
+    # X has one NMOS and one PMOS in the whole cell, so one column: 450 + 890 = 1,340 nm, 2.8 sites, so 3
+    cell, fingers = case(name, template)
+    assert bound(fingers, cell, template) == Bound(nm=1340, sites=3, breaks=0, break_gaps=0, uncontacted=0,
+                                                   columns=1, strips=(1, 1))
+
+
+def test_lone_fingers_of_a_gate_pair_across_the_cell(template):
+    # A's NMOS is on YN and its PMOS on YP, which share no diffusion; B and C keep lone columns.
+    # 450 + 450 + 500 nm of gates, two gaps beside lone columns at 250 and 890 of ends: 2,790 nm, so 6 sites
+    cell, fingers = case("ODNP3_X1", template)
+    assert bound(fingers, cell, template) == Bound(nm=2790, sites=6, breaks=0, break_gaps=0, uncontacted=2,
+                                                   columns=3, strips=(1, 1))
+
+
+@pytest.mark.parametrize("name", ["TIEHI_R", "TIELO_R", "ODNP3_X1", "BUF_X1", "INV2_ODN_X1", "DOMOR2_X1"])
+def test_never_above_every_order_of_a_small_cell(template, name):
+    # every pairing of each gate's fingers over the whole cell, every order and every turn
+    cell, fingers = case(name, template)
+    degree = net_degrees(fingers, cell)
+    least = bound(fingers, cell, template)
+    breaks, widths = [], []
+    for columns in every_order(fingers):
+        assert len(columns) == least.columns
+        breaks.append(count_breaks(columns))
+        widths.append(lay_out(columns, degree, template))
+    assert least.breaks <= min(breaks)
+    assert least.nm <= min(widths)
+    assert least.sites <= template.sites(min(widths))
+    if name.startswith("TIE"):
+        assert least.nm == min(widths)
+
+
 @pytest.mark.parametrize("name, folder", [(path.stem, PLACER) for path in sorted(PLACER.glob("*.cdl"))]
                          + [("MAJ3_X1", CELLS), ("XOR2_X1", CELLS), ("XNOR2_X1", PLACE), ("DOMOR2_X1", PLACE),
-                            ("INV2_ODN_X1", PLACE)])
+                            ("INV2_ODN_X1", PLACE), ("TIEHI_R", PLACE), ("TIELO_R", PLACE), ("ODNP3_X1", PLACE),
+                            ("INV_CHAIN12", PLACE), ("INV_CHAIN16", PLACE)])
 def test_never_above_the_placer(template, name, folder):
     cell, fingers = case(name, template, folder)
     least = bound(fingers, cell, template)

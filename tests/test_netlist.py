@@ -15,8 +15,6 @@ BAD = {
     "INV_FLOATING_GATE": (5, "gate net B of MP0 floats"),
     "INV_MISSING_PORT": (2, r"\*.PININFO names B, which is not a port"),
     "INV_SHORT": (5, "MN1 shorts VDD to VSS"),
-    "INV_GATE_ON_VDD": (4, "MN0 gate is on the supply VDD; the router does not strap gates to rails"),
-    "INV_GATE_ON_VSS": (5, "MP0 gate is on the supply VSS; the router does not strap gates to rails"),
     "DUP_PORT": (2, r"port A is listed twice \(port names ignore case\)"),
     "DUP_PORT_CASE": (2, r"port a is listed twice \(port names ignore case\)"),
     "DUP_DEVICE": (5, r"device mn0 is named twice \(first at line 4\)"),

@@ -1,3 +1,4 @@
+import dataclasses
 import itertools
 import os
 import subprocess
@@ -6,11 +7,12 @@ import sys
 import pytest
 
 from olhvsynth import cli, synth
-from olhvsynth.layout.fold import fold_all
+from olhvsynth.layout.bound import bound
+from olhvsynth.layout.fold import Finger, fold_all
 from olhvsynth.layout.geometry import LayoutError, halves
 from olhvsynth.layout.place import (KEEP, LIMIT, ChainSearch, Column, Context, Counter, PlaceError, Side,
-                                    StageSearch, contact_gap, count_breaks, end, lay_out, net_degrees,
-                                    placements, place)
+                                    StageSearch, contact_gap, count_breaks, end, end_reach, joins, lay_out,
+                                    net_degrees, placements, place, spacing)
 from olhvsynth.layout.stages import column_count, split
 from olhvsynth.netlist import read
 
@@ -181,6 +183,51 @@ def test_xor2_gets_its_one_forced_break_in_the_pmos(template):
     assert template.sites(placement.width) == 11
 
 
+LIBRARY = {
+    "XOR2_X1": [("A", ("MN0", "VSS", "N1"), ("MP0", "VDD", "P1"), 670),
+                ("B", ("MN1", "N1", "VSS"), ("MP1", "P1", "N1"), 1500),
+                ("B", ("MN3", "VSS", "N2"), ("MP3", "P2", "VDD"), 2840),
+                ("A", ("MN2", "N2", "Y"), ("MP2", "VDD", "P2"), 3670),
+                ("N1", ("MN4", "Y", "VSS"), ("MP4", "P2", "Y"), 4500)],
+    "MAJ3_X1": [("C", ("MN2", "X1", "CN"), ("MP2", "X3", "CN"), 670),
+                ("B", ("MN4", "CN", "X2"), ("MP4", "CN", "X4"), 1500),
+                ("A", ("MN3", "X2", "VSS"), ("MP3", "X4", "VDD"), 2200),
+                ("B", ("MN1", "VSS", "X1"), ("MP1", "VDD", "X3"), 3030),
+                ("A", ("MN0", "X1", "VSS"), ("MP0", "X3", "VDD"), 3860),
+                ("CN", ("MN5", "VSS", "Y"), ("MP5", "VDD", "Y"), 4690)],
+}
+
+
+@pytest.mark.parametrize("name", sorted(LIBRARY))
+def test_library_cells_keep_their_placement(template, name):
+    # the placements that the library cells were built and signed off with
+    cell, fingers = case(name, template, CELLS)
+    assert sides(place(fingers, cell, template)) == LIBRARY[name]
+
+
+@pytest.mark.parametrize("name", ["TIEHI_R", "TIELO_R"])
+def test_a_tie_cell_shares_one_column(template, name):
+    # the diode-connected device and the output device share no diffusion, only their gate X
+    cell, fingers = case(name, template)
+    placement = place(fingers, cell, template)
+    assert [(column.gate, bool(column.n), bool(column.p)) for column in placement.columns] == [("X", True, True)]
+    assert placement.breaks == 0
+    assert template.sites(placement.width) == 3 == bound(fingers, cell, template).sites
+
+
+@pytest.mark.parametrize("name, nodes, breaks, sites", [("INV_CHAIN12", 8_844, 10, 28),
+                                                         ("INV_CHAIN16", 18_148, 14, 37)])
+def test_a_long_chain_of_inverters_places_well_within_the_limit(template, name, nodes, breaks, sites):
+    # Every inverter has end keys of its own, but they fall into two groups (fingers narrower than a
+    # contact landing or not), so the chain search has few states. Breaks and sites meet the bound.
+    cell, fingers = case(name, template)
+    placement = place(fingers, cell, template)
+    assert placement.examined == nodes < LIMIT // 50
+    assert (placement.breaks, template.sites(placement.width)) == (breaks, sites)
+    least = bound(fingers, cell, template)
+    assert (least.breaks, least.sites) == (breaks, sites)
+
+
 def test_two_stages_meet_on_a_shared_supply(template):
     cell, fingers = case("BUF_X1", template)
     assert len(split(fingers)) == 2
@@ -214,9 +261,55 @@ def test_device_order_in_the_netlist_does_not_change_the_placement(template, tmp
     assert found[0] == found[1]
 
 
+# stages
+
+def finger(text):
+    device, kind, drain, gate, source = text.split()
+    return Finger(device, 0, kind, drain, gate, source, 600, 450)
+
+
+def devices(stages):
+    return [sorted(finger.device for finger in stage) for stage in stages]
+
+
+@pytest.mark.parametrize("n, p", [(2, 1), (1, 2)])
+def test_lone_fingers_of_a_gate_in_two_groups_join_them(n, p):
+    # X joins the NMOS of A only, Z the PMOS of A only
+    fingers = [finger(f"MN{index} n X A VSS") for index in range(n)] + [finger(f"MP{index} p Z A VDD")
+                                                                       for index in range(p)]
+    stages = split(fingers)
+    assert len(stages) == 1
+    assert column_count(stages[0]) == max(n, p)
+
+
+@pytest.mark.parametrize("extra, count", [(0, 2), (1, 1)])
+def test_a_gate_without_lone_fingers_in_a_group_joins_nothing(extra, count):
+    # X holds one NMOS and one PMOS of A, so neither is lone and the lone PMOS on Z stays apart; a second
+    # NMOS on X is lone and joins it
+    fingers = [finger("MN0 n X A VSS"), finger("MP0 p X A VDD"), finger("MP1 p Z A VDD")]
+    fingers += [finger("MN1 n X A VSS")][:extra]
+    assert len(split(fingers)) == count
+
+
+def test_lone_fingers_of_one_type_in_two_groups_join_nothing():
+    fingers = [finger("MN0 n X A VSS"), finger("MN1 n Z A VSS"), finger("MP0 p W B VDD"), finger("MP1 p V B VDD")]
+    assert sorted(devices(split(fingers))) == [["MN0"], ["MN1"], ["MP0"], ["MP1"]]
+
+
+def test_groups_join_through_one_another():
+    # X holds the lone NMOS of A and the lone PMOS of B, Z the lone PMOS of A and W the lone NMOS of B;
+    # V is an inverter of its own
+    fingers = [finger("MN0 n X A VSS"), finger("MP1 p X B VDD"), finger("MP0 p Z A VDD"), finger("MN1 n W B VSS"),
+               finger("MN2 n V C VSS"), finger("MP2 p V C VDD")]
+    assert devices(split(fingers)) == [["MN0", "MN1", "MP0", "MP1"], ["MN2", "MP2"]]
+    for turned in (fingers[::-1], fingers[2:] + fingers[:2]):
+        assert split(turned) == split(fingers)
+
+
 # the searches against every order
 
-@pytest.mark.parametrize("name, folder", [("C04_AOI22", PLACER), ("XOR2_X1", CELLS), ("DOMOR2_X1", PLACE)])
+@pytest.mark.parametrize("name, folder", [("C04_AOI22", PLACER), ("XOR2_X1", CELLS), ("DOMOR2_X1", PLACE),
+                                          ("TIEHI_R", PLACE), ("ODNP3_X1", PLACE)])
 def test_each_stage_keeps_the_best_of_every_order_for_each_pair_of_ends(template, name, folder):
     cell, fingers = case(name, template, folder)
     degree = net_degrees(fingers, cell)
@@ -230,7 +323,7 @@ def test_each_stage_keeps_the_best_of_every_order_for_each_pair_of_ends(template
         assert {(order.left, order.right): (order.breaks, order.width) for order in kept} == best
 
 
-@pytest.mark.parametrize("name", ["BUF_X1", "INV2_ODN_X1", "DOMOR2_X1"])
+@pytest.mark.parametrize("name", ["BUF_X1", "INV2_ODN_X1", "DOMOR2_X1", "TIELO_R", "ODNP3_X1"])
 def test_the_chain_is_the_best_of_every_order_that_keeps_stages_together(template, name):
     cell, fingers = case(name, template)
     degree = net_degrees(fingers, cell)
@@ -291,37 +384,91 @@ def test_a_stage_keeps_the_first_of_equal_orders_and_ties_up_to_keep(template, k
     assert kept(search, first) == [((0, 3000), first), ((0, 3000), second)][:keep]
 
 
-def chain_search(template, keep=KEEP):
+def chain_search(template, costs, keep=KEEP):
+    """A chain search over BUF_X1, whose first stage is held to copies of its order in the best chain that
+    cost the given (breaks, nm) more, and whose second stage is held to its own order there."""
     cell, fingers = case("BUF_X1", template)
-    return ChainSearch([], context(cell, fingers, template), keep)
+    shared = context(cell, fingers, template)
+    kept = [StageSearch(stage, shared, KEEP).run() for stage in split(fingers)]
+    first, second = ChainSearch(kept, shared, 1).run()[0]
+    assert first in kept[0] and second in kept[1]
+    copies = [dataclasses.replace(first, breaks=first.breaks + breaks, span=first.span + nm) for breaks, nm in costs]
+    return ChainSearch([copies, [second]], shared, keep), copies
 
 
 @pytest.mark.parametrize("better, worse", [
-    ((0, 3000), (1, 2000)),     # fewer breaks, though wider by more than a site
-    ((0, 2000), (0, 2500)),     # 5 sites against 6
-    ((0, 2000), (0, 2390)),     # both 5 sites: kept, narrower first
+    ((0, 600), (1, 0)),         # fewer breaks, though 2,770 nm is a site more than 2,170
+    ((0, 0), (0, 240)),         # 5 sites against 6
+    ((0, 0), (0, 100)),         # both 5 sites: kept, narrower first
 ])
 def test_the_chain_keeps_fewer_breaks_then_sites_then_narrower_in_either_order(template, better, worse):
     for costs in ((better, worse), (worse, better)):
-        search = chain_search(template)
-        for name, cost in zip(("one", "two"), costs):
-            search.chain = [name]
-            search.offer(*cost)
-        assert search.found[0][0] == (better[0], template.sites(better[1]), better[1])
-        assert search.found[0][2] == ["one" if costs[0] == better else "two"]
-        same_sites = template.sites(better[1]) == template.sites(worse[1]) and better[0] == worse[0]
-        assert len(search.found) == (2 if same_sites else 1)
+        search, copies = chain_search(template, costs)
+        chains = search.run()
+        winner = copies[costs.index(better)]
+        assert chains[0][0] is winner
+        same_sites = better[0] == worse[0] and template.sites(2170 + better[1]) == template.sites(2170 + worse[1])
+        assert [chain[0] for chain in chains] == ([winner, copies[costs.index(worse)]] if same_sites else [winner])
 
 
-def test_the_chain_keeps_the_first_of_equal_chains_and_at_most_keep(template):
-    search = chain_search(template, keep=2)
-    for name in ("one", "two", "three"):
-        search.chain = [name]
-        search.offer(0, 2000)
-    assert [chain for _, _, chain in search.found] == [["one"], ["two"]]
+@pytest.mark.parametrize("keep", [1, 2, 3])
+def test_the_chain_keeps_the_first_of_equal_chains_and_at_most_keep(template, keep):
+    search, copies = chain_search(template, [(0, 0)] * 3, keep)
+    assert [chain[0] for chain in search.run()] == copies[:keep]
 
 
-def test_equal_orders_resolve_the_same_way_in_every_run():
+def inverters(tmp_path, widths):
+    """Inverters in series from A to Y, with the NMOS and PMOS widths of each in um."""
+    nets = ["A"] + [f"X{index}" for index in range(1, len(widths))] + ["Y"]
+    lines = [".SUBCKT CHAIN A Y VDD VSS", "*.PININFO A:I Y:O VDD:B VSS:B"]
+    for index, (n, p) in enumerate(widths):
+        lines += [f"MN{index} {nets[index + 1]} {nets[index]} VSS VSS sg13_hv_nmos w={n}u l=0.45u",
+                  f"MP{index} {nets[index + 1]} {nets[index]} VDD VDD sg13_hv_pmos w={p}u l=0.4u"]
+    (tmp_path / "CHAIN.cdl").write_text("\n".join(lines + [".ENDS"]) + "\n")
+    (tmp_path / "CHAIN.toml").write_text(f'[function]\nY = "{"!" * (len(widths) % 2)}A"\n')
+    return tmp_path
+
+
+def every_chain(kept, context):
+    """Every chain of kept orders that the search counts (the first stage before the last, or a lone stage
+    with supplies on the left), with its breaks, width and the junction, stage and position of each order."""
+    rules, degree = context.rules, context.degree
+    for stages in itertools.permutations(range(len(kept))):
+        if stages[0] > stages[-1]:
+            continue
+        for positions in itertools.product(*(range(len(kept[stage])) for stage in stages)):
+            orders = [kept[stage][position] for stage, position in zip(stages, positions)]
+            if len(kept) == 1 and orders[0].left < orders[0].right:
+                continue
+            breaks, width, sequence, previous = 0, context.margin, [], None
+            for stage, position, order in zip(stages, positions, orders):
+                joined, space = joins(previous, order.columns[0]), spacing(previous, order.columns[0], degree, rules)
+                breaks += joined + order.breaks
+                width += space + order.span
+                sequence.append((joined, space, stage, position))
+                previous = order.columns[-1]
+            yield (breaks, width + end_reach(previous, rules) + context.margin, sequence), orders
+
+
+@pytest.mark.parametrize("name, folder", [("BUF_X1", PLACE), ("INV2_ODN_X1", PLACE), ("DOMOR2_X1", PLACE),
+                                          ("TIEHI_R", PLACE), ("XOR2_X1", CELLS), ("C08_AOI22_AOI22", PLACER),
+                                          ("C10_MAJ3_AOI22", PLACER), ("CHAIN", None)])
+def test_the_chains_are_the_first_of_every_chain_in_cost_and_then_junction_order(template, tmp_path, name, folder):
+    # four inverters of unequal widths, two of them narrower than a contact landing
+    folder = folder or inverters(tmp_path, [(0.16, 0.2), (0.6, 1.8), (0.29, 0.9), (1.56, 2.5)])
+    cell, fingers = case(name, template, folder)
+    shared = context(cell, fingers, template)
+    kept = [StageSearch(stage, shared, KEEP).run() for stage in split(fingers)]
+    ranked = sorted(every_chain(kept, shared), key=lambda chain: chain[0])
+    best = (ranked[0][0][0], template.sites(ranked[0][0][1]))
+    expected = [orders for (breaks, width, _), orders in ranked if (breaks, template.sites(width)) == best]
+    for keep in (1, 3, KEEP):
+        found = ChainSearch(kept, shared, keep).run()
+        assert [list(map(id, chain)) for chain in found] == [list(map(id, chain)) for chain in expected[:keep]]
+
+
+@pytest.mark.parametrize("name", ["DOMOR2_X1", "INV_CHAIN16"])
+def test_equal_orders_resolve_the_same_way_in_every_run(name):
     script = ("import sys; from olhvsynth.rules import Rules; from olhvsynth.template import load; "
               "from olhvsynth.netlist import read; from olhvsynth.layout.fold import fold_all; "
               "from olhvsynth.layout.place import placements; template = load(Rules()); "
@@ -331,7 +478,7 @@ def test_equal_orders_resolve_the_same_way_in_every_run():
               "for c in p.columns] for p in found])")
     runs = []
     for seed in ("1", "2"):
-        done = subprocess.run([sys.executable, "-c", script, str(PLACE / "DOMOR2_X1.cdl")], capture_output=True,
+        done = subprocess.run([sys.executable, "-c", script, str(PLACE / f"{name}.cdl")], capture_output=True,
                               text=True, cwd=ROOT, env={**os.environ, "PYTHONHASHSEED": seed}, check=True)
         runs.append(done.stdout)
     assert runs[0] == runs[1]

@@ -47,6 +47,28 @@ def test_every_count_from_2_to_20_has_a_netlist_of_that_many_columns(template):
     assert counts == list(range(2, 21))
 
 
+def committed_table():
+    """Breaks, sites and bound of each row of the table in the Placer benchmark section of the specification."""
+    text = (ROOT / "doc" / "spec.md").read_text()
+    section = text.split("\n## Placer benchmark\n", 1)[1].split("\n## ", 1)[0]
+    rows = {}
+    for line in section.splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if re.fullmatch(r"C\d\d_\w+", cells[0]):
+            rows[cells[0]] = tuple(map(int, cells[6:9]))
+    return rows
+
+
+@pytest.mark.parametrize("name", [path.stem for path in sorted(PLACER.glob("*.cdl"))])
+def test_every_netlist_keeps_the_breaks_sites_and_bound_of_the_committed_table(template, name):
+    rows = committed_table()
+    assert sorted(rows) == sorted(path.stem for path in PLACER.glob("*.cdl"))
+    cell, fingers = prepared(name, template)
+    result = measure(cell, fingers, template)
+    assert result.finished
+    assert (result.breaks, result.sites, result.bound) == rows[name]
+
+
 def test_nand3_nodes_and_time(template):
     cell, fingers = prepared("C03_NAND3", template)
     start = time.perf_counter()

@@ -9,7 +9,7 @@ from olhvsynth.layout.route import (RouteError, check_areas, contact_rows, gate_
                                     node_span, pin_spans)
 from olhvsynth.synth import synthesise
 
-from conftest import ROOT
+from conftest import CASES, ROOT
 
 # The NMOS row runs from 0.27 to 1.83 um and the PMOS row from 3.07 to 5.61 um. Metal1 rows lie every
 # 0.42 um; a contact keeps Cnt_c (0.07 um) inside its diffusion, so its centre is 0.15 um from an edge.
@@ -222,6 +222,12 @@ def test_a_small_piece_that_cannot_grow_stops_the_build(template):
     grow_small_pieces(shapes, template, 4800)
     with pytest.raises(RouteError, match=r"^CELL: net N1 has Metal1 of 0.0416 um2 at x = 1 um, y = 2 um, below M1_d"):
         check_areas(type("Cell", (), {"name": "CELL"}), shapes, rules)
+
+
+@pytest.mark.parametrize("name, supply", [("INV_GATE_ON_VDD", "VDD"), ("INV_GATE_ON_VSS", "VSS")])
+def test_a_gate_on_a_supply_is_routed_to_its_rail(template, name, supply):
+    built = synthesise(CASES / "layout" / f"{name}.cdl", template)
+    assert any(y in gate_rows(template) for _, y in contacts_by_net(built)[supply])
 
 
 def test_tap_ties_take_a_contact_on_every_row(template):

@@ -4,7 +4,6 @@ import dataclasses
 
 from .geometry import LayoutError
 from .place import margin, net_degrees, series
-from .stages import split
 
 
 class BoundError(LayoutError):
@@ -53,21 +52,20 @@ def least_strips(fingers):
 
 
 def columns(fingers, template):
-    """Column count, lone columns of each type and the least sum of column lengths, with fingers paired
-    as the placer pairs them: by gate within a stage. Pairing the longest fingers together gives the
-    least sum."""
+    """Column count, lone columns of each type and the least sum of column lengths, with the fingers of
+    each gate paired as fully as they can be over the whole cell. The placer pairs no more than that, and
+    pairing the longest fingers together gives the least sum."""
+    by_gate = {}
+    for finger in fingers:
+        by_gate.setdefault(finger.gate, {"n": [], "p": []})[finger.kind].append(finger.length)
     count, lone, lengths = 0, {"n": 0, "p": 0}, 0
-    for stage in split(fingers):
-        by_gate = {}
-        for finger in stage:
-            by_gate.setdefault(finger.gate, {"n": [], "p": []})[finger.kind].append(finger.length)
-        for sides in by_gate.values():
-            n, p = sorted(sides["n"], reverse=True), sorted(sides["p"], reverse=True)
-            for index in range(max(len(n), len(p))):
-                lengths += template.column_length(n[index:index + 1] + p[index:index + 1])
-            count += max(len(n), len(p))
-            lone["n"] += max(0, len(n) - len(p))
-            lone["p"] += max(0, len(p) - len(n))
+    for gate in sorted(by_gate):
+        n, p = (sorted(by_gate[gate][kind], reverse=True) for kind in "np")
+        for index in range(max(len(n), len(p))):
+            lengths += template.column_length(n[index:index + 1] + p[index:index + 1])
+        count += max(len(n), len(p))
+        lone["n"] += max(0, len(n) - len(p))
+        lone["p"] += max(0, len(p) - len(n))
     return count, lone, lengths
 
 

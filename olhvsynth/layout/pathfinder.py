@@ -15,7 +15,7 @@ METAL2_FACTOR = 4
 VIA = 8000
 CROWDED = 1500       # per other net within reach, times the pass's growth
 HISTORY = 2000       # per pass in which the node stayed contested
-# Of the four settings tried on the placer's benchmark netlists, only this one routed every one of them
+# of four settings tried on the first placement of each placer benchmark netlist, only this one routed all
 GROWTH = 1.4
 PASSES = 60
 

@@ -1,18 +1,21 @@
 """Placement: a gate order shared by P and N, with diffusion shared between neighbours wherever it can be.
 
-The fingers are split into stages that meet only at the supplies. A branch and bound search over the
-column orders of each stage keeps the best order for every pair of stage ends, and a second one chains
-the stages. Both count breaks first and then width, and a tie goes to the order found first.
+The fingers are split into stages that meet only at the supplies, and a gate's lone NMOS and PMOS
+fingers are kept in one stage so that they can share columns. A branch and bound search over the
+column orders of each stage keeps the best order for every pair of stage ends, and dynamic programming
+over the stages left and the end of the last one chains the stages. Both count breaks first and then
+width, and a tie goes to the order that comes first in a fixed order of the children.
 """
 
 import dataclasses
+import heapq
 import itertools
 
 from ..kit import SUPPLIES
 from .geometry import LayoutError, halves, landing
 from .stages import column_count, finger_key, split
 
-# C20_FA_MAJ3, the largest benchmark netlist, needs 81,274 search nodes, so this leaves a factor of 12
+# C20_FA_MAJ3, the largest benchmark netlist, needs 63,968 search nodes, so this leaves a factor of 15
 LIMIT = 1_000_000
 # placements handed to the router, which keeps the one with the fewest Metal2 shapes
 KEEP = 8
@@ -579,122 +582,161 @@ class StageSearch:
         return trails, {net: (count, odd[root(net)]) for net, count in degree.items()}
 
 
-class ChainSearch:
-    """Depth-first branch and bound over the order of the stages and the kept order of each.
+def apart(column, which):
+    """A copy of a stage's end column whose nets on that end, supplies aside, meet no other stage's."""
+    sides = []
+    for side in (column.n, column.p):
+        if side is not None and getattr(side, which) not in SUPPLIES:
+            side = dataclasses.replace(side, **{which: "\0" + which})
+        sides.append(side)
+    return Column(n=sides[0], p=sides[1], length=column.length)
 
-    The bound is the least cost of the stages still to come over their kept orders, worked out once
-    for each set of stages and end key. A chain whose first stage sorts after its last is left out, because its
-    reversal costs the same. The search keeps up to `keep` chains of the fewest breaks and sites,
-    narrowest first.
+
+def classes(signatures):
+    """Each key mapped to the number of its signature, numbered in order of first use."""
+    numbers = {}
+    return {key: numbers.setdefault(signature, len(numbers)) for key, signature in signatures.items()}
+
+
+class ChainSearch:
+    """Dynamic programming over the stages still to place and the end of the last one, and a best-first
+    walk over the chains that its values guide.
+
+    Stages meet only on supplies, so what the rest of a chain costs depends on the last stage only through
+    its end key. End keys that meet every other end alike are one class, and stages whose kept orders join
+    the same classes at the same cost over their own least are one group, so a value is worked out once for
+    each count of every group and end class. A chain whose first stage sorts after its last is left out,
+    because its reversal costs the same. The counts therefore tell the stages after the first from those
+    before it, and only one after it can end the chain.
+
+    The values are exact, so the walk takes the chains in order of breaks, then width, then the junction,
+    stage and position of each order in turn, which is the order in which a depth-first search over the
+    same children would find them. It stops after `keep` chains or at the first with more breaks or sites
+    than the best.
     """
 
     def __init__(self, kept, context, keep):
         self.kept, self.context, self.keep = kept, context, keep
-        # orders of one stage with the same ends cost the same, so the bound needs the first of them only
-        self.leaders = []
+        rules, degree = context.rules, context.degree
+
+        # junctions of every pair of end keys
+        rights, lefts = {}, {}
         for orders in kept:
-            first = {}
             for order in orders:
-                first.setdefault((order.left, order.right), order)
-            self.leaders.append(list(first.values()))
-        self.junctions = {}
-        self.rests = {}
-        self.found = []
-        self.number = 0
+                rights.setdefault(order.right, apart(order.columns[-1], "right"))
+                lefts.setdefault(order.left, apart(order.columns[0], "left"))
+        meet = {(right, left): (joins(rights[right], lefts[left]), spacing(rights[right], lefts[left], degree, rules))
+                for right in rights for left in lefts}
+        start = {left: (0, spacing(None, lefts[left], degree, rules)) for left in lefts}
+        finish = {right: end_reach(rights[right], rules) + context.margin for right in rights}
+
+        # classes of end keys
+        right_class = classes({right: (tuple(meet[right, left] for left in lefts), finish[right]) for right in rights})
+        left_class = classes({left: (tuple(meet[right, left] for right in rights), start[left]) for left in lefts})
+        self.meets, self.starts, self.finishes = {}, {}, {}
+        for (right, left), junction in meet.items():
+            self.meets.setdefault(right_class[right], {})[left_class[left]] = junction
+        for left, junction in start.items():
+            self.starts[left_class[left]] = junction
+        for right, reach in finish.items():
+            self.finishes[right_class[right]] = reach
+
+        # groups of stages alike
+        self.ends = [[(left_class[order.left], right_class[order.right]) for order in orders] for orders in kept]
+        self.least = [min((order.breaks, order.span) for order in orders) for orders in kept]
+        profiles, self.group = {}, []
+        for orders, ends, (breaks, span) in zip(kept, self.ends, self.least):
+            profile = tuple(sorted({(*pair, order.breaks - breaks, order.span - span)
+                                    for order, pair in zip(orders, ends)}))
+            self.group.append(profiles.setdefault(profile, len(profiles)))
+        self.profiles = list(profiles)
+        self.values = {}
+
+    def value(self, counts, last):
+        """The least (breaks, width) that the stages of counts add after the end class last, up to the
+        right margin and over their own least, or None where none of them can come last. counts holds
+        two numbers for each group, of the stages before the first of the chain and of those after it."""
+        key = (counts, last)
+        if key in self.values:
+            return self.values[key]
+        left = sum(counts)
+        least = None
+        if not left:
+            least = (0, self.finishes[last])
+        elif any(counts[1::2]):
+            for slot, count in enumerate(counts):
+                # the last stage must come after the first
+                if not count or (left == 1 and not slot & 1):
+                    continue
+                rest = counts[:slot] + (count - 1,) + counts[slot + 1:]
+                for left_end, right_end, breaks, span in self.profiles[slot >> 1]:
+                    self.context.counter.step()
+                    tail = self.value(rest, right_end)
+                    if tail is None:
+                        continue
+                    joined, space = self.meets[last][left_end]
+                    cost = (joined + breaks + tail[0], space + span + tail[1])
+                    if least is None or cost < least:
+                        least = cost
+        self.values[key] = least
+        return least
+
+    def slot(self, stage, first):
+        return 2 * self.group[stage] + (stage > first)
 
     def run(self):
-        self.chain, self.stages = [], []
-        self.descend(None, 0, self.context.margin, (1 << len(self.kept)) - 1)
-        return [chain for _, _, chain in self.found]
+        count, found, best = len(self.kept), [], None
+        floor = tuple(map(sum, zip(*self.least)))
+        queue = self.extend([], (), (1 << count) - 1, (0, self.context.margin, None, None, None, floor))
+        while queue:
+            breaks, width, sequence, mask, state = heapq.heappop(queue)
+            key = (breaks, self.context.template.sites(width))
+            if best is not None and key > best:
+                break
+            if mask:
+                self.extend(queue, sequence, mask, state)
+                continue
+            found.append([self.kept[stage][position] for _, _, stage, position in sequence])
+            best = best or key
+            if len(found) == self.keep:
+                break
+        return found
 
-    def junction(self, previous, order):
-        key = (id(previous), id(order))
-        if key not in self.junctions:
-            left = previous.columns[-1] if previous else None
-            right = order.columns[0]
-            context = self.context
-            self.junctions[key] = (joins(left, right), spacing(left, right, context.degree, context.rules))
-        return self.junctions[key]
-
-    def children(self, previous, mask):
-        for stage, orders in enumerate(self.leaders):
-            if mask >> stage & 1:
-                for order in orders:
-                    yield stage, order, self.junction(previous, order)
-
-    def rest(self, previous, mask):
-        """The least (breaks, width) that the stages of mask add after previous, up to the right margin.
-        Stages meet only on supplies, so this depends on previous only through its end key."""
-        key = (mask, previous.right)
-        if key not in self.rests:
-            context = self.context
-            if not mask:
-                least = (0, end_reach(previous.columns[-1], context.rules) + context.margin)
+    def extend(self, queue, sequence, mask, state):
+        """Queue every chain one stage longer, each under the least cost of a whole chain that starts with it.
+        floor is the least that the stages of mask cost on their own."""
+        breaks, edge, first, counts, last, floor = state
+        single = len(self.kept) == 1
+        for stage, orders in enumerate(self.kept):
+            if not mask >> stage & 1:
+                continue
+            if first is None:
+                counted = [0] * (2 * len(self.profiles))
+                for other in range(len(self.kept)):
+                    if other != stage:
+                        counted[self.slot(other, stage)] += 1
+                rest = tuple(counted)
             else:
-                least = None
-                for stage, order, (joined, space) in self.children(previous, mask):
-                    context.counter.step()
-                    tail = self.rest(order, mask & ~(1 << stage))
-                    cost = (joined + order.breaks + tail[0], space + order.span + tail[1])
-                    least = cost if least is None else min(least, cost)
-            self.rests[key] = least
-        return self.rests[key]
-
-    def descend(self, previous, breaks, edge, mask):
-        context = self.context
-        children = sorted((*self.junction(previous, order), stage, position)
-                          for stage in range(len(self.kept)) if mask >> stage & 1
-                          for position, order in enumerate(self.kept[stage]))
-        for joined, space, stage, position in children:
-            context.counter.step()
-            order = self.kept[stage][position]
-            total, right = breaks + joined + order.breaks, edge + space + order.span
-            rest = mask & ~(1 << stage)
-            self.chain.append(order)
-            self.stages.append(stage)
-            first = self.stages[0]
-            if not rest:
-                if self.canonical(first, stage, order):
-                    last = order.columns[-1]
-                    self.offer(total, right + end_reach(last, context.rules) + context.margin)
-            elif rest >> (first + 1):
-                tail = self.rest(order, rest)
-                if self.worth(total + tail[0], right + tail[1]):
-                    self.descend(order, total, right, rest)
-            self.stages.pop()
-            self.chain.pop()
-
-    def canonical(self, first, last, order):
-        """One of each chain and its reversal: the first stage before the last, or for a single stage
-        the order whose left end sorts after its right, which puts supplies on the left."""
-        if len(self.kept) == 1:
-            return order.left >= order.right
-        return first < last
-
-    def key(self, breaks, width):
-        return breaks, self.context.template.sites(width), width
-
-    def worth(self, breaks, width):
-        """False where no chain below can join the kept ones: ties go to the chain found first."""
-        if not self.found:
-            return True
-        key = self.key(breaks, width)
-        if key[:2] > self.found[0][0][:2]:
-            return False
-        return len(self.found) < self.keep or key < self.found[-1][0]
-
-    def offer(self, breaks, width):
-        key = self.key(breaks, width)
-        if self.found and key[:2] > self.found[0][0][:2]:
-            return
-        if self.found and key[:2] < self.found[0][0][:2]:
-            self.found = []
-        place = len(self.found)
-        while place and self.found[place - 1][0] > key:
-            place -= 1
-        self.found.insert(place, (key, self.number, list(self.chain)))
-        self.number += 1
-        del self.found[self.keep:]
+                slot = self.slot(stage, first)
+                rest = counts[:slot] + (counts[slot] - 1,) + counts[slot + 1:]
+            own = self.least[stage]
+            rest_floor = (floor[0] - own[0], floor[1] - own[1])
+            for position, order in enumerate(orders):
+                self.context.counter.step()
+                # one stage alone: the order with supplies on the left stands for its reversal
+                if single and order.left < order.right:
+                    continue
+                left_end, right_end = self.ends[stage][position]
+                tail = self.value(rest, right_end)
+                if tail is None:
+                    continue
+                joined, space = self.starts[left_end] if last is None else self.meets[last][left_end]
+                total, right = breaks + joined + order.breaks, edge + space + order.span
+                heapq.heappush(queue, (total + rest_floor[0] + tail[0], right + rest_floor[1] + tail[1],
+                                       sequence + ((joined, space, stage, position),), mask & ~(1 << stage),
+                                       (total, right, stage if first is None else first, rest, right_end,
+                                        rest_floor)))
+        return queue
 
 
 def placements(fingers, cell, template, limit=LIMIT, keep=KEEP):

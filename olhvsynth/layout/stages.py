@@ -1,4 +1,4 @@
-"""Stages: groups of fingers joined through their sources and drains, supplies apart."""
+"""Stages: groups of fingers joined through their sources and drains, supplies apart, or by a gate's lone fingers."""
 
 from ..kit import SUPPLIES
 
@@ -15,16 +15,17 @@ def stage_key(stage):
     return tuple(key[:6] for key in keys), tuple(key[6:] for key in keys)
 
 
-def split(fingers):
-    """The channel-connected stages, each a tuple of fingers in key order, in an order of their own keys."""
+def root(owner, index):
+    while owner[index] != index:
+        owner[index] = owner[owner[index]]
+        index = owner[index]
+    return index
+
+
+def connected(fingers):
+    """The channel-connected groups, each a tuple of fingers in key order, in an order of their own keys."""
     ordered = sorted(fingers, key=finger_key)
     owner = list(range(len(ordered)))
-
-    def root(index):
-        while owner[index] != index:
-            owner[index] = owner[owner[index]]
-            index = owner[index]
-        return index
 
     first = {}
     for index, finger in enumerate(ordered):
@@ -32,14 +33,41 @@ def split(fingers):
             if net in SUPPLIES:
                 continue
             if net in first:
-                owner[root(index)] = root(first[net])
+                owner[root(owner, index)] = root(owner, first[net])
             else:
                 first[net] = index
 
     groups = {}
     for index, finger in enumerate(ordered):
-        groups.setdefault(root(index), []).append(finger)
+        groups.setdefault(root(owner, index), []).append(finger)
     return sorted((tuple(group) for group in groups.values()), key=stage_key)
+
+
+def split(fingers):
+    """The stages, in an order of their own keys: the channel-connected groups, where a gate with more
+    NMOS than PMOS fingers in one group and more PMOS than NMOS in another joins those groups into one
+    stage, so that its lone fingers can share columns."""
+    groups = connected(fingers)
+    owner = list(range(len(groups)))
+
+    # groups with lone fingers of each type, gate by gate
+    lone = {}
+    for index, group in enumerate(groups):
+        for gate, (n, p) in gate_counts(group).items():
+            if n != p:
+                lone.setdefault(gate, ([], []))[p > n].append(index)
+    for gate in sorted(lone):
+        n_side, p_side = lone[gate]
+        if n_side and p_side:
+            for index in n_side[1:] + p_side:
+                owner[root(owner, index)] = root(owner, n_side[0])
+
+    # A joined stage with more NMOS than PMOS of a gate holds a group with more too, which is already
+    # joined to every group with more PMOS, so one pass is enough.
+    stages = {}
+    for index, group in enumerate(groups):
+        stages.setdefault(root(owner, index), []).extend(group)
+    return sorted((tuple(sorted(stage, key=finger_key)) for stage in stages.values()), key=stage_key)
 
 
 def gate_counts(stage):

@@ -1,4 +1,4 @@
-* INV_GATE_ON_VDD: the NMOS gate sits on VDD, which the router never straps
+* INV_GATE_ON_VDD: a ratioed inverter whose NMOS gate sits on VDD, so its gate contact is routed to the VDD rail
 .SUBCKT INV_GATE_ON_VDD A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 MN0 Y VDD VSS VSS sg13_hv_nmos w=1.3u l=0.45u ng=1

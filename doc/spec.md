@@ -82,7 +82,6 @@ Besides the unknown devices, off-grid sizes, short lengths, floating gates, miss
 
 | Netlist | Why |
 |---|---|
-| a gate on VDD or VSS | the router does not strap a gate to a rail yet, so the gate would float in the layout |
 | a port named twice, ignoring case | signoff compares ports ignoring case, and the LEF would hold two identical pins |
 | a device named twice, ignoring case | SPICE takes `MN0` and `mn0` as one instance |
 | a finger (width over `ng`) narrower than `Act_a` | no legal diffusion is that narrow |
@@ -153,11 +152,11 @@ For every arc, the characteriser writes a `when` arc for each sensitising side s
 
 The router works on a grid of the Metal1 rows (y = 0.42 to 5.46 um, the rows between the rails) and of columns at every gate centre, every contacted source or drain node and every Metal2 track. A node of the grid holds Metal1 of one net. Horizontal Metal1 runs along the rows, vertical Metal1 along any column, and Metal2 runs vertically on the Metal2 tracks only, joined to Metal1 by a Via1 where its landing keeps `M1_b` from the rails. GatPoly is not routed: each column's line joins its NMOS and PMOS gates and carries one gate contact in the gap.
 
-Each net has terminal groups, and a group is joined through any one of its nodes: the contact rows of a source or drain node, the two gate contact rows of a column, for VDD and VSS the row next to their rail, where a strap to the rail lands, and for every signal port its pin, which may stand on any Metal2 track over any two rows where a Via1 fits. Routing the pins with the nets lets a crowded cell trade a pin position against a track. The router is a negotiated-congestion (PathFinder) router with A* search. Every pass rips up and reroutes each net in a fixed order (VSS and VDD first, then the nets with most terminals, then by name). A node costs its wire length in nm, a Metal2 step four times its length and a Via1 8 um of Metal1, so Metal2 is taken only where Metal1 cannot get through. A node costs 1.5 um more for each other net that holds it or a node within spacing of it, growing by half in each pass, and 1 um more for each pass in which it stayed contested. Two nodes clash when the largest shapes that they can hold (a wire, a contact pad, a Via1 landing) would come closer than `M1_b`, or on Metal2 closer than `Mn_b`. A cell whose nets still clash after 40 passes, or a net that cannot reach one of its terminals, stops the build with the cell and the net named, in the form "CELL: net NET cannot be routed, which stays too close to net OTHER at x = X um, y = Y um".
+Each net has terminal groups, and a group is joined through any one of its nodes: the contact rows of a source or drain node, the two gate contact rows of a column, for VDD and VSS the row next to their rail, where a strap to the rail lands, and for every signal port its pin, which may stand on any Metal2 track over any two rows where a Via1 fits. Routing the pins with the nets lets a crowded cell trade a pin position against a track. The router is a negotiated-congestion (PathFinder) router with A* search. Every pass rips up and reroutes each net in a fixed order (VSS and VDD first, then the nets with most terminals, then by name). A node costs its wire length in nm, a Metal2 step four times its length and a Via1 8 um of Metal1, so Metal2 is taken only where Metal1 cannot get through. A node costs more for each other net that holds it or a node within spacing of it, and more again for each pass in which it stayed contested (the constants are given below). Two nets clash at a pair of nodes when the shapes that they draw there (a wire, a contact pad, a Via1 landing or a pin) would come closer than `M1_b`, or on Metal2 closer than `Mn_b`. A cell whose nets still clash after the last pass, or a net that cannot reach one of its terminals, stops the build with the cell and the net named, in the form "CELL: net NET cannot be routed, which stays too close to net OTHER at x = X um, y = Y um".
 
 After routing, Metal1 of one net that comes within `M1_b` of itself is filled in and the supply contacts are filled as described above. A Metal1 piece below `M1_d` (a contact joined only to a Via1) grows from its longest edge on one side, up, down, right or left, the first way that keeps `M1_b` from everything else. A piece that still falls short, or Metal2 below `Mn_d`, stops the build. Metal2 inside a cell appears in its LEF as an obstruction.
 
-The router's own constants (Metal2 four times the cost of Metal1, a Via1 worth 8 um of Metal1, 1.5 um for each crowding net growing by 40% a pass, 2 um of history a pass, 60 passes) were chosen from four settings of growth, history and passes tried on the placer's benchmark netlists, as the one that routed all of them. The placer hands the router up to eight placements of the fewest breaks and sites, and the cell keeps the first of those whose routing takes the fewest Metal2 shapes, stopping at the first that takes none.
+The router's own constants (Metal2 four times the cost of Metal1, a Via1 worth 8 um of Metal1, 1.5 um for each crowding net growing by 40% a pass, 2 um of history a pass, 60 passes) were chosen from four settings of growth, history and passes, each tried on the first placement of every netlist of the placer benchmark, as the only one that routed all nineteen. The placer hands the router up to eight placements of the fewest breaks and sites, and the cell keeps the first of those whose routing takes the fewest Metal2 shapes, stopping at the first that takes none.
 
 ## Layout cases
 
@@ -172,6 +171,7 @@ Apart from the library, `make check` builds and judges a fixed set of layout cas
 | ODN2_X1, ODP2_X1 | open-drain stacks of two 0.64 um NMOS or PMOS in series, written for the pads of the first router, whose output column ended just inside a pad or between two pads |
 | INVL_P0500 | a 0.50 um PMOS gate, longer than the NMOS gate, over a full PMOS row |
 | INVL_ODD | gate lengths of 0.455 and 0.405 um, an odd number of grid steps, over 0.15 and 0.295 um fingers |
+| INV_GATE_ON_VDD, INV_GATE_ON_VSS | ratioed inverters with one gate on a supply, whose gate contact the router joins to the rail |
 | C04_AOI22, C10_MAJ3_AOI22, C12_CARRY2, C14_FA, C16_AOI22_X4, C20_FA_MAJ3 | netlists of the placer benchmark (below): several stages, lone and folded columns, cells that need Metal2, and the largest, 20 columns |
 | TAP | the library's TAP |
 | TAP_STAGGER | TAP and the TAP of the next row, mirrored about the shared VDD rail and one site over, as an array cell |
@@ -184,7 +184,9 @@ Signoff's abutment check lays a sample of the side-by-side and row-to-row pairs,
 
 LVS compares widths within 1%. A finger width rounded down by one 5 nm grid step loses less than 5 nm over a whole 1.56 or 2.54 um row (0.20% to 0.32%), which LVS cannot see. The fold's own tests (`tests/test_fold.py`) catch that case: the drawn total must be at least the netlist width and below it plus one grid step a finger, including a device one grid step past a fold boundary. The other direction is a known miss of the fold: equal fingers snapped up can overshoot by more than 1% on a small device split by `ng`. A 0.305 um NMOS with `ng=2` is drawn as two 0.155 um fingers, 1.6% wide, which LVS would refuse. The case stands in `tests/test_fold.py` as an expected failure until the fold draws fingers that differ by a grid step. No cell of the library is affected, because none of them has a device of more than one finger.
 
-Pins are given port by port, and a port never gives up its pad for a later one. While every contact position was filled, two full-row inverters side by side ((Wn, Wp) = (1.56, 2.54) and (1.56, 2.00) um) left their inputs only the middle tracks, A took the one that B could reach, and the build stopped with "no Metal2 track reaches a pin for B". With one contact a signal node the case passes, and it stays in `tests/test_build.py`. The order of the pins is still a weakness that a more crowded cell could meet.
+Pins were once placed port by port after routing, and a port never gave up its pad for a later one. Two full-row inverters side by side ((Wn, Wp) = (1.56, 2.54) and (1.56, 2.00) um) then left their inputs only the middle tracks, A took the one that B could reach, and the build stopped with "no Metal2 track reaches a pin for B". The router now places the pins together with the nets, the case passes, and it stays in `tests/test_build.py`.
+
+The router does not route every placement that it is given. Of the eight placements of C20_FA_MAJ3 (Layout cases), six stop with a net that cannot be routed after the last pass, and the cell keeps one of the two others. A cell none of whose placements can be routed stops the build, and no library cell or layout case does that today.
 
 ## Placer benchmark
 
@@ -240,6 +242,7 @@ The build has a limit of its own, `LIMIT` in `olhvsynth/layout/place.py`, of 1,0
 | DFFR_X1 | cell | cells/DFFR_X1.cdl | D flip-flop with active-low reset |
 | gate_spacing | fault | tests/faults/gate_spacing.patch | placer spaces two gates one grid step below `Gat_b1`; must fail drc |
 | xor_inner_contact | fault | tests/faults/xor_inner_contact.patch | router drops the one contact on the NMOS side of the XOR2 inner node N1; must fail lvs |
+| gap_fill | fault | tests/faults/gap_fill.patch | router leaves Metal1 of one net that comes within `M1_b` of itself unfilled; must fail drc |
 | domcarry_swap | fault | tests/faults/domcarry_swap.patch | CLK and A exchange places in DOMCARRY_X1; must fail logic |
 | fold_rounding | fault | tests/faults/fold_rounding.patch | folding rounds the finger count down and caps the finger width at the row, on INV_X4's PMOS written with ng=1 (7.2 um in three fingers of 2.40 um becomes two of 2.54 um, 29% short); must fail lvs |
 | track_demand | study | doc/studies/track_demand.md | Metal1 track demand of MAJ3_X1, FA_X1 and DFFR_X1, with fingers that fill their rows |
