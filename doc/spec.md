@@ -176,7 +176,7 @@ Apart from the library, `make check` builds and judges a fixed set of layout cas
 | TAP | the library's TAP |
 | TAP_STAGGER | TAP and the TAP of the next row, mirrored about the shared VDD rail and one site over, as an array cell |
 
-The inverters are written by `tests/cases/layout/generate.py`. In the CI run on commit 8e8ba24 (`bash .ci/run`, which runs `make check`), all 48 cells passed drc, lvs, pex and lef, and abutment laid 500 of 4,465 side-by-side junctions without a violation.
+The inverters are written by `tests/cases/layout/generate.py`. In the CI run on commit 1408ee9 (`bash .ci/run`, which runs `make check`), all 50 cells passed drc, lvs, pex and lef, and abutment laid 500 of 4,851 side-by-side junctions without a violation.
 
 ## Limits of the checks
 
@@ -196,29 +196,29 @@ The placer splits a cell into stages that meet only at the supplies. For each st
 |---|---|---|---|---|---|---|---|---|---|
 | C02_NAND2 | 2 | 4 | 1 | 48 | finished | 0 | 5 | 5 | 0.005 |
 | C03_NAND3 | 3 | 6 | 1 | 208 | finished | 0 | 7 | 7 | 0.011 |
-| C04_AOI22 | 4 | 8 | 1 | 672 | finished | 0 | 8 | 8 | 0.024 |
-| C05_BUF_F4 | 5 | 10 | 2 | 388 | finished | 0 | 10 | 10 | 0.012 |
-| C06_MAJ3 | 6 | 12 | 2 | 5,466 | finished | 0 | 12 | 12 | 0.130 |
-| C07_BUF_F6 | 7 | 14 | 2 | 828 | finished | 0 | 14 | 14 | 0.021 |
-| C08_AOI22_AOI22 | 8 | 16 | 2 | 1,468 | finished | 1 | 16 | 15 | 0.052 |
-| C09_BUF_F8 | 9 | 18 | 2 | 1,460 | finished | 0 | 17 | 17 | 0.032 |
-| C10_MAJ3_AOI22 | 10 | 20 | 3 | 6,538 | finished | 2 | 20 | 19 | 0.164 |
-| C11_BUF_F10 | 11 | 22 | 2 | 1,896 | finished | 0 | 21 | 21 | 0.039 |
-| C12_CARRY2 | 12 | 24 | 4 | 12,332 | finished | 2 | 23 | 23 | 0.280 |
-| C13_MAJ3_AOI22_NAND3 | 13 | 26 | 4 | 8,826 | finished | 3 | 26 | 25 | 0.209 |
-| C14_FA | 14 | 28 | 4 | 56,140 | finished | 2 | 26 | 26 | 0.964 |
-| C15_CARRY2_NAND3 | 15 | 30 | 5 | 15,898 | finished | 4 | 29 | 29 | 0.325 |
-| C16_AOI22_X4 | 16 | 32 | 4 | 4,772 | finished | 3 | 32 | 29 | 0.146 |
-| C17_MAJ3_AOI22_AOI22_NAND3 | 17 | 34 | 5 | 13,404 | finished | 4 | 34 | 32 | 0.264 |
-| C18_CARRY3 | 18 | 36 | 6 | 27,706 | finished | 4 | 34 | 34 | 0.479 |
-| C19_CARRY2_AOI22_NAND3 | 19 | 38 | 6 | 26,261 | finished | 5 | 37 | 36 | 0.421 |
-| C20_FA_MAJ3 | 20 | 40 | 6 | 81,274 | finished | 4 | 37 | 37 | 1.223 |
+| C04_AOI22 | 4 | 8 | 1 | 672 | finished | 0 | 8 | 8 | 0.023 |
+| C05_BUF_F4 | 5 | 10 | 2 | 348 | finished | 0 | 10 | 10 | 0.009 |
+| C06_MAJ3 | 6 | 12 | 2 | 5,462 | finished | 0 | 12 | 12 | 0.119 |
+| C07_BUF_F6 | 7 | 14 | 2 | 764 | finished | 0 | 14 | 14 | 0.015 |
+| C08_AOI22_AOI22 | 8 | 16 | 2 | 1,420 | finished | 1 | 16 | 15 | 0.043 |
+| C09_BUF_F8 | 9 | 18 | 2 | 1,372 | finished | 0 | 17 | 17 | 0.024 |
+| C10_MAJ3_AOI22 | 10 | 20 | 3 | 6,390 | finished | 2 | 20 | 19 | 0.141 |
+| C11_BUF_F10 | 11 | 22 | 2 | 1,796 | finished | 0 | 21 | 21 | 0.031 |
+| C12_CARRY2 | 12 | 24 | 4 | 11,474 | finished | 2 | 23 | 23 | 0.239 |
+| C13_MAJ3_AOI22_NAND3 | 13 | 26 | 4 | 7,814 | finished | 3 | 26 | 25 | 0.158 |
+| C14_FA | 14 | 28 | 4 | 54,128 | finished | 2 | 26 | 26 | 0.833 |
+| C15_CARRY2_NAND3 | 15 | 30 | 5 | 13,294 | finished | 4 | 29 | 29 | 0.255 |
+| C16_AOI22_X4 | 16 | 32 | 4 | 3,380 | finished | 3 | 32 | 29 | 0.089 |
+| C17_MAJ3_AOI22_AOI22_NAND3 | 17 | 34 | 5 | 10,458 | finished | 4 | 34 | 32 | 0.194 |
+| C18_CARRY3 | 18 | 36 | 6 | 18,804 | finished | 4 | 34 | 34 | 0.359 |
+| C19_CARRY2_AOI22_NAND3 | 19 | 38 | 6 | 18,046 | finished | 5 | 37 | 36 | 0.285 |
+| C20_FA_MAJ3 | 20 | 40 | 6 | 63,968 | finished | 4 | 37 | 37 | 0.951 |
 
-The table is the output of `make bench` on a clean clone of commit 8e8ba24, pinned to CPU 7 of an 8-core machine while a CI run used five others. The 20-column netlist places in full in 1.2 s, within the 10 s that the figure `placer_20_columns` asks for. The earlier exhaustive placer stopped at its limit of 1,000,000 orders on every netlist of 6 columns or more, and would have needed 2.68e30 orders for this one.
+The table is the output of the command of `make bench` (`.venv/bin/python -m olhvsynth.studies.placer_benchmark`) on a clean clone of commit 1408ee9, pinned to CPU 7 of an 8-core machine. The 20-column netlist places in full in 1.0 s, within the 10 s that the figure `placer_20_columns` asks for. The earlier exhaustive placer stopped at its limit of 1,000,000 orders on every netlist of 6 columns or more, and would have needed 2.68e30 orders for this one. A run on commit 8e8ba24, before the chain of stages became a dynamic programme, gave the same breaks, sites and bounds with up to 47% more nodes (81,274 for C20_FA_MAJ3).
 
 Six netlists end above their bound (C08, C10, C13, C16, C17 and C19, by 1 to 3 sites). Whether the bound is loose there or the stage method costs width was not worked out. The stage method does cost width in XOR2_X1. Fingers pair into columns only within a stage, and a search over the whole cell that pairs the NOR2's NMOS with the AOI21's PMOS finds 5.04 um against the stage placer's 5.17 um. Both are 11 sites, so the cell is not wider, and the case stands in `tests/test_place.py` as an expected failure.
 
-The build has a limit of its own, `LIMIT` in `olhvsynth/layout/place.py`, of 1,000,000 search nodes, twelve times what C20_FA_MAJ3 needs. A cell that reaches it stops the build with its name and the limit, and the option `--placer-limit N` of `python -m olhvsynth` raises it. The limit is a count, so a stopped build stops at the same place on every machine.
+The build has a limit of its own, `LIMIT` in `olhvsynth/layout/place.py`, of 1,000,000 search nodes, fifteen times what C20_FA_MAJ3 needs. A cell that reaches the limit stops the build with its name and the limit, and the option `--placer-limit N` of `python -m olhvsynth` raises it. The limit is a count, so a stopped build stops at the same place on every machine. Twelve and sixteen inverters in a chain, which are stages of one column each, need 8,844 and 18,148 nodes (`tests/test_place.py` states both counts).
 
 ## Deliverables
 
@@ -270,19 +270,19 @@ The build has a limit of its own, `LIMIT` in `olhvsynth/layout/place.py`, of 1,0
 
 ## CI time
 
-Each step of `make check`, as `bash .ci/run` printed it on a clean clone of commit 8e8ba24 with an empty HOME, on an 8-core machine with the run held to five cores (`taskset -c 1-5`):
+Each step of `make check`, as `bash .ci/run` printed it on a clean clone of commit 1408ee9 with an empty HOME, on an 8-core machine with the run held to five cores (`taskset -c 1-5`):
 
 | Step | Time | Share of the plan's budget on 2 cores |
 |---|---|---|
-| Virtual environments (uv into `.tools`, pinned packages with their bytecode) | 53 s | 2 min |
+| Virtual environments (uv into `.tools`, pinned packages with their bytecode) | 56 s | 2 min |
 | Regenerate all cells (INV_X1, MAJ3_X1, TAP, XOR2_X1) | 10 s | 1 min |
-| `signoff run signoff/olhv.toml`, with the two faults | 59 s | 20 min |
-| Layout cases: build and `signoff run signoff/cases.toml` (48 cells) | 261 s | part of the sign-off's 20 min |
-| Project tests and studies (243 tests, 2 expected failures) | 41 s | 5 min |
+| `signoff run signoff/olhv.toml`, with the three faults | 74 s | 20 min |
+| Layout cases: build and `signoff run signoff/cases.toml` (50 cells) | 242 s | part of the sign-off's 20 min |
+| Project tests and studies (305 tests, 2 expected failures) | 52 s | 5 min |
 | Print `signoff/pending` | 0 s | |
-| Whole `make check` | 424 s | 50 min |
+| Whole `make check` | 434 s | 50 min |
 
-The layout cases grew from 30 s on commit 50759ae (96 s in all then), because they now build six netlists of the placer benchmark. The largest, C20_FA_MAJ3, needs Metal2 in every placement, so its build tries all eight placements that the placer hands on. Built alone on one core of the same machine at the same commit, two of them routed (with 47 and 61 Metal2 shapes) in about 6 s each, and six stopped in the router after 17 to 23 s each with a net that could not be routed. The cell keeps the one with 47. Whether the other six can be routed at all was not worked out.
+The layout cases grew from 30 s on commit 50759ae (96 s in all then), because they now build six netlists of the placer benchmark. The run on commit 8e8ba24, with 48 cells, two faults and 243 tests, took 424 s. The largest, C20_FA_MAJ3, needs Metal2 in every placement, so its build tries all eight placements that the placer hands on. Built alone on one core of the same machine at the same commit, two of them routed (with 47 and 61 Metal2 shapes) in about 6 s each, and six stopped in the router after 17 to 23 s each with a net that could not be routed. The cell keeps the one with 47. Whether the other six can be routed at all was not worked out.
 
 The environment step grew from 4 s on commit 8800280, when uv came from the interpreter and nothing was compiled, because `make` now installs its own uv and compiles every package. The same command on commits 38fdcca, f9b6ca8, 56d588f and 8800280 took 97, 102, 105 and 53 s on this machine, and `make check` on clean clones of c7412cb (through `.ci/run`) and cca45b6 (after `make`, so with the environments already made) took 52 and 80 s, so a run can take twice as long as another.
 
