@@ -94,7 +94,7 @@ class Router:
             uses[node].add("pad")
         for span in tree.pins:
             for node in span:
-                uses[node] = {"via"}
+                uses[node].add("via")
         for path in tree.paths:
             for one, other in zip(path, path[1:]):
                 if one[0] != other[0]:
