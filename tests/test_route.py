@@ -7,6 +7,10 @@ from olhvsynth.layout.grid import METAL1, METAL2, Grid
 from olhvsynth.layout.geometry import Shapes
 from olhvsynth.layout.route import (RouteError, check_areas, contact_rows, gate_rows, grow_small_pieces, growths, meeting,
                                     node_span, pin_spans)
+from olhvsynth import synth
+from olhvsynth.layout import draw
+from olhvsynth.layout.place import Placement
+from olhvsynth.netlist import read
 from olhvsynth.synth import synthesise
 
 from conftest import CASES, ROOT
@@ -256,3 +260,86 @@ def test_a_wider_finger_runs_on_to_the_neighbours_gate(rules):
     # PMOS fingers hang from the VDD side
     assert meeting((4610, 5610), (5010, 5610), 1000, 1300) == 1300
     assert meeting((5010, 5610), (4610, 5610), 1000, 1300) == 1000
+
+
+def tap_routed(template):
+    """TAP routed up to its trees, before any supply contact is added."""
+    cell = read(ROOT / "cells/TAP.cdl", template.rules)
+    width, ties = draw.tap_ties(template)
+    shapes = Shapes()
+    nodes = [(tie.kind, tie, (bottom, top)) for tie, bottom, top in ties]
+    found = router.terminals(cell, Placement([], 0, width, []), template, width, nodes)
+    columns = {x for groups in found.values() for _, group in groups for x, _, _ in group}
+    contacts = {(x, y) for groups in found.values() for _, group in groups for x, y, _ in group}
+    grid = routing.build(template, width, columns, contacts)
+    trees = pathfinder.route(grid, router.nets_to_route(found, grid, cell, template))
+    for name in sorted(trees):
+        router.draw_tree(shapes, trees[name], name, found[name], grid, template)
+    return shapes, trees, found, grid, ties[0][0].x
+
+
+@pytest.mark.parametrize("gap, rows", [(180, [3360, 3780, 4200, 4620, 5040, 5460]), (175, [4620, 5040, 5460])])
+def test_supply_contacts_stop_where_another_net_comes_within_m1_b(template, gap, rows):
+    # another net beside the N+ tie's column, level with the row at 4.20 um
+    shapes, trees, found, grid, x = tap_routed(template)
+    left = x + 80 + gap
+    shapes.add("Metal1", (left, 4100, left + 160, 4300), "X")
+    router.fill_supply_contacts(shapes, trees, found, grid, template)
+    assert sorted(y for _, y in contacts_by_net_of(shapes)["VDD"]) == rows
+
+
+def contacts_by_net_of(shapes):
+    found = {}
+    for box, net in shapes.boxes["Cont"]:
+        found.setdefault(net, []).append((box.center().x, box.center().y))
+    return found
+
+
+# a gap of exactly M1_b is legal and is filled too, which only joins the net
+@pytest.mark.parametrize("gap, filled", [(175, True), (180, True), (185, False)])
+def test_one_net_within_m1_b_of_itself_is_filled(rules, gap, filled):
+    shapes = Shapes()
+    shapes.add("Metal1", (0, 0, 160, 500), "Y")
+    shapes.add("Metal1", (160 + gap, 0, 320 + gap, 500), "Y")
+    router.close_gaps(shapes, rules)
+    assert (shapes.region("Metal1", net="Y").count() == 1) == filled
+
+
+class Routed:
+    """A placement whose routing takes a given number of Metal2 shapes, or cannot be routed."""
+
+    def __init__(self, name, metal2):
+        self.name, self.metal2, self.width, self.columns, self.strips = name, metal2, 960, [], []
+
+
+def routing_by_name(monkeypatch):
+    def route(cell, candidate, template, width):
+        if candidate.metal2 is None:
+            raise RouteError(f"{cell.name}: {candidate.name} cannot be routed")
+        shapes = Shapes()
+        for _ in range(candidate.metal2):
+            shapes.add("Metal2", (0, 0, 200, 800), "A")
+        return shapes
+    monkeypatch.setattr(synth, "route", route)
+    monkeypatch.setattr(synth, "place_shifted", lambda candidate, shift: candidate)
+
+
+@pytest.mark.parametrize("candidates, chosen", [
+    ([("first", 2), ("second", 1)], "second"),
+    ([("first", 1), ("second", 2)], "first"),
+    ([("first", 1), ("second", 1)], "first"),
+    ([("first", None), ("second", 3)], "second"),
+    ([("first", 0), ("second", None)], "first"),
+])
+def test_the_routing_with_fewest_metal2_shapes_wins(template, monkeypatch, candidates, chosen):
+    routing_by_name(monkeypatch)
+    cell = type("Cell", (), {"name": "CELL"})
+    placement, _, width = synth.best_routed(cell, [Routed(*one) for one in candidates], template)
+    assert placement.name == chosen and width == 960
+
+
+def test_no_routable_placement_stops_with_the_first_error(template, monkeypatch):
+    routing_by_name(monkeypatch)
+    cell = type("Cell", (), {"name": "CELL"})
+    with pytest.raises(RouteError, match="^CELL: first cannot be routed$"):
+        synth.best_routed(cell, [Routed("first", None), Routed("second", None)], template)

@@ -308,7 +308,7 @@ def gate(shapes, column, y, template):
 
 
 def close_gaps(shapes, rules):
-    """Metal1 of one net closer than M1_b to itself is filled in, so no notch or gap is left."""
+    """Metal1 of one net up to M1_b from itself is filled in, so no notch or gap below M1_b is left."""
     half = rules.snap_up(rules["M1_b"] // 2)
     for net in shapes.nets("Metal1"):
         own = shapes.region("Metal1", net=net)

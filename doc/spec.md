@@ -156,7 +156,7 @@ Each net has terminal groups, and a group is joined through any one of its nodes
 
 After routing, Metal1 of one net that comes within `M1_b` of itself is filled in and the supply contacts are filled as described above. A Metal1 piece below `M1_d` (a contact joined only to a Via1) grows from its longest edge on one side, up, down, right or left, the first way that keeps `M1_b` from everything else. A piece that still falls short, or Metal2 below `Mn_d`, stops the build. Metal2 inside a cell appears in its LEF as an obstruction.
 
-The router's own constants (Metal2 four times the cost of Metal1, a Via1 worth 8 um of Metal1, 1.5 um for each crowding net growing by 40% a pass, 2 um of history a pass, 60 passes) were chosen from four settings of growth, history and passes, each tried on the first placement of every netlist of the placer benchmark, as the only one that routed all nineteen. The placer hands the router up to eight placements of the fewest breaks and sites, and the cell keeps the first of those whose routing takes the fewest Metal2 shapes, stopping at the first that takes none.
+The router's own constants (Metal2 four times the cost of Metal1, a Via1 worth 8 um of Metal1, 1.5 um for each crowding net growing by 40% a pass, 2 um of history a pass, 60 passes) were chosen from four settings of growth, history and passes, each tried on the first placement of every netlist of the placer benchmark, as the only one that routed all nineteen. That comparison ran on a working tree before commit 8e8ba24, with a scratch script that was not kept. The placer hands the router up to eight placements of the fewest breaks and sites, and the cell keeps the first of those whose routing takes the fewest Metal2 shapes, stopping at the first that takes none.
 
 ## Layout cases
 
@@ -282,7 +282,7 @@ Each step of `make check`, as `bash .ci/run` printed it on a clean clone of comm
 | Print `signoff/pending` | 0 s | |
 | Whole `make check` | 434 s | 50 min |
 
-The layout cases grew from 30 s on commit 50759ae (96 s in all then), because they now build six netlists of the placer benchmark. The run on commit 8e8ba24, with 48 cells, two faults and 243 tests, took 424 s. The largest, C20_FA_MAJ3, needs Metal2 in every placement, so its build tries all eight placements that the placer hands on. Built alone on one core of the same machine at the same commit, two of them routed (with 47 and 61 Metal2 shapes) in about 6 s each, and six stopped in the router after 17 to 23 s each with a net that could not be routed. The cell keeps the one with 47. Whether the other six can be routed at all was not worked out.
+The layout cases grew from 30 s on commit 50759ae (96 s in all then), because they now build six netlists of the placer benchmark. The run on commit 8e8ba24, with 48 cells, two faults and 243 tests, took 424 s. The largest, C20_FA_MAJ3, needs Metal2 in every placement, so its build tries all eight placements that the placer hands on. Built alone on one core of the same machine at commit a651576, with the router's calls counted by a scratch script that was not kept, two of them routed (with 47 and 61 Metal2 shapes) in 4 to 5 s each, and six stopped after 12 to 18 s each with a net that could not be routed. The cell keeps the one with 47. Whether the other six can be routed at all was not worked out.
 
 The environment step grew from 4 s on commit 8800280, when uv came from the interpreter and nothing was compiled, because `make` now installs its own uv and compiles every package. The same command on commits 38fdcca, f9b6ca8, 56d588f and 8800280 took 97, 102, 105 and 53 s on this machine, and `make check` on clean clones of c7412cb (through `.ci/run`) and cca45b6 (after `make`, so with the environments already made) took 52 and 80 s, so a run can take twice as long as another.
 
