@@ -1,4 +1,4 @@
-# olhv library: `make` builds the cells and updates the committed LEF, `make check` runs the tests.
+# olhv library: `make` builds the cells and updates the committed LEF, Liberty and Verilog, `make check` runs the tests.
 
 PYTHON312 ?= /root/.pyenv/versions/3.12.1/bin/python
 UV_VERSION := 0.13.15
@@ -15,15 +15,20 @@ export PDK_ROOT ?= /opt/pdk
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.cdl))))
 SOURCES := $(wildcard olhvsynth/*.py olhvsynth/*/*.py) template/olhv.toml
 BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/olhv_site.lef
+CHARACTERISE := $(wildcard olhvsynth/characterise/*.py) olhvsynth/views/liberty.py template/timing.toml signoff/olhv.limits.toml
+VERILOG := $(wildcard olhvsynth/views/verilog.py olhvsynth/views/liberty_read.py)
+# the Liberty that the Verilog models take their delays from
+TYPICAL_LIB := build/lib/olhv_tt_3p3V_25C.lib
+JOBS ?= $(shell nproc)
 LAYOUT_CASES := $(sort $(wildcard tests/cases/layout/*.cdl))
 # benchmark netlists of the placer that the layout cases also build: several stages, Metal2, the largest
 PLACER_CASES := $(patsubst %,tests/cases/placer/%.cdl,C04_AOI22 C10_MAJ3_AOI22 C12_CARRY2 C14_FA C16_AOI22_X4 C20_FA_MAJ3)
 # signoff/cases.toml has no Verilog, Liberty or routed block, so only the drawn checks are run
 CASE_CHECKS := lock,drc,abutment,lvs,pex,lef
 
-.PHONY: all venv cells cases lef test signoff signoff-cases pending check bench clean distclean requirements
+.PHONY: all venv cells cases lef extract lib views test signoff signoff-cases pending check bench clean distclean requirements
 
-all: lef
+all: lef views
 
 venv: $(VENV_DONE)
 
@@ -67,6 +72,26 @@ build/cells.done: $(VENV_DONE) $(SOURCES) $(wildcard cells/*.cdl cells/*.toml)
 	cat build/width.txt
 	touch $@
 
+# signoff's extraction, then the netlists that timing rests on: the same with the device models'
+# own overlap and fringe capacitance, which Magic does not extract (doc/spec.md)
+extract: build/extract.done
+
+build/extract.done: build/cells.done
+	rm -rf build/extracted build/netlists
+	signoff extract signoff/olhv.toml -D netlist=
+	$(PY) -m olhvsynth.characterise.prelayout $(CELLS:%=build/extracted/%.spice) --out build/netlists
+	touch $@
+
+# Liberty at every corner and the Verilog models into build/
+lib: build/lib.done
+
+build/lib.done: build/extract.done $(CHARACTERISE) $(VERILOG)
+	rm -rf build/lib build/verilog build/characterise
+	$(PY) -m olhvsynth.characterise $(CELLS:%=cells/%.cdl) --extracted build/netlists --lef build/lef \
+	    --runs build/characterise --lib build/lib --jobs $(JOBS)
+	$(PY) -m olhvsynth.views.verilog $(TYPICAL_LIB) --out build/verilog
+	touch $@
+
 # layout cases into build/cases/: every netlist of tests/cases/layout, TAP and the arrays of tests/cases/arrays
 cases: build/cases.done
 
@@ -82,10 +107,15 @@ lef: cells
 	mkdir -p lef
 	cp $(BUILT_LEF) lef/
 
-test: cells
+views: lib
+	mkdir -p lib verilog
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+
+test: lib
 	$(PY) -m pytest -q
 
-signoff: cells
+signoff: lib
 	signoff run signoff/olhv.toml
 
 signoff-cases: cases
@@ -97,7 +127,7 @@ pending:
 
 # each step's time goes to the log, for the budget in doc/spec.md
 check:
-	@for step in venv cells signoff signoff-cases test pending; do \
+	@for step in venv cells extract lib signoff signoff-cases test pending; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$step || exit 1; \
 	    echo "check: $$step took $$(( $$(date +%s) - start )) s"; \

@@ -1,0 +1,1 @@
+"""Timing, power and capacitance of the cells from ngspice runs on their extracted netlists."""

@@ -1,0 +1,4 @@
+/* time_unit has no value. */
+library (small) {
+  time_unit : ;
+}

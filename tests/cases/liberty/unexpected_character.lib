@@ -1,0 +1,4 @@
+/* An attribute set with "=". */
+library (small) {
+  time_unit = "1ns" ;
+}

@@ -260,7 +260,7 @@ The build has a limit of its own, `LIMIT` in `olhvsynth/layout/place.py`, of 1,0
 | domcarry_charge_sharing | bench | benches/domcarry_charge_sharing.sp | C rises during evaluation after a cycle that emptied the node below it |
 | domcarry_leakage | bench | benches/domcarry_leakage.sp | CLK stopped high, at the corners and at ff, 3.6 V, 125 C |
 | domcarry_phases | bench | benches/domcarry_phases.sp | precharge and evaluate times for the datasheet |
-| domcarry_falling_input | timing | lib/olhv_*.lib | Liberty and Verilog flag a falling DOMCARRY_X1 input while CLK is high |
+| domcarry_falling_input | timing | tests/test_domcarry_falling_input.py | Liberty and Verilog flag a falling DOMCARRY_X1 input while CLK is high |
 | side_state_arcs | timing | lib/olhv_*.lib | a `when` arc for every sensitising side state |
 | compressor_4to2 | release | cells/CMP42_X1.cdl | 4:2 compressors |
 | drives_x2_x4 | release | cells/XOR2_X2.cdl | X2 and X4 drives of the logic cells |
