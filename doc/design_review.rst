@@ -53,7 +53,10 @@ whose part is not built yet names the deliverable that will cover it, which stan
      - high
      - 5 by 5 tables, 2 by 2 constraint tables with at most ten bisection steps, a 10 ps largest step, and a
        50 minute total.
-     - not built yet: the deliverable ``liberty``; the measured CI time is recorded in ``doc/spec.md``
+     - The characterisation of INV_X1, XOR2_X1, MAJ3_X1 and TAP on commit da70ec8 (5 by 5 tables, 10 ps
+       largest step): 129 s on 2 cores (``taskset -c 0-1``, ``--jobs 2``), in ``doc/spec.md`` (Timing views,
+       Sign-off and time), with the estimate for the whole cell list; the whole CI time in ``doc/spec.md``
+       (CI time). The constraint tables come with DFFR_X1 and DOMCARRY_X1.
    * - DR5
      - DOMCARRY inputs constrained to the wrong edge
      - With A = B = 1 and C = 0 the node discharges and Y rises; A falling during evaluation leaves Y high while

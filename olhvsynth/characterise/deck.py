@@ -74,8 +74,8 @@ def arc_deck(cell, ports, netlist, corner, settings, arc):
     lines.append(f"Xcell {' '.join(node(port) for port in ports)} {cell}")
     lines.append(f"Cload {node(arc.output)} {node(GROUND)} {{cload}}")
     # The charges that the supply and the input source deliver, integrated by the simulator on
-    # 1 pF (1 V is 1 pC). The same steps and formula integrate the load, so its C V^2 cancels
-    # exactly, where integrating the saved current afresh leaves about 0.5% of it behind.
+    # 1 pF (1 V is 1 pC), with the same steps and formula as the load, so that its C V^2 cancels.
+    # A trapezoidal sum of the saved current differs from it by up to 0.5 fJ at the fastest edges.
     lines += ["Fsupply 0 qsupply Vpower -1", "Csupply qsupply 0 1p", "Rsupply qsupply 0 1e15",
               f"Finput 0 qinput Vin_{pin} -1", "Cinput qinput 0 1p", "Rinput qinput 0 1e15"]
 

@@ -9,14 +9,18 @@ The row template, the cell list and the deliverables are in `doc/spec.md`. The d
 On a fresh machine, from the repository root:
 
 ```
-make          # builds the library: every cell's GDS into build/gds, and the LEF into lef/
-make check    # runs the tests: venv, cells, signoff run, the layout cases, the project's tests, and the open items
+make          # builds the library: every cell's GDS into build/gds, the LEF into lef/, Liberty into lib/ and Verilog into verilog/
+make check    # runs the tests: venv, cells, extraction, characterisation, signoff run, the layout cases, the project's tests, and the open items
 make bench    # times the placer on the netlists of tests/cases/placer, on one core (not part of make check)
 ```
 
 `make` first puts its own uv (0.13.15) into `.tools`, a virtual environment made from the Python 3.12 interpreter (`PYTHON312`, default `/root/.pyenv/versions/3.12.1/bin/python`), so nothing is installed into that interpreter, and it stops if that interpreter is not Python 3.12. uv then creates the virtual environment `.venv` with the versions pinned in `requirements.txt` (compiled from `requirements.in` by `make requirements`) and installs `ihp-gdsfactory==2.0.1` without its dependencies. Packages are installed with their bytecode, because the machines set `PYTHONDONTWRITEBYTECODE`. Each environment's stamp file names its pinned versions, so changing a pin in the Makefile rebuilds it, and an interrupted install starts again. `PDK_ROOT` must point at the folder that holds `ihp-sg13g2` (default `/opt/pdk`). `make distclean` removes both environments.
 
 One cell can be built by hand with `.venv/bin/python -m olhvsynth cells/INV_X1.cdl`. A copy of the rule table can be given with `--rules FILE`. For every cell it builds, olhvsynth prints the width in sites, the lower bound on that width from the cell's netlist (`doc/studies/width_bound.md`) and the difference, and `make` and `make check` show that table.
+
+## Timing views
+
+`make lib` extracts every cell with `signoff extract`, puts the device models' own capacitance back into those netlists (`build/netlists`, see the specification's Timing views for why), characterises them at the three corners with ngspice (`python -m olhvsynth.characterise`, one worker a core; `JOBS=N` sets the count) and writes the Verilog models from the tt Liberty (`python -m olhvsynth.views.verilog`). Everything goes into `build/`, and `make` copies the Liberty and Verilog into `lib/` and `verilog/`, which are committed. The sign-off judges those copies and checks that they equal what was just built. The ngspice runs of each arc stay in `build/characterise/CORNER/CELL/ARC/` with their deck and log.
 
 ## Layer map
 
@@ -37,11 +41,13 @@ The layout cases are judged apart from the library. `make cases` builds every ne
 | `cells/` | netlists and settings, written by hand |
 | `olhvsynth/` | the synthesiser: the kit's facts, rules, row template and netlist reader at the top |
 | `olhvsynth/layout/` | folding, placement, geometry, routing and drawing |
-| `olhvsynth/views/` | view writers (LEF) |
+| `olhvsynth/characterise/` | characterisation: arcs from the cell functions, ngspice decks, runs and measurements, tables |
+| `olhvsynth/views/` | view writers (LEF, Liberty, Verilog) and a Liberty reader |
 | `olhvsynth/studies/` | studies behind the template and the synthesiser's choices |
 | `checks/` | the project's own checks, such as the deliverables against `signoff/pending` |
-| `template/` | the row template's choices |
+| `template/` | the row template's choices and the characterisation settings (`timing.toml`) |
 | `lef/` | generated LEF abstracts, committed |
+| `lib/`, `verilog/` | generated Liberty at tt, ss and ff and Verilog models, committed |
 | `signoff/` | sign-off configuration, locked limits and the open items |
 | `benches/` | ngspice benches |
 | `doc/` | specification, design review and studies |

@@ -92,15 +92,15 @@ Besides the unknown devices, off-grid sizes, short lengths, floating gates, miss
 
 | Cell | Function | Kind | Status |
 |---|---|---|---|
-| INV_X1 | Y = !A | static | drawn, 3 sites |
+| INV_X1 | Y = !A | static | drawn and characterised, 3 sites |
 | INV_X4 | Y = !A | static | not built |
 | BUF_X2 | Y = A | static, two stages | not built |
 | TIEHI, TIELO | Y = 1, Y = 0 | static | not built |
-| TAP | well and substrate ties | no logic | drawn, 4 sites |
+| TAP | well and substrate ties | no logic | drawn, in Liberty without arcs, 4 sites |
 | FILL1, FILL4 | none | no logic | not built |
-| XOR2_X1 | Y = A ^ B | static, two stages | drawn, 11 sites |
+| XOR2_X1 | Y = A ^ B | static, two stages | drawn and characterised, 11 sites |
 | XNOR2_X1 | Y = !(A ^ B) | static, two stages | not built |
-| MAJ3_X1 | Y = AB + AC + BC | mirror carry | drawn, 12 sites |
+| MAJ3_X1 | Y = AB + AC + BC | mirror carry | drawn and characterised, 12 sites |
 | FA_X1 | S = A ^ B ^ CI, CO = MAJ(A, B, CI) | mirror adder | not built |
 | DOMCARRY_X1 | Y = MAJ(A, B, C) while CLK is high, 0 in precharge | domino | not built |
 | DFFR_X1 | Q = D on the rising CLK, Q = 0 while RN is low | static register | not built |
@@ -133,7 +133,7 @@ MAJ3_X1 is a mirror carry, CN = !(A B + C (A + B)), followed by an inverter. The
 
 ### INV_X1 sizing
 
-INV_X1 uses Wn = 0.60 um and Wp = 1.80 um, one finger each. In the fanout-of-4 testbench `benches/inv_sizing.sp` at tt (schematic, no extraction), that point gives tplh = 163.8 ps and tphl = 161.7 ps, so rise and fall agree within 1.3%. The FO4 delay moves only from 151 to 166 ps over the whole sweep (Wn 0.60 to 0.90 um, Wp 1.20 to 1.96 um), so a larger X1 would mostly add input capacitance, and the smallest balanced point is X1. The sweep was run when the PMOS row was 1.96 um, which is why it stops there. The PMOS row is now 2.54 um, and both widths still fit in one finger. The figures come from `ngspice -b inv_sizing.sp` run as `benches/README.md` describes, on the deck as committed in 97236eb. As a second simulation of the same figure, `benches/inv_fo4_extracted.sp` runs the same bench with every inverter replaced by the netlist that `signoff extract` writes for the drawn INV_X1 (5.88 um row). Run on commit 2d9aaa3 as `benches/README.md` describes, it gives tplh = 145.2 ps and tphl = 150.6 ps, 11% and 7% below the schematic figures, and in both runs the two edges lie within 4% of each other. The cause of the difference was not looked into.
+INV_X1 uses Wn = 0.60 um and Wp = 1.80 um, one finger each. In the fanout-of-4 testbench `benches/inv_sizing.sp` at tt (schematic, no extraction), that point gives tplh = 163.8 ps and tphl = 161.7 ps, so rise and fall agree within 1.3%. The FO4 delay moves only from 151 to 166 ps over the whole sweep (Wn 0.60 to 0.90 um, Wp 1.20 to 1.96 um), so a larger X1 would mostly add input capacitance, and the smallest balanced point is X1. The sweep was run when the PMOS row was 1.96 um, which is why it stops there. The PMOS row is now 2.54 um, and both widths still fit in one finger. The figures come from `ngspice -b inv_sizing.sp` run as `benches/README.md` describes, on the deck as committed in 97236eb. As a second simulation of the same figure, `benches/inv_fo4_extracted.sp` runs the same bench with every inverter replaced by the netlist that `signoff extract` writes for the drawn INV_X1 (5.88 um row). Run on commit 2d9aaa3 as `benches/README.md` describes, it gave tplh = 145.2 ps and tphl = 150.6 ps, 11% and 7% below the schematic figures, and in both runs the two edges lie within 4% of each other. The extracted cell is faster because that netlist sets `pre_layout=0`, which takes a third of the gate capacitance out of the device model, while the extraction puts back only wiring (Timing views, Netlist). The timing views therefore rest on a netlist with the model's own capacitance back, in which the same bench gives 197.0 and 197.7 ps.
 
 ## Dynamic cells
 
@@ -146,7 +146,75 @@ DOMCARRY_X1 precharges while CLK is low (`precharge = "!CLK"`) and evaluates whi
 
 ## Timing views
 
-For every arc, the characteriser writes a `when` arc for each sensitising side state, for unate cells too, and a default arc with the slowest of them. Minimum-delay analysis then sees the fastest state and maximum-delay analysis the slowest. In MAJ3_X1, A to Y is sensitised by B = 1, C = 0 and by B = 0, C = 1, which use different stacks. FA_X1's carry and sum are the same.
+The Liberty files `lib/olhv_tt_3p3V_25C.lib`, `lib/olhv_ss_3p0V_125C.lib` and `lib/olhv_ff_3p6V_m40C.lib` come from ngspice runs of each cell's extracted netlist at the three corners, with the kit's `cornerMOShv` models. `make lib` extracts the cells, runs `python -m olhvsynth.characterise` and writes the Verilog models from the tt Liberty, and `make` copies both views into `lib/` and `verilog/`. The sign-off judges the committed copies and compares them with the ones just built.
+
+For every arc, the characteriser writes a `when` arc for each sensitising side state, for unate cells too, and a default arc with the slowest of them. Minimum-delay analysis then sees the fastest state and maximum-delay analysis the slowest. In MAJ3_X1, A to Y is sensitised by B = 1, C = 0 and by B = 0, C = 1, which use different stacks. FA_X1's carry and sum are the same. A side state sensitises an arc when the output differs for the two levels of the switching input, and the arc is positive or negative unate under that state. The default arc takes, entry by entry, the largest delay and the largest transition over the states, and it is non-unate where the states disagree (XOR2_X1). Internal power is written for each side state, with no default group.
+
+### Tables and measurements
+
+| Item | Value |
+|---|---|
+| Table axes | input transition 0.025, 0.1, 0.3, 0.9 and 2.5 ns by output load 0.002, 0.007, 0.02, 0.055 and 0.15 pF |
+| Delay | from 50% of the input swing to 50% of the output swing |
+| Transition | 20% to 80% of the swing, `slew_derate_from_library` 1 |
+| Input waveform | a straight ramp whose full swing takes the transition over 0.6 |
+| Largest time step | 10 ps in every deck |
+| Load | an ideal capacitor from the output to VSS |
+| Side inputs | held at VDD or VSS by ideal sources |
+| Internal energy | charge from VDD over the edge's window times VDD, less the leakage of the state after the edge over the window, less C V^2 of the load where the output rises |
+| Pin capacitance | charge that the input source delivers over the edge's window over VDD, at 0.3 ns and 0.02 pF, the largest over the side states; `capacitance` is the larger of rise and fall |
+| Leakage | VDD times the supply current at the operating point of each input state; `cell_leakage_power` is the mean of the states |
+| `max_transition` | on every input, the largest transition of the tables (2.5 ns) |
+| `max_capacitance` | on every output, the largest load of the tables (0.15 pF) |
+
+Each run of a deck drives both edges of the switching input: it rises at 0.1 ns and falls one window later. A window lasts the ramp plus 3 ns plus 50 ns for each pF of load, and the output must lie within 1% of the swing from its rail at the end of it, or the run stops. The charges are integrated by the simulator itself on 1 pF capacitors fed by current-controlled sources, with the same steps and formula as the load, so the load's C V^2 cancels. Integrating the saved supply current afterwards differs from it by up to 0.5 fJ at the fastest edges of INV_X1 (3% of its internal energy there). Where that difference comes from was not worked out. The supply current at the last sample of a run rings after the simulator's short final step, so the leakage that comes off the energy is taken from the operating points and not from the end of the window.
+
+One deck holds one arc under one side state, and runs its 25 table points one after the other with `alterparam`. Every deck has one thread and the fixed seed of `template/timing.toml`, runs in a folder of its own under `build/characterise/CORNER/CELL/`, and is one job of a pool that has as many workers as the machine has cores. A run whose output holds an error, a warning or a failure, which does not finish, or whose waveform or leakage line cannot be read stops the characterisation with the deck named.
+
+The limits `max_transition` and `max_capacitance` state the range that the tables cover. A net outside them is a violation in static timing rather than an extrapolation.
+
+### Verilog models
+
+`verilog/NAME.v` holds a continuous assignment of the Liberty function and a specify block. Each path delay is the `cell_rise` and `cell_fall` entry at 0.3 ns and 0.02 pF of the tt Liberty (the middle of both axes), in ns to 1 ps. A side state becomes a conditional path with its `sdf_cond`, and the default arc becomes the `ifnone` path. Icarus Verilog and Yosys's `read_verilog` read the models. Yosys's `read_verilog -specify` refuses `ifnone`, so a flow that reads specify blocks into Yosys needs the conditional paths alone.
+
+### Netlist
+
+The sign-off simulates the netlist given by `extracted` in `signoff/olhv.toml`, and the Liberty must agree with it within 5%. That netlist is `build/netlists/NAME.spice`, which is the netlist of `signoff extract` with `pre_layout=1` on every device (`olhvsynth/characterise/prelayout.py`). `signoff extract` writes `pre_layout=0`, which takes the device model's own estimate of gate overlap, fringe and charge length out, on the assumption that the extraction supplies it. Magic's extraction for the kit extracts wiring only and leaves device capacitance to the models, so with `pre_layout=0` that part is missing.
+
+The fanout-of-4 bench `benches/fo4_prelayout_split.sp` splits the difference at tt. The figures come from `ngspice -b fo4_prelayout_split.sp` run as `benches/README.md` describes, on commit da70ec8.
+
+| Variant | `pre_layout` | Wiring capacitors | tplh (ps) | tphl (ps) | Input capacitance (fF) |
+|---|---|---|---|---|---|
+| schematic | 1 | no | 163.8 | 161.7 | 5.11 |
+| schematic | 0 | no | 110.2 | 112.7 | 3.46 |
+| schematic with the extracted junction areas | 1 | no | 164.0 | 161.9 | 5.11 |
+| extracted, as `signoff extract` writes it | 0 | yes | 143.4 | 148.7 | 4.53 |
+| extracted without the wiring capacitors | 0 | no | 110.3 | 112.9 | 3.46 |
+| extracted, as the timing views use it | 1 | yes | 197.0 | 197.7 | 6.18 |
+
+`pre_layout=0` takes 1.65 fF (32%) from the input and 54 ps from the rising delay, most of it in the PMOS, whose charge length shrinks by 0.1 um. The wiring capacitors add back 1.06 fF and 33 ps, and the junction areas change nothing. The extracted wiring capacitors on A run from the gate poly over field to the wells and from Y's Metal1 over the poly, so none of them is the overlap or fringe that `pre_layout=0` removes, and the netlist of the timing views counts nothing twice. The extracted INV_X1 is 20% slower than its schematic in this bench, which is the sense that added wiring should give.
+
+### Second opinion
+
+`benches/inv_x1_second_opinion.sp` measures INV_X1 at tt with ngspice's own `meas` and `op`, at slew 0.3 ns and load 0.02 pF, and `tests/test_second_opinion.py` runs it on every `make check`. It shares the models and netlist with the characteriser but none of its measurement code. The hand figures take the gate capacitance from Cox (oxide thickness 7.43 nm NMOS and 6.95 nm PMOS in `sg13g2_moshv_parm.lib`) over W L, three overlap widths and the extracted wiring on A, and the delay from VDD / (2 Idsat) over the load plus the cell's own output capacitance, with the input ramp added in quadrature. The figures come from commit da70ec8.
+
+| Figure | Liberty | `meas` | Hand |
+|---|---|---|---|
+| `cell_fall` | 215.2 ps | 215.2 ps | 232 ps |
+| `cell_rise` | 188.6 ps | 188.6 ps | 217 ps |
+| `fall_transition` | 184.4 ps | 184.4 ps | |
+| `rise_transition` | 164.0 ps | 164.0 ps | |
+| `rise_capacitance` of A | 6.190 fF | 6.189 fF | 7.37 fF |
+| `leakage_power` when `!A` | 0.2401 pW | 0.2402 pW | |
+| `leakage_power` when `A` | 1.489 pW | 1.489 pW | |
+
+The `meas` figures agree within 0.1%, and the hand figures within 8% (fall delay), 15% (rise delay) and 19% (capacitance, which counts the whole channel as if it were always inverted). The test also checks that the other edge and the neighbouring table points lie outside its 3% and 5% bounds, so a swapped edge or index would fail. Leakage has no hand figure.
+
+### Sign-off and time
+
+In the sign-off run of `make check` on commit da70ec8, logic, liberty, arcs and rebuilt passed for INV_X1, XOR2_X1 and MAJ3_X1 at every corner (256 arc items), and TAP is in Liberty with its area and supply pins.
+
+Characterising INV_X1, XOR2_X1, MAJ3_X1 and TAP at the three corners takes 825 transient runs of two edges each and 42 operating points. On commit da70ec8 it took 129 s with two workers held to two cores (`taskset -c 0-1`, `--jobs 2`) of an 8-core machine, and 40 s with eight workers, and both runs wrote the same Liberty. The 14 cells of the cell list have about 35 combinational arc decks against these 11, and FA_X1 has more devices, so the combinational cells need about 7 to 9 minutes on 2 cores. DOMCARRY_X1's clock arcs and DFFR_X1's constraints come on top, and the plan gives the register 5 minutes of its own.
 
 ## Routing
 
@@ -187,6 +255,8 @@ LVS compares widths within 1%. A finger width rounded down by one 5 nm grid step
 Pins were once placed port by port after routing, and a port never gave up its pad for a later one. Two full-row inverters side by side ((Wn, Wp) = (1.56, 2.54) and (1.56, 2.00) um) then left their inputs only the middle tracks, A took the one that B could reach, and the build stopped with "no Metal2 track reaches a pin for B". The router now places the pins together with the nets, the case passes, and it stays in `tests/test_build.py`.
 
 The router does not route every placement that it is given. Of the eight placements of C20_FA_MAJ3 (Layout cases), six stop with a net that cannot be routed after the last pass, and the cell keeps one of the two others. A cell none of whose placements can be routed stops the build, and no library cell or layout case does that today.
+
+Signoff's arcs check passes a default arc that holds the fastest of its side states, although `signoff help models` says that a delay must be that of the slowest state the arc allows. With the planted fault `side_state_fastest`, the table of XOR2_X1's A to Y fall at tt gave 695.2 ps where ngspice gave 695.5 to 987.1 ps over the states, and the item passed. The fault therefore stands open in `signoff/pending` with a reason that starts with 'tool:'. Two checks of our own stand in. The fault `side_state_fastest_picker` plants the same patch and must fail the picker's test, and `tests/test_lib_views.py` checks in every committed Liberty that each default arc is, entry by entry, the largest of its side states, and that the side states are exactly those that the cell's function sensitises.
 
 ## Placer benchmark
 
@@ -243,6 +313,8 @@ The build has a limit of its own, `LIMIT` in `olhvsynth/layout/place.py`, of 1,0
 | gate_spacing | fault | tests/faults/gate_spacing.patch | placer spaces two gates one grid step below `Gat_b1`; must fail drc |
 | xor_inner_contact | fault | tests/faults/xor_inner_contact.patch | router drops the one contact on the NMOS side of the XOR2 inner node N1; must fail lvs |
 | gap_fill | fault | tests/faults/gap_fill.patch | router leaves Metal1 of one net that comes within `M1_b` of itself unfilled; must fail drc |
+| side_state_fastest | fault | tests/faults/side_state_fastest.patch | the default arc of each pin takes the fastest of its side states; must fail arcs |
+| side_state_fastest_picker | fault | tests/faults/side_state_fastest.patch | the same patch; must fail the picker's test in `tests/test_tables.py` |
 | domcarry_swap | fault | tests/faults/domcarry_swap.patch | CLK and A exchange places in DOMCARRY_X1; must fail logic |
 | fold_rounding | fault | tests/faults/fold_rounding.patch | folding rounds the finger count down and caps the finger width at the row, on INV_X4's PMOS written with ng=1 (7.2 um in three fingers of 2.40 um becomes two of 2.54 um, 29% short); must fail lvs |
 | track_demand | study | doc/studies/track_demand.md | Metal1 track demand of MAJ3_X1, FA_X1 and DFFR_X1, with fingers that fill their rows |
