@@ -13,7 +13,8 @@ VENV_DONE := $(VENV)/uv-$(UV_VERSION)-$(IHP_GDSFACTORY).done
 export PDK_ROOT ?= /opt/pdk
 
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.cdl))))
-SOURCES := $(wildcard olhvsynth/*.py olhvsynth/*/*.py) template/olhv.toml
+# what the layout depends on; the characteriser and the timing views have their own lists below
+SOURCES := $(wildcard olhvsynth/*.py olhvsynth/layout/*.py) olhvsynth/views/lef.py template/olhv.toml
 BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/olhv_site.lef
 CHARACTERISE := $(wildcard olhvsynth/characterise/*.py) olhvsynth/views/liberty.py template/timing.toml signoff/olhv.limits.toml
 VERILOG := $(wildcard olhvsynth/views/verilog.py olhvsynth/views/liberty_read.py)
@@ -76,19 +77,23 @@ build/cells.done: $(VENV_DONE) $(SOURCES) $(wildcard cells/*.cdl cells/*.toml)
 # own overlap and fringe capacitance, which Magic does not extract (doc/spec.md)
 extract: build/extract.done
 
-build/extract.done: build/cells.done
+build/extract.done: build/cells.done olhvsynth/characterise/prelayout.py
 	rm -rf build/extracted build/netlists
 	signoff extract signoff/olhv.toml -D netlist=
 	$(PY) -m olhvsynth.characterise.prelayout $(CELLS:%=build/extracted/%.spice) --out build/netlists
 	touch $@
 
 # Liberty at every corner and the Verilog models into build/
-lib: build/lib.done
+lib: build/verilog.done
 
-build/lib.done: build/extract.done $(CHARACTERISE) $(VERILOG)
-	rm -rf build/lib build/verilog build/characterise
+build/lib.done: build/extract.done $(CHARACTERISE)
+	rm -rf build/lib build/characterise
 	$(PY) -m olhvsynth.characterise $(CELLS:%=cells/%.cdl) --extracted build/netlists --lef build/lef \
 	    --runs build/characterise --lib build/lib --jobs $(JOBS)
+	touch $@
+
+build/verilog.done: build/lib.done $(VERILOG)
+	rm -rf build/verilog
 	$(PY) -m olhvsynth.views.verilog $(TYPICAL_LIB) --out build/verilog
 	touch $@
 

@@ -619,3 +619,140 @@ copies. The findings are below.
        supply fill and the growth of small pieces remain without a fault. No library cell needs the growth,
        and a cell without the supply fill only has fewer contacts, which no check of the drawn layout fails.
      - ``gap_fill`` in ``signoff/olhv.toml``
+
+Review of the characteriser
+---------------------------
+
+The characteriser and the timing views (commit da70ec8) add a step that the plan had and one change
+against it: the cells are signed off on the netlist of ``signoff extract`` with ``pre_layout=1``, not on
+that netlist as written. One fresh reviewer, who had the plan, the issue, the specification and the
+change, ran the characteriser on probes of shapes that the library does not have yet (a 28-transistor
+mirror full adder, a bidirectional pin, an input that switches nothing, a tie cell, a slow cell), read
+the committed Liberty into OpenSTA and the Verilog into Yosys and Icarus, and extracted INV_X1 again in
+Magic with the Metal1 over its devices removed. The reviewer found the ``pre_layout=1`` netlist sound:
+Magic's capacitance from Metal1 to gate over the channel is 45 aF on INV_X1 (0.7% of its input
+capacitance), which is all that the two count twice, and nothing in Magic's netlist stands in for the
+0.1 um shorter charge length of the PMOS under ``pre_layout=0``. The findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 30 7 30 27
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR47
+     - OpenSTA could not compute power from the Liberty
+     - ``report_power`` on one INV_X1 with the committed tt Liberty stopped with "Critical 226 ...
+       unsupported table axes", because the energy template named ``input_net_transition``. Signoff's
+       liberty check only reads the file.
+     - high
+     - The power template names ``input_transition_time``.
+     - ``tests/test_sta_views.py`` (timing and power of three cells on every committed Liberty, no warning);
+       ``tests/test_liberty.py::test_templates_name_the_variables_each_table_kind_takes``
+   * - DR48
+     - Yosys's ``read_verilog -specify`` refused the models
+     - MAJ3_X1.v and XOR2_X1.v failed on ``ifnone``, and INV_X1.v warned that its fractional ns delays
+       became strings. The test read the models without ``-specify``.
+     - medium
+     - The default arc of an input with conditional paths gets no path (the conditional paths cover every
+       state that switches the output), and delays are whole ps under a 1 ps timescale.
+     - ``tests/test_verilog.py::test_yosys_reads_the_models`` with and without ``-specify``, no warning
+   * - DR49
+     - A cell with two outputs counted each event's energy twice
+     - In a mirror full adder probe, rising A under ``B & !CI`` wrote 0.093 pJ under S and 0.089 pJ under CO,
+       each the whole cell's energy, and OpenSTA's internal power fell from 35.5 to 21.6 uW with CO's groups
+       removed.
+     - medium
+     - One deck for each event (an input switching under one state of the others), which loads every
+       output and times every output that it switches. Its energy is written under the first of them only.
+     - ``tests/test_characterise.py`` on INVBUF_X1 (Y = !A, Z = A) through ngspice;
+       ``tests/test_arcs.py::test_an_event_that_switches_two_outputs_is_one_event``;
+       ``tests/test_measure.py::test_two_outputs_of_one_event``
+   * - DR50
+     - Two cell shapes ended in a Python traceback after all their runs
+     - An inverter with its output marked B ended in ``KeyError: 'Z'`` in the Liberty writer, and a cell
+       whose function never depends on input B in ``KeyError: 'B'``.
+     - medium
+     - Both are refused before any run, with the cell, the pin and the reason.
+     - ``tests/test_characterise.py`` on INVIO_X1 and UNSENS_X1
+   * - DR51
+     - A failed deck did not stop the pool, and its message did not name the deck
+     - A simulator that failed at once on the first of six 3 s jobs on two workers raised after 9 s; a cell
+       that did not settle was reported as ``point_0_4.txt, falling input``. The worker count came from
+       ``os.cpu_count()``, which gave 8 under ``taskset -c 0-1``.
+     - medium
+     - The pool takes results as they finish and is stopped at the first failure; a measurement names the
+       waveform's whole path (corner, cell and event); the default worker count is the process's cores.
+     - ``tests/test_simulate.py::test_the_first_failure_stops_the_jobs_still_waiting``
+   * - DR52
+     - The whole cell list takes about the whole characterisation budget
+     - On 2 cores the four cells took 107 s and the full adder probe 440 s in 54 decks, so the
+       combinational cells of the list need about 610 s against the plan's 10 minutes, before DOMCARRY_X1
+       and DFFR_X1.
+     - medium
+     - Events cut the full adder's decks from 18 to 12 for each corner. The estimate stands in the
+       specification (Timing views, Sign-off and time), and a step that outgrows its share is made cheaper
+       when FA_X1 lands.
+     - The characterisation time in the specification; not yet met for the whole list
+   * - DR53
+     - Energies were rounded to 0.3 fJ at ss
+     - The operating point charged the 1 pF integrators to the leakage times 1e15 ohm (65,081 V in XOR2_X1
+       at ss), where the nine printed digits resolve 0.1 fC.
+     - low
+     - The integrators start from 0 V (``.ic``).
+     - ``tests/test_characterise_setup.py::test_deck_fixes_the_step_threads_and_seed``
+   * - DR54
+     - A cell without inputs got no leakage
+     - A TIEHI probe had no ``cell_leakage_power``, so the library default of 0 applied.
+     - low
+     - One operating point, written as ``cell_leakage_power`` without states.
+     - ``tests/test_characterise_setup.py::test_a_cell_without_inputs_has_one_leakage_state``;
+       ``tests/test_liberty.py::test_a_cell_without_inputs_has_no_leakage_state_groups``
+   * - DR55
+     - The netlists could be mixed up without a message
+     - ``signoff extract signoff/olhv.toml INV_X1``, as the benches' README said, copied the project's
+       ``pre_layout=1`` netlist into ``build/extracted``, so the FO4 split measured the wrong variant; the
+       characteriser read ``build/extracted`` by default and never checked ``pre_layout``.
+     - medium
+     - The README runs ``signoff extract`` with ``-D netlist=``, the characteriser reads ``build/netlists``
+       by default and refuses a device that does not say ``pre_layout=1``.
+     - ``tests/test_prelayout.py::test_the_characteriser_refuses_a_netlist_without_the_models_capacitance``;
+       ``tests/test_characterise.py::test_a_missing_netlist_is_refused``
+   * - DR56
+     - ``make lib`` rebuilt far more than it needed
+     - After ``touch olhvsynth/views/verilog.py``, ``make -n lib`` listed the cells, the extraction and the
+       whole characterisation, because the layout's sources took in every module.
+     - low
+     - The layout's sources leave the characteriser and the timing views out, the Verilog has a target of its
+       own, and the extraction depends on the ``pre_layout`` step.
+     - ``make -n lib`` after touching ``olhvsynth/views/verilog.py`` lists only the Verilog writer
+   * - DR57
+     - The Liberty did not state its input waveform
+     - The header gave thresholds only.
+     - low
+     - A comment in the header states the straight ramp and how its length follows from the transition.
+     - ``tests/test_liberty.py::test_header_states_the_input_waveform``
+   * - DR58
+     - The documents were out of step with the change
+     - Three files cited a specification section that did not exist, CI time still said that nothing was
+       characterised, and the rule for ``max_transition`` and ``max_capacitance`` stood only in a test.
+       Nothing checked that an output at the largest load stays within ``max_transition`` (2.02 ns for
+       XOR2_X1 at ss against 2.5 ns).
+     - low
+     - The citations name Timing views, the rule is in the specification, and the CI time comes from this
+       change's run. The plan still says that the characteriser simulates the netlist of ``signoff
+       extract``; the specification gives the change and its reason.
+     - ``tests/test_lib_views.py::test_no_output_transition_leaves_the_input_range``
+   * - DR59
+     - The check of ngspice's output was broad, and a run has no limit
+     - The words it looks for also matched the echoed title, which holds cell and pin names. A leakage deck
+       with ``itl2=2`` did not finish.
+     - low
+     - The lines that echo the title are left out of the check. No limit was added: the project limits
+       work by count, not by seconds, and ngspice stops a transient whose step becomes too small by itself.
+     - ``tests/test_simulate.py::test_a_title_that_names_error_is_no_trouble``; a run that never ends
+       remains possible

@@ -1,6 +1,6 @@
 import pytest
 
-from olhvsynth.characterise.arcs import NEGATIVE, NON_UNATE, POSITIVE, arcs, combined_sense, states
+from olhvsynth.characterise.arcs import NEGATIVE, NON_UNATE, POSITIVE, arcs, combined_sense, events, states
 from olhvsynth.characterise.logic import LogicError
 
 
@@ -23,9 +23,27 @@ def test_xor_senses_follow_the_side_input():
     assert senses == {("A", "!B"): POSITIVE, ("A", "B"): NEGATIVE, ("B", "!A"): POSITIVE, ("B", "A"): NEGATIVE}
 
 
-def test_arc_names_are_unique():
-    found = arcs(["A", "B", "C"], {"Y": "A & B | A & C | B & C"})
-    assert len({arc.name for arc in found}) == len(found) == 6
+def test_event_names_are_unique():
+    found = events(["A", "B", "C"], {"Y": "A & B | A & C | B & C"})
+    assert len({event.name for event in found}) == len(found) == 6
+    assert [event.name for event in found][:2] == ["A_B0_C1", "A_B1_C0"]
+
+
+def test_an_event_that_switches_two_outputs_is_one_event():
+    adder = {"S": "A ^ B ^ CI", "CO": "A & B | A & CI | B & CI"}
+    found = [event for event in events(["A", "B", "CI"], adder) if event.pin == "A"]
+    # every state switches the sum, and the two with B != CI switch the carry as well
+    assert [(event.when(), event.outputs) for event in found] == [
+        ("!B & !CI", (("S", POSITIVE),)),
+        ("!B & CI", (("S", NEGATIVE), ("CO", POSITIVE))),
+        ("B & !CI", (("S", NEGATIVE), ("CO", POSITIVE))),
+        ("B & CI", (("S", POSITIVE),))]
+    assert len(arcs(["A", "B", "CI"], adder)) == 3 * 6
+
+
+def test_a_state_that_switches_nothing_is_no_event():
+    found = events(["A", "B"], {"Y": "A & B"})
+    assert [(event.pin, event.when()) for event in found] == [("A", "B"), ("B", "A")]
 
 
 def test_states_count_up_from_the_first_input():

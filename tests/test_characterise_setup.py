@@ -1,7 +1,7 @@
 import pytest
 
 from olhvsynth.characterise import deck, setup
-from olhvsynth.characterise.arcs import arcs
+from olhvsynth.characterise.arcs import events
 from olhvsynth.characterise.setup import SetupError
 
 LIMITS = """kind = "cells"
@@ -95,14 +95,34 @@ def test_garbled_corners_fail(tmp_path, limits, message):
 def test_deck_fixes_the_step_threads_and_seed():
     settings = setup.load()
     corner = settings.corner("ss")
-    arc = [arc for arc in arcs(["A", "B"], {"Y": "A ^ B"}) if arc.when() == "B"][0]
-    text = deck.arc_deck("XOR2_X1", ["A", "B", "Y", "VDD", "VSS"], "/x/XOR2_X1.spice", corner, settings, arc)
+    event = [event for event in events(["A", "B"], {"Y": "A ^ B"}) if event.when() == "B"][0]
+    text = deck.event_deck("XOR2_X1", ["A", "B", "Y", "VDD", "VSS"], "/x/XOR2_X1.spice", corner, settings, event,
+                           ["Y"])
     runs = [line for line in text.splitlines() if line.startswith("tran ")]
     assert len(runs) == 25 and all(line.endswith(" 0 10p") for line in runs)
     assert "set num_threads = 1" in text and "set rndseed = 1" in text
     assert ".lib cornerMOShv.lib mos_ss" in text and ".option temp=125" in text
     assert "Vside_b b 0 {vdd}" in text and "Xcell a b y vdd vss XOR2_X1" in text
     assert text.count("alterparam cload=") == 24
+    assert ".ic v(qsupply)=0 v(qinput)=0" in text
+
+
+def test_every_output_carries_the_load():
+    settings = setup.load()
+    adder = {"S": "A ^ B ^ CI", "CO": "A & B | A & CI | B & CI"}
+    event = events(["A", "B", "CI"], adder)[0]
+    text = deck.event_deck("FA_X1", ["A", "B", "CI", "CO", "S", "VDD", "VSS"], "/x/FA_X1.spice",
+                           settings.corner("tt"), settings, event, ["CO", "S"])
+    assert "Cload_co co vss {cload}" in text and "Cload_s s vss {cload}" in text
+    assert "wrdata point_0_0.txt v(a) v(co) v(s) v(qsupply) v(qinput)" in text
+
+
+def test_a_cell_without_inputs_has_one_leakage_state():
+    settings = setup.load()
+    text = deck.leakage_deck("TIEHI", ["Y", "VDD", "VSS"], "/x/TIEHI.spice", settings.corner("tt"), settings,
+                             [], [{}])
+    assert ".param level" not in text and "alterparam" not in text and "reset" not in text
+    assert text.count("\nop\n") == 1 and "print leak_0" in text
 
 
 def test_points_leave_time_to_settle():

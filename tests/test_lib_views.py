@@ -83,3 +83,15 @@ def test_limits_are_the_table_edges(library):
                 assert float(pin.value("max_transition")) == settings.slews[-1]
             else:
                 assert float(pin.value("max_capacitance")) == settings.loads[-1]
+
+
+def test_no_output_transition_leaves_the_input_range(library):
+    """A cell at its max_capacitance drives a transition that the next cell's tables still cover."""
+    _, found = library
+    largest = float(found.value("default_max_transition"))
+    for group in found.children("cell"):
+        for pin in group.children("pin"):
+            for timing in pin.children("timing"):
+                for table in ("rise_transition", "fall_transition"):
+                    worst = max(max(row) for row in numbers(timing.children(table)[0]))
+                    assert worst <= largest, f"{group.name} {pin.name} {table} reaches {worst} ns"

@@ -2,10 +2,12 @@ import numpy
 import pytest
 
 from olhvsynth.characterise import deck, measure, setup
+from olhvsynth.characterise.arcs import NEGATIVE, POSITIVE, Event
 from olhvsynth.characterise.measure import MeasureError
 
 VDD = 3.3
 HEADER = " time v(a) v(y) v(qsupply) v(qinput)\n"
+RISING, FALLING = Event("A", (), (("Y", POSITIVE),)), Event("A", (), (("Y", NEGATIVE),))
 
 
 @pytest.fixture(scope="module")
@@ -40,7 +42,8 @@ def waveform(point, delay=0.1, transition=0.1, supply_charge=0.02, input_charge=
 def write(path, columns):
     rows = numpy.column_stack(columns)
     rows[:, 0] *= 1e-9
-    path.write_text(HEADER + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+    header = HEADER if len(columns) == 5 else " time " + " ".join(f"v({index})" for index in range(len(columns) - 1)) + "\n"
+    path.write_text(header + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
     return path
 
 
@@ -48,10 +51,11 @@ def test_delay_transition_energy_and_charge(tmp_path, settings):
     point = deck.points(settings)[12]
     load = point.capacitance
     path = write(tmp_path / "p.txt", waveform(point, supply_charge=load * VDD + 0.02))
-    rising, falling = measure.point_edges(path, VDD, settings, point, True, deck.EDGE_START, (0.0, 0.0))
-    assert rising.delay == pytest.approx(0.1, abs=1e-4) and falling.delay == pytest.approx(0.1, abs=1e-4)
-    assert rising.transition == pytest.approx(0.1, abs=1e-4)
-    assert rising.output_rises and not falling.output_rises
+    rising, falling = measure.point_edges(path, ["Y"], RISING, VDD, settings, point, deck.EDGE_START, (0.0, 0.0))
+    assert rising.switches["Y"].delay == pytest.approx(0.1, abs=1e-4)
+    assert falling.switches["Y"].delay == pytest.approx(0.1, abs=1e-4)
+    assert rising.switches["Y"].transition == pytest.approx(0.1, abs=1e-4)
+    assert rising.switches["Y"].rises and not falling.switches["Y"].rises
     # the load's C V^2 leaves the rising edge; the falling edge keeps all it drew
     assert rising.energy == pytest.approx(0.02 * VDD, rel=1e-6)
     assert falling.energy == pytest.approx((load * VDD + 0.02) / 2 * VDD, rel=1e-6)
@@ -61,8 +65,8 @@ def test_delay_transition_energy_and_charge(tmp_path, settings):
 def test_leakage_comes_off_the_energy(tmp_path, settings):
     point = deck.points(settings)[0]
     path = write(tmp_path / "p.txt", waveform(point, rising_output=False))
-    plain = measure.point_edges(path, VDD, settings, point, False, deck.EDGE_START, (0.0, 0.0))
-    leaky = measure.point_edges(path, VDD, settings, point, False, deck.EDGE_START, (1e-6, 2e-6))
+    plain = measure.point_edges(path, ["Y"], FALLING, VDD, settings, point, deck.EDGE_START, (0.0, 0.0))
+    leaky = measure.point_edges(path, ["Y"], FALLING, VDD, settings, point, deck.EDGE_START, (1e-6, 2e-6))
     window = point.second - deck.EDGE_START
     # 1 uW over the window in ns is 1e-3 pJ for each ns
     assert plain[0].energy - leaky[0].energy == pytest.approx(1e-6 * window * 1e3, rel=1e-6)
@@ -72,8 +76,8 @@ def test_leakage_comes_off_the_energy(tmp_path, settings):
 def test_negative_delay_is_kept(tmp_path, settings):
     point = deck.points(settings)[20]
     path = write(tmp_path / "p.txt", waveform(point, delay=-0.2, transition=0.05))
-    rising, _ = measure.point_edges(path, VDD, settings, point, True, deck.EDGE_START, (0.0, 0.0))
-    assert rising.delay == pytest.approx(-0.2, abs=1e-4)
+    rising, _ = measure.point_edges(path, ["Y"], RISING, VDD, settings, point, deck.EDGE_START, (0.0, 0.0))
+    assert rising.switches["Y"].delay == pytest.approx(-0.2, abs=1e-4)
 
 
 def test_settled_just_inside_and_just_past_the_band(tmp_path, settings):
@@ -82,22 +86,22 @@ def test_settled_just_inside_and_just_past_the_band(tmp_path, settings):
     inside = write(tmp_path / "in.txt", waveform(point, final=VDD - band * 0.99))
     past = write(tmp_path / "past.txt", waveform(point, final=VDD - band * 1.01))
     # the rising edge's window ends on the changed level
-    measure.point_edges(inside, VDD, settings, point, True, deck.EDGE_START, (0.0, 0.0))
-    with pytest.raises(MeasureError, match="not settled"):
-        measure.point_edges(past, VDD, settings, point, True, deck.EDGE_START, (0.0, 0.0))
+    measure.point_edges(inside, ["Y"], RISING, VDD, settings, point, deck.EDGE_START, (0.0, 0.0))
+    with pytest.raises(MeasureError, match="Y is .* and has not settled high"):
+        measure.point_edges(past, ["Y"], RISING, VDD, settings, point, deck.EDGE_START, (0.0, 0.0))
 
 
 def test_output_against_the_sense_fails(tmp_path, settings):
     point = deck.points(settings)[0]
     path = write(tmp_path / "p.txt", waveform(point, rising_output=False))
     with pytest.raises(MeasureError):
-        measure.point_edges(path, VDD, settings, point, True, deck.EDGE_START, (0.0, 0.0))
+        measure.point_edges(path, ["Y"], RISING, VDD, settings, point, deck.EDGE_START, (0.0, 0.0))
 
 
 def test_missing_waveform_fails(tmp_path, settings):
     point = deck.points(settings)[0]
     with pytest.raises(MeasureError, match="no waveform"):
-        measure.point_edges(tmp_path / "none.txt", VDD, settings, point, True, deck.EDGE_START, (0.0, 0.0))
+        measure.point_edges(tmp_path / "none.txt", ["Y"], RISING, VDD, settings, point, deck.EDGE_START, (0.0, 0.0))
 
 
 @pytest.mark.parametrize("text, message", [
@@ -105,14 +109,14 @@ def test_missing_waveform_fails(tmp_path, settings):
     (HEADER + "0 0 0 0 0\n1e-9 0 0 0\n2e-9 0 0 0 0\n", "5 finite"),
     (HEADER + "0 0 0 0 0\n1e-9 0 0 x 0\n2e-9 0 0 0 0\n", "not a row of numbers"),
     (HEADER + "0 0 0 0 0\n2e-9 0 0 0 0\n1e-9 0 0 0 0\n", "does not rise"),
-    (" time v(a) v(y)\n0 0 0\n1e-9 0 0\n", "columns"),
+    (" time v(a) v(y)\n0 0 0\n1e-9 0 0\n2e-9 0 0\n", "columns"),
     (HEADER, "not a waveform"),
 ])
 def test_garbled_waveform_fails(tmp_path, text, message):
     path = tmp_path / "p.txt"
     path.write_text(text)
     with pytest.raises(MeasureError, match=message):
-        measure.read_waveforms(path)
+        measure.read_waveforms(path, 5)
 
 
 def test_a_waveform_that_stops_early_fails(tmp_path, settings):
@@ -121,7 +125,7 @@ def test_a_waveform_that_stops_early_fails(tmp_path, settings):
     keep = columns[0] < point.stop - 0.5
     path = write(tmp_path / "p.txt", [column[keep] for column in columns])
     with pytest.raises(MeasureError, match="stops at"):
-        measure.point_edges(path, VDD, settings, point, True, deck.EDGE_START, (0.0, 0.0))
+        measure.point_edges(path, ["Y"], RISING, VDD, settings, point, deck.EDGE_START, (0.0, 0.0))
 
 
 def test_leakage_lines():
@@ -138,3 +142,35 @@ def test_leakage_lines():
 def test_missing_or_garbled_leakage_fails(text, message):
     with pytest.raises(MeasureError, match=message):
         measure.leakage(text, 2, "deck")
+
+
+def two_outputs(point, carry_moves=True, carry_final=None):
+    """The sum rises and falls as in waveform(); the carry falls and rises with it, or holds high."""
+    time, pin, output, supply, drawn = waveform(point, supply_charge=0.02 + 2 * point.capacitance * VDD)
+    carry = VDD - output if carry_moves else numpy.full_like(time, VDD)
+    if carry_final is not None:
+        carry = numpy.where(time > deck.EDGE_START + 2.0, carry_final, carry)
+    return time, pin, carry, output, supply, drawn
+
+
+def test_two_outputs_of_one_event(tmp_path, settings):
+    point = deck.points(settings)[12]
+    load = point.capacitance
+    path = write(tmp_path / "p.txt", two_outputs(point))
+    event = Event("A", (("B", 1),), (("CO", NEGATIVE), ("S", POSITIVE)))
+    rising, falling = measure.point_edges(path, ["CO", "S"], event, VDD, settings, point, deck.EDGE_START, (0, 0))
+    assert rising.switches["S"].rises and not rising.switches["CO"].rises
+    assert falling.switches["CO"].rises and not falling.switches["S"].rises
+    # each edge charges exactly one of the two loads, whose C V^2 comes off once
+    assert rising.energy == pytest.approx((0.02 + 2 * load * VDD) * VDD - load * VDD * VDD, rel=1e-6)
+
+
+def test_an_output_that_should_hold_but_moves_fails(tmp_path, settings):
+    point = deck.points(settings)[0]
+    band = settings.settled_fraction * VDD
+    event = Event("A", (("B", 0),), (("S", POSITIVE),))
+    held = write(tmp_path / "held.txt", two_outputs(point, carry_moves=False, carry_final=VDD - band * 0.99))
+    measure.point_edges(held, ["CO", "S"], event, VDD, settings, point, deck.EDGE_START, (0, 0))
+    moved = write(tmp_path / "moved.txt", two_outputs(point, carry_moves=False, carry_final=VDD - band * 1.01))
+    with pytest.raises(MeasureError, match="CO should hold"):
+        measure.point_edges(moved, ["CO", "S"], event, VDD, settings, point, deck.EDGE_START, (0, 0))

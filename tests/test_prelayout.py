@@ -1,6 +1,6 @@
 import pytest
 
-from olhvsynth.characterise.prelayout import PrelayoutError, restore
+from olhvsynth.characterise.prelayout import PrelayoutError, check_restored, restore
 
 EXTRACTED = """* INV_X1, extracted by Magic
 .subckt INV_X1 A Y VDD VSS
@@ -28,3 +28,12 @@ def test_every_device_gets_pre_layout_1():
 def test_unexpected_netlists_fail(old, new, message):
     with pytest.raises(PrelayoutError, match=message):
         restore(EXTRACTED.replace(old, new), "INV_X1.spice")
+
+
+def test_the_characteriser_refuses_a_netlist_without_the_models_capacitance():
+    restored, _ = restore(EXTRACTED, "INV_X1.spice")
+    check_restored(restored, "INV_X1.spice")
+    with pytest.raises(PrelayoutError, match="INV_X1.spice:3: a device with pre_layout \\['0'\\]"):
+        check_restored(EXTRACTED, "INV_X1.spice")
+    with pytest.raises(PrelayoutError, match="missing"):
+        check_restored(restored.replace(" pre_layout=1\nX1", "\nX1"), "INV_X1.spice")

@@ -28,6 +28,7 @@ def test_a_clean_run_returns_its_output(tmp_path):
     (f"Warning: singular matrix:  check node a\n{GOOD}", 0, "singular matrix"),
     ("leak_0 = 1e-13\n", 0, "did not finish"),
     (GOOD, 1, "exited with 1"),
+    (f"Circuit: * olhv characterisation: ERROR_X1, A switching\nwarning: the step is too small\n{GOOD}", 0, "warning"),
     (f"doAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted\n{GOOD}", 0, "aborted"),
 ])
 def test_trouble_fails(tmp_path, text, code, message):
@@ -62,3 +63,19 @@ def test_pool_keeps_the_order_and_stops_on_a_failure(tmp_path):
     broken = jobs + [Job(tmp_path / "bad", "* deck\n", str(tmp_path / "no_ngspice"))]
     with pytest.raises(SimulationError):
         run_all(broken, 2)
+
+
+def test_the_first_failure_stops_the_jobs_still_waiting(tmp_path):
+    slow = tmp_path / "slow_ngspice"
+    slow.write_text(f"#!/bin/sh\nsleep 1\ntouch ran\necho '{GOOD}'\n")
+    slow.chmod(slow.stat().st_mode | stat.S_IEXEC)
+    jobs = [Job(tmp_path / "bad", "* deck\n", str(tmp_path / "no_ngspice"))]
+    jobs += [Job(tmp_path / f"run{index}", "* deck\n", str(slow)) for index in range(6)]
+    with pytest.raises(SimulationError, match="cannot start"):
+        run_all(jobs, 2)
+    assert len(list(tmp_path.glob("run*/ran"))) < 6
+
+
+def test_a_title_that_names_error_is_no_trouble(tmp_path):
+    text = f"Circuit: * olhv characterisation: ERROR_X1, A switching\nReset re-loads circuit * ERROR_X1\n{GOOD}"
+    assert "ERROR_X1" in run(Job(tmp_path / "run", "* deck\n", fake(tmp_path, text)))

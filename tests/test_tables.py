@@ -1,7 +1,7 @@
 import pytest
 
 from olhvsynth.characterise.arcs import NEGATIVE, NON_UNATE, POSITIVE, Arc
-from olhvsynth.characterise.measure import Edge
+from olhvsynth.characterise.measure import Edge, Switch
 from olhvsynth.characterise.tables import ArcTables, TableError, arc_tables, pin_capacitance, slowest
 
 SIZES = (2, 2)
@@ -42,8 +42,8 @@ def test_slowest_refuses_arcs_of_different_pins():
 
 
 def edges(rising_output_first):
-    rising = Edge(0.1, 0.05, 0.02, 0.003, rising_output_first)
-    falling = Edge(0.12, 0.06, 0.01, -0.003, not rising_output_first)
+    rising = Edge({"Y": Switch(0.1, 0.05, rising_output_first)}, 0.02, 0.003)
+    falling = Edge({"Y": Switch(0.12, 0.06, not rising_output_first)}, 0.01, -0.003)
     return rising, falling
 
 
@@ -59,7 +59,7 @@ def test_arc_tables_put_each_edge_under_its_output_edge():
 def test_arc_tables_refuse_an_output_against_the_sense():
     arc = Arc("Y", "A", (), NEGATIVE)
     measured = {(slew, load): edges(True) for slew in range(2) for load in range(2)}
-    with pytest.raises(TableError, match="against the arc's sense"):
+    with pytest.raises(TableError, match="did not move with the arc's sense"):
         arc_tables(arc, measured, SIZES)
 
 
@@ -81,3 +81,17 @@ def test_pin_capacitance_refuses_a_charge_of_the_wrong_sign():
         pin_capacitance([(0.0033, 0.0030)], 3.3)
     with pytest.raises(TableError):
         pin_capacitance([], 3.3)
+
+
+def test_only_the_arc_that_carries_the_energy_has_energy_tables():
+    arc = Arc("Y", "A", (), NEGATIVE)
+    measured = {(slew, load): edges(False) for slew in range(2) for load in range(2)}
+    assert arc_tables(arc, measured, SIZES, energy=False).rise_energy is None
+    assert arc_tables(arc, measured, SIZES).rise_energy == [[0.01, 0.01], [0.01, 0.01]]
+
+
+def test_an_output_that_the_event_did_not_switch_fails():
+    arc = Arc("CO", "A", (), NEGATIVE)
+    measured = {(slew, load): edges(False) for slew in range(2) for load in range(2)}
+    with pytest.raises(TableError, match="CO from A"):
+        arc_tables(arc, measured, SIZES)

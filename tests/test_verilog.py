@@ -1,6 +1,5 @@
 import itertools
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -14,11 +13,10 @@ from conftest import CASES
 
 LIBERTY = CASES / "liberty"
 CUT = LIBERTY / "olhv_tt_cut.lib"
-PATH = re.compile(r"    (?:if \((?P<condition>[^)]*)\) |(?P<none>ifnone) )?\((?P<related>\w+) => (?P<output>\w+)\) "
-                  r"= \((?P<rise>\d+\.\d{3}), (?P<fall>\d+\.\d{3})\);")
+PATH = re.compile(r"    (?:if \((?P<condition>[^)]*)\) )?\((?P<related>\w+) => (?P<output>\w+)\) "
+                  r"= \((?P<rise>-?\d+), (?P<fall>-?\d+)\);")
 # slew and load indices apart, so that a swapped index reads another entry
 ASYMMETRIC = (1, 3)
-needs_icarus = pytest.mark.skipif(not (shutil.which("iverilog") and shutil.which("vvp")), reason="no Icarus Verilog")
 
 
 @pytest.fixture(scope="module")
@@ -33,16 +31,18 @@ def only(group, kind):
 
 
 def table_paths(cell, point):
-    """(kind, condition, related, output, rise, fall) of every timing group, straight from the tables."""
+    """(kind, condition, related, output, rise, fall) of every timing group that becomes a path,
+    straight from the tables: the default group only where an input has no conditional one."""
     found = []
     for pin in cell.children("pin"):
         timings = pin.children("timing")
         conditional = {timing.value("related_pin") for timing in timings if timing.value("when")}
         for timing in timings:
             related, condition = timing.value("related_pin"), timing.value("sdf_cond")
-            kind = "if" if condition else "ifnone" if related in conditional else "plain"
+            if not condition and related in conditional:
+                continue
             rise, fall = (numbers(only(timing, name))[point[0]][point[1]] for name in ("cell_rise", "cell_fall"))
-            found.append((kind, condition, related, pin.name, rise, fall))
+            found.append(("if" if condition else "plain", condition, related, pin.name, rise, fall))
     return found
 
 
@@ -52,7 +52,7 @@ def model_paths(text):
     for line in body.splitlines():
         match = PATH.fullmatch(line)
         assert match, line
-        kind = "if" if match["condition"] else "ifnone" if match["none"] else "plain"
+        kind = "if" if match["condition"] else "plain"
         found.append((kind, match["condition"], match["related"], match["output"], match["rise"], match["fall"]))
     return found
 
@@ -62,7 +62,7 @@ def bench(tmp_path, name, cell, text, body):
     pins = cell.children("pin")
     inputs = [pin.name for pin in pins if pin.value("direction") == "input"]
     outputs = [pin.name for pin in pins if pin.value("direction") == "output"]
-    lines = ["`timescale 1ns / 1ps", "module bench;", f"  reg {', '.join(inputs)};", f"  wire {', '.join(outputs)};",
+    lines = ["`timescale 1ps / 1ps", "module bench;", f"  reg {', '.join(inputs)};", f"  wire {', '.join(outputs)};",
              "  integer state;", "  realtime start;",
              f"  {cell.name} dut ({', '.join(f'.{pin}({pin})' for pin in inputs + outputs)});",
              "  initial begin"] + [f"    {line}" for line in body] + ["  end", "endmodule", ""]
@@ -88,10 +88,10 @@ def test_delays_are_the_entries_at_the_point(at, point):
         found = model_paths(texts[cell.name])
         assert [path[:4] for path in found] == [path[:4] for path in expected]
         for (*_, rise, fall), (*_, rise_text, fall_text) in zip(expected, found):
-            assert (rise_text, fall_text) == (f"{rise:.3f}", f"{fall:.3f}")
-            assert abs(float(rise_text) - rise) <= 5e-4 and abs(float(fall_text) - fall) <= 5e-4
+            assert (int(rise_text), int(fall_text)) == (round(rise * 1000), round(fall * 1000))
+            assert abs(int(rise_text) - rise * 1000) <= 0.5 and abs(int(fall_text) - fall * 1000) <= 0.5
         counted += len(found)
-    assert counted == 1 + 9
+    assert counted == 1 + 6
 
 
 def test_a_swap_would_be_caught(point):
@@ -101,8 +101,8 @@ def test_a_swap_would_be_caught(point):
         straight = table_paths(cell, ASYMMETRIC)
         transposed = table_paths(cell, ASYMMETRIC[::-1])
         for (*_, rise, fall), (*_, rise_across, fall_across) in zip(straight, transposed):
-            assert f"{rise:.3f}" != f"{rise_across:.3f}" and f"{fall:.3f}" != f"{fall_across:.3f}"
-            assert f"{rise:.3f}" != f"{fall:.3f}"
+            assert round(rise * 1000) != round(rise_across * 1000) and round(fall * 1000) != round(fall_across * 1000)
+            assert round(rise * 1000) != round(fall * 1000)
 
     usual, other = verilog.models(CUT, point), verilog.models(CUT, ASYMMETRIC)
     for name in ("INV_X1", "MAJ3_X1"):
@@ -113,14 +113,14 @@ def test_conditional_paths_carry_their_sdf_cond(point):
     text = verilog.models(CUT, point)["MAJ3_X1"]
     paths = model_paths(text)
     assert [(kind, condition, related) for kind, condition, related, *_ in paths] == [
-        ("if", "B == 1'b0 && C == 1'b1", "A"), ("if", "B == 1'b1 && C == 1'b0", "A"), ("ifnone", None, "A"),
-        ("if", "A == 1'b0 && C == 1'b1", "B"), ("if", "A == 1'b1 && C == 1'b0", "B"), ("ifnone", None, "B"),
-        ("if", "A == 1'b0 && B == 1'b1", "C"), ("if", "A == 1'b1 && B == 1'b0", "C"), ("ifnone", None, "C")]
+        ("if", "B == 1'b0 && C == 1'b1", "A"), ("if", "B == 1'b1 && C == 1'b0", "A"),
+        ("if", "A == 1'b0 && C == 1'b1", "B"), ("if", "A == 1'b1 && C == 1'b0", "B"),
+        ("if", "A == 1'b0 && B == 1'b1", "C"), ("if", "A == 1'b1 && B == 1'b0", "C")]
     assert "    if (B == 1'b1 && C == 1'b0) (A => Y) = (" in text
 
-    # one input, so no conditions and no ifnone
+    # one input, so no conditions
     assert model_paths(verilog.models(CUT, point)["INV_X1"]) == [
-        ("plain", None, "A", "Y", "0.189", "0.215")]
+        ("plain", None, "A", "Y", "189", "215")]
 
 
 def test_ports_and_function(point):
@@ -134,14 +134,14 @@ def test_ports_and_function(point):
 def test_tap_is_an_empty_module(point):
     assert verilog.models(CUT, point)["TAP"] == (
         f"// Generated by olhvsynth.views.verilog from {CUT}; do not edit.\n"
-        "`timescale 1ns / 1ps\n\n`celldefine\nmodule TAP ();\nendmodule\n`endcelldefine\n")
+        "`timescale 1ps / 1ps\n\n`celldefine\nmodule TAP ();\nendmodule\n`endcelldefine\n")
 
 
 def test_first_line(point):
     for name, text in verilog.models(CUT, point).items():
         lines = text.splitlines()
         assert lines[0] == f"// Generated by olhvsynth.views.verilog from {CUT}; do not edit."
-        assert lines[1:4] == ["`timescale 1ns / 1ps", "", "`celldefine"]
+        assert lines[1:4] == ["`timescale 1ps / 1ps", "", "`celldefine"]
         assert lines[4].startswith(f"module {name} (")
         assert lines[-2:] == ["endmodule", "`endcelldefine"]
 
@@ -165,7 +165,7 @@ def test_main_reports_a_broken_file(tmp_path, capsys):
 
 def test_sound_base_case():
     assert model_paths(verilog.models(LIBERTY / "buf.lib", (1, 0))["BUF_X1"]) == [
-        ("plain", None, "A", "Y", "0.210", "0.230")]
+        ("plain", None, "A", "Y", "210", "230")]
 
 
 @pytest.mark.parametrize("name, point, line, message", [
@@ -184,7 +184,6 @@ def test_bad_liberty_fails(name, point, line, message):
     assert caught.value.line == line
 
 
-@pytest.mark.skipif(not shutil.which("iverilog"), reason="no Icarus Verilog")
 @pytest.mark.parametrize("flags", [["-gspecify"], []])
 def test_models_compile_in_icarus(tmp_path, flags, point):
     verilog.main([str(CUT), "--out", str(tmp_path)])
@@ -194,16 +193,16 @@ def test_models_compile_in_icarus(tmp_path, flags, point):
         assert (run.returncode, run.stdout, run.stderr) == (0, "", "")
 
 
-@pytest.mark.skipif(not shutil.which("yosys"), reason="no Yosys")
-def test_yosys_reads_the_models(tmp_path, point):
+@pytest.mark.parametrize("flags", ["", "-specify "])
+def test_yosys_reads_the_models(tmp_path, flags, point):
     verilog.main([str(CUT), "--out", str(tmp_path)])
     for path in sorted(tmp_path.glob("*.v")):
-        run = subprocess.run(["yosys", "-q", "-p", f"read_verilog {path}; hierarchy -top {path.stem}"],
+        run = subprocess.run(["yosys", "-p", f"read_verilog {flags}{path}; hierarchy -top {path.stem}"],
                              capture_output=True, text=True)
         assert run.returncode == 0, run.stderr
+        assert "Warning" not in run.stdout, run.stdout
 
 
-@needs_icarus
 def test_simulated_function_is_the_liberty_function(tmp_path, point):
     library = read(CUT)
     texts = verilog.models(CUT, point)
@@ -215,7 +214,7 @@ def test_simulated_function_is_the_liberty_function(tmp_path, point):
         outputs = [pin for pin in pins if pin.value("direction") == "output"]
         body = [f"for (state = 0; state < {2 ** len(inputs)}; state = state + 1) begin",
                 f"  {{{', '.join(inputs)}}} = state;",
-                f"  #20 $display(\"%b{' %b' * len(outputs)}\", state[{len(inputs) - 1}:0], "
+                f"  #20000 $display(\"%b{' %b' * len(outputs)}\", state[{len(inputs) - 1}:0], "
                 f"{', '.join(pin.name for pin in outputs)});",
                 "end"]
         printed = bench(tmp_path, cell.name, cell, texts[cell.name], body)
@@ -228,7 +227,6 @@ def test_simulated_function_is_the_liberty_function(tmp_path, point):
         assert printed == expected
 
 
-@needs_icarus
 def test_simulated_delays_follow_the_conditions(tmp_path, point):
     # Under each sdf_cond the related input is toggled both ways, and the time to the output's edge
     # is the rise or fall delay of that if path.
@@ -240,10 +238,10 @@ def test_simulated_delays_follow_the_conditions(tmp_path, point):
         if kind != "if":
             continue
         sides = re.findall(r"(\w+) == 1'b([01])", condition)
-        body += [f"{name} = 1'b{value};" for name, value in sides] + [f"{related} = 1'b0;", "#20;"]
+        body += [f"{name} = 1'b{value};" for name, value in sides] + [f"{related} = 1'b0;", "#20000;"]
         for edge in ("1", "0"):
-            body += [f"start = $realtime; {related} = 1'b{edge};", f"@({output}) $display(\"%0.3f %b\", "
-                     f"$realtime - start, {output});", "#20;"]
+            body += [f"start = $realtime; {related} = 1'b{edge};", f"@({output}) $display(\"%0.0f %b\", "
+                     f"$realtime - start, {output});", "#20000;"]
         # majority: the output follows the toggled input, so a rising input gives the rise delay
         expected += [f"{rise} 1", f"{fall} 0"]
     assert bench(tmp_path, "MAJ3_X1", cell, text, body) == expected

@@ -35,11 +35,13 @@ def main(argv=None):
                                      description="Characterise olhv cells from their extracted netlists.")
     parser.add_argument("netlists", nargs="+", help="cells/NAME.cdl")
     parser.add_argument("--settings", default=str(SETTINGS), help="characterisation settings")
-    parser.add_argument("--extracted", default="build/extracted", help="folder of signoff extract's netlists")
+    parser.add_argument("--extracted", default="build/netlists",
+                        help="folder of the extracted netlists with pre_layout=1 (make extract)")
     parser.add_argument("--lef", default="build/lef", help="folder of the cells' LEF, for their area")
     parser.add_argument("--runs", default="build/characterise", help="run folders of the decks")
     parser.add_argument("--lib", default="build/lib", help="folder for the Liberty files")
-    parser.add_argument("--jobs", type=worker_count, default=os.cpu_count() or 1, help="ngspice processes at once")
+    parser.add_argument("--jobs", type=worker_count, default=len(os.sched_getaffinity(0)),
+                        help="ngspice processes at once (default: the cores this process may use)")
     arguments = parser.parse_args(argv)
 
     start = time.monotonic()

@@ -7,8 +7,9 @@ from pathlib import Path
 from ..netlist import read
 from ..rules import Rules
 from . import deck, measure
-from .arcs import arcs, states
+from .arcs import condition, events, states
 from .logic import parse
+from .prelayout import PrelayoutError, check_restored
 from .simulate import Job, run_all
 from .tables import arc_tables, pin_capacitance, slowest
 
@@ -27,7 +28,7 @@ class CellTiming:
     ports: list               # with directions: [(name, "input" | "output" | "inout")]
     functions: dict           # output: Liberty expression
     arcs: list                # ArcTables: each pin's side states, then its default arc
-    power: list               # ArcTables with energies, one for each side state
+    power: list               # ArcTables with energies, one for each event
     capacitance: dict         # input: (rise, fall) in pF
     leakage: list             # (Liberty condition, W) for every input state
 
@@ -36,18 +37,28 @@ class CellTiming:
         return [name for name, direction in self.ports if direction == "input"]
 
 
-def extracted_ports(path, cell):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise CharacteriseError(f"{cell}: no extracted netlist {path} ({error.strerror}); run signoff extract") from None
+def netlist_lines(text):
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    for line in lines:
+    return lines
+
+
+def extracted_ports(path, cell):
+    """The port order of the netlist that the cell is characterised on, which must have the
+    device models' own capacitance back (pre_layout=1)."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CharacteriseError(f"{cell}: no netlist {path} ({error.strerror}); run make extract") from None
+    try:
+        check_restored(text, path)
+    except PrelayoutError as error:
+        raise CharacteriseError(str(error)) from None
+    for line in netlist_lines(text):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
             return words[2:]
@@ -64,41 +75,63 @@ def lef_area(path, cell):
     return round(float(found.group(1)) * float(found.group(2)), 6)
 
 
+def signal_pins(cell):
+    """Inputs and outputs; the characteriser has no model for a bidirectional signal pin."""
+    inputs, outputs = [], []
+    for port in cell.signals:
+        direction = cell.directions[port]
+        if direction == "inout":
+            raise CharacteriseError(f"{cell.name} ({cell.source}): signal pin {port} is bidirectional (B), "
+                                    f"which the characteriser cannot time")
+        (inputs if direction == "input" else outputs).append(port)
+    return inputs, outputs
+
+
 @dataclasses.dataclass
 class Plan:
     cell: object
     corner: object
-    netlist: Path
-    ports: list
-    arcs: list
+    inputs: list
+    outputs: list
+    events: list
     states: list
-    arc_jobs: list
+    event_jobs: list
     leakage_job: Job = None
 
 
+def cell_events(cell):
+    """Inputs, outputs and events of a cell that the characteriser can time."""
+    inputs, outputs = signal_pins(cell)
+    found = events(inputs, cell.functions)
+    for pin in inputs:
+        if not any(event.pin == pin for event in found):
+            raise CharacteriseError(f"{cell.name} ({cell.source}): input {pin} switches no output in any state "
+                                    f"of the other inputs, so it has no arc to measure its capacitance on")
+    return inputs, outputs, found
+
+
 def plan(cell, corner, settings, extracted, runs, ngspice):
+    inputs, outputs, found = cell_events(cell)
     netlist = Path(extracted).resolve() / f"{cell.name}.spice"
     ports = extracted_ports(netlist, cell.name)
     if sorted(ports) != sorted(cell.ports):
         raise CharacteriseError(f"{cell.name}: the extracted ports {' '.join(ports)} are not the netlist's "
                                 f"{' '.join(cell.ports)}")
-    inputs = [port for port in cell.ports if cell.directions[port] == "input"]
-    found = arcs(inputs, cell.functions)
-    every = states(inputs)
     folder = Path(runs) / corner.name / cell.name
-    jobs = [Job(folder / arc.name, deck.arc_deck(cell.name, ports, netlist, corner, settings, arc), ngspice)
-            for arc in found]
+    jobs = [Job(folder / event.name, deck.event_deck(cell.name, ports, netlist, corner, settings, event, outputs),
+                ngspice) for event in found]
+    every = states(inputs)
     leak = None
-    if inputs:
+    if outputs:
         leak = Job(folder / "leakage",
                    deck.leakage_deck(cell.name, ports, netlist, corner, settings, inputs, every), ngspice)
-    return Plan(cell, corner, netlist, ports, found, every, jobs, leak)
+    return Plan(cell, corner, inputs, outputs, found, every, jobs, leak)
 
 
 def gather(one, settings, lef_folder, leak_output):
-    cell, corner = one.cell, one.corner
+    cell, corner, inputs = one.cell, one.corner, one.inputs
     sizes = (len(settings.slews), len(settings.loads))
-    inputs = [port for port in cell.ports if cell.directions[port] == "input"]
+
     leakage, by_state = [], {}
     if one.leakage_job:
         values = measure.leakage(leak_output, len(one.states), str(one.leakage_job.folder))
@@ -106,38 +139,39 @@ def gather(one, settings, lef_folder, leak_output):
             if value < 0:
                 raise CharacteriseError(f"{cell.name} at {corner.name}: state {state} draws {value:.3g} W "
                                         f"from the supply, which is negative")
-            leakage.append((" & ".join(pin if state[pin] else f"!{pin}" for pin in inputs), value))
+            leakage.append((condition(tuple(state.items())), value))
             by_state[tuple(state[pin] for pin in inputs)] = value
-    points = deck.points(settings)
-    conditional, charges = [], {}
-    for arc, job in zip(one.arcs, one.arc_jobs):
+
+    conditional, power, charges = [], [], {}
+    for event, job in zip(one.events, one.event_jobs):
+        after = [by_state[tuple({**dict(event.side), event.pin: level}[pin] for pin in inputs)] for level in (1, 0)]
         measured = {}
-        after = [by_state[tuple({**dict(arc.side), arc.pin: level}[pin] for pin in inputs)] for level in (1, 0)]
-        for point in points:
-            rising, falling = measure.point_edges(job.folder / point.data, corner.vdd, settings, point,
-                                                  arc.sense == "positive_unate", deck.EDGE_START, after)
-            measured[(point.slew, point.load)] = (rising, falling)
+        for point in deck.points(settings):
+            edges = measure.point_edges(job.folder / point.data, one.outputs, event, corner.vdd, settings, point,
+                                        deck.EDGE_START, after)
+            measured[(point.slew, point.load)] = edges
             if (point.slew, point.load) == settings.capacitance_point:
-                charges.setdefault(arc.pin, []).append((rising.charge, falling.charge))
-        conditional.append(arc_tables(arc, measured, sizes))
+                charges.setdefault(event.pin, []).append((edges[0].charge, edges[1].charge))
+        for index, arc in enumerate(event.arcs()):
+            tables = arc_tables(arc, measured, sizes, energy=index == 0)
+            conditional.append(tables)
+            if index == 0:
+                power.append(tables)
 
     ordered = []
-    for pin in dict.fromkeys(arc.pin for arc in one.arcs):
-        for output in dict.fromkeys(arc.output for arc in one.arcs):
+    for pin in inputs:
+        for output in one.outputs:
             group = [tables for tables in conditional if tables.pin == pin and tables.output == output]
-            if not group:
-                continue
-            ordered += group if group[0].when else []
-            ordered.append(slowest(group, sizes))
+            if group:
+                ordered += group if group[0].when else []
+                ordered.append(slowest(group, sizes))
 
-
-    kind = cell.settings.get("kind", "logic")
     return CellTiming(
-        name=cell.name, kind=kind, area=lef_area(Path(lef_folder) / f"{cell.name}.lef", cell.name),
+        name=cell.name, kind=cell.settings.get("kind", "logic"),
+        area=lef_area(Path(lef_folder) / f"{cell.name}.lef", cell.name),
         ports=[(port, cell.directions[port]) for port in cell.ports],
         functions={output: parse(text).liberty() for output, text in cell.functions.items()},
-        arcs=ordered,
-        power=conditional,
+        arcs=ordered, power=power,
         capacitance={pin: pin_capacitance(charges[pin], corner.vdd) for pin in inputs},
         leakage=leakage)
 
@@ -148,7 +182,7 @@ def characterise(netlists, settings, extracted, lef_folder, runs, workers, ngspi
     cells = [read(path, rules) for path in netlists]
     plans = [plan(cell, corner, settings, extracted, runs, ngspice)
              for corner in settings.corners for cell in cells]
-    jobs = [job for one in plans for job in one.arc_jobs + ([one.leakage_job] if one.leakage_job else [])]
+    jobs = [job for one in plans for job in one.event_jobs + ([one.leakage_job] if one.leakage_job else [])]
     outputs = dict(zip((job.folder for job in jobs), run_all(jobs, workers)))
     result = {corner.name: [] for corner in settings.corners}
     for one in plans:

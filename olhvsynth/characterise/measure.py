@@ -1,11 +1,10 @@
-"""Delays, transitions, energies and input charge from the waveforms that an arc deck writes."""
+"""Delays, transitions, energies and input charge from the waveforms that an event deck writes."""
 
 import dataclasses
 import re
 
 import numpy
 
-COLUMNS = 5    # time, input, output, supply charge, input charge
 LEAK = re.compile(r"^\s*(leak_\d+)\s*=\s*(\S+)\s*$")
 
 
@@ -14,16 +13,22 @@ class MeasureError(Exception):
 
 
 @dataclasses.dataclass(frozen=True)
-class Edge:
-    """One input edge and what the cell did until the next edge."""
+class Switch:
+    """What one output did after an input edge."""
     delay: float        # ns, input to output at the delay threshold
     transition: float   # ns, output between the slew thresholds
-    energy: float       # pJ from the supply, less leakage and the load's C V^2 where it charges the load
+    rises: bool
+
+
+@dataclasses.dataclass(frozen=True)
+class Edge:
+    """One input edge and what the cell did until the next edge."""
+    switches: dict      # output: Switch, for each output that the edge switches
+    energy: float       # pJ from the supply, less leakage and each load's C V^2 that it charged
     charge: float       # pC that the input source delivered (positive for a rising input)
-    output_rises: bool
 
 
-def read_waveforms(path):
+def read_waveforms(path, columns):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         lines = path.read_text().splitlines()
@@ -31,8 +36,8 @@ def read_waveforms(path):
         raise MeasureError(f"{path}: no waveform ({error.strerror})") from None
     if len(lines) < 3:
         raise MeasureError(f"{path}: holds {len(lines)} lines, not a waveform")
-    if len(lines[0].split()) != COLUMNS:
-        raise MeasureError(f"{path}: the header names {len(lines[0].split())} columns, not {COLUMNS}")
+    if len(lines[0].split()) != columns:
+        raise MeasureError(f"{path}: the header names {len(lines[0].split())} columns, not {columns}")
     rows = []
     for number, line in enumerate(lines[1:], 2):
         words = line.split()
@@ -40,8 +45,8 @@ def read_waveforms(path):
             values = [float(word) for word in words]
         except ValueError:
             raise MeasureError(f"{path}:{number}: '{line.strip()}' is not a row of numbers") from None
-        if len(values) != COLUMNS or not all(numpy.isfinite(values)):
-            raise MeasureError(f"{path}:{number}: '{line.strip()}' is not a row of {COLUMNS} finite numbers")
+        if len(values) != columns or not all(numpy.isfinite(values)):
+            raise MeasureError(f"{path}:{number}: '{line.strip()}' is not a row of {columns} finite numbers")
         rows.append(values)
     data = numpy.array(rows)
     if numpy.any(numpy.diff(data[:, 0]) <= 0):
@@ -73,44 +78,54 @@ def change(time, values, start, end):
     return float(numpy.interp(end, time, values) - numpy.interp(start, time, values))
 
 
-def edge(data, vdd, settings, start, end, input_rises, output_rises, load, leakage, what):
+def edge(data, outputs, switching, vdd, settings, start, end, input_rises, load, leakage, what):
     """Measure one edge of the input that starts at start (ns) and ends its window at end (ns).
 
-    leakage (W) is that of the state after the edge, from the leakage deck. The supply current at
-    the last sample of a run rings after the simulator's short final step, so it is not used.
+    outputs names the output columns in order, and switching maps each output that the edge
+    switches to whether it rises. leakage (W) is that of the state after the edge, from the
+    leakage deck, because the supply current at the last sample of a run rings after the
+    simulator's short final step.
     """
-    time, pin, output, delivered, drawn = data[:, 0] * 1e9, data[:, 1], data[:, 2], data[:, 3], data[:, 4]
+    time, pin = data[:, 0] * 1e9, data[:, 1]
+    delivered, drawn = data[:, -2], data[:, -1]
     if time[-1] < end * (1 - 1e-9):
         raise MeasureError(f"{what}: the waveform stops at {time[-1]:.4g} ns, before {end:.4g} ns")
     band = settings.settled_fraction * vdd
-    settled = float(numpy.interp(end, time, output))
-    if abs(settled - (vdd if output_rises else 0.0)) > band:
-        raise MeasureError(f"{what}: the output is {settled:.4g} V at {end:.4g} ns and has not settled "
-                           f"{'high' if output_rises else 'low'}")
     level = settings.delay * vdd
     launched = crossing(time, pin, level, input_rises, start, end, f"{what}, input")
-    arrived = crossing(time, output, level, output_rises, start, end, f"{what}, output")
-    low = crossing(time, output, settings.slew_lower * vdd, output_rises, start, end, f"{what}, output")
-    high = crossing(time, output, settings.slew_upper * vdd, output_rises, start, end, f"{what}, output")
 
-    energy = change(time, delivered, start, end) * vdd - leakage * (end - start) * 1e3
-    if output_rises:
-        energy -= load * vdd * vdd
-    charge = change(time, drawn, start, end)
-    return Edge(arrived - launched, abs(high - low), energy, charge, output_rises)
+    switches, energy = {}, change(time, delivered, start, end) * vdd - leakage * (end - start) * 1e3
+    for column, output in enumerate(outputs, 2):
+        values = data[:, column]
+        before, settled = float(numpy.interp(start, time, values)), float(numpy.interp(end, time, values))
+        if output not in switching:
+            if abs(settled - before) > band:
+                raise MeasureError(f"{what}: {output} should hold but moved from {before:.4g} to {settled:.4g} V")
+            continue
+        rises = switching[output]
+        if abs(settled - (vdd if rises else 0.0)) > band:
+            raise MeasureError(f"{what}: {output} is {settled:.4g} V at {end:.4g} ns and has not settled "
+                               f"{'high' if rises else 'low'}")
+        arrived = crossing(time, values, level, rises, start, end, f"{what}, {output}")
+        low = crossing(time, values, settings.slew_lower * vdd, rises, start, end, f"{what}, {output}")
+        high = crossing(time, values, settings.slew_upper * vdd, rises, start, end, f"{what}, {output}")
+        switches[output] = Switch(arrived - launched, abs(high - low), rises)
+        if rises:
+            energy -= load * vdd * vdd
+    return Edge(switches, energy, change(time, drawn, start, end))
 
 
-def point_edges(path, vdd, settings, point, sense_positive, start, leakage):
+def point_edges(path, outputs, event, vdd, settings, point, start, leakage):
     """The rising and then the falling input edge of one table point.
 
     leakage is (W after the rising edge, W after the falling edge).
     """
-    data = read_waveforms(path)
-    what = f"{path.name}"
-    rising = edge(data, vdd, settings, start, point.second, True, sense_positive, point.capacitance,
-                  leakage[0], f"{what}, rising input")
-    falling = edge(data, vdd, settings, point.second, point.stop, False, not sense_positive,
-                   point.capacitance, leakage[1], f"{what}, falling input")
+    data = read_waveforms(path, len(outputs) + 4)
+    positive = {output: sense == "positive_unate" for output, sense in event.outputs}
+    rising = edge(data, outputs, positive, vdd, settings, start, point.second, True, point.capacitance,
+                  leakage[0], f"{path}, rising input")
+    falling = edge(data, outputs, {output: not rises for output, rises in positive.items()}, vdd, settings,
+                   point.second, point.stop, False, point.capacitance, leakage[1], f"{path}, falling input")
     return rising, falling
 
 

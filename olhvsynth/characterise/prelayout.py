@@ -4,8 +4,7 @@ device models' own overlap and fringe capacitance put back (pre_layout=1).
 signoff extract writes every sg13_hv device with pre_layout=0, which takes the model's estimate of
 the gate overlap and fringe capacitance out, on the assumption that the extraction supplies it.
 Magic's extraction for the kit leaves device capacitance to the models and extracts wiring only,
-so with pre_layout=0 the gate loses about a third of its capacitance (doc/spec.md, Netlist of the
-timing views).
+so with pre_layout=0 the gate loses about a third of its capacitance (doc/spec.md, Timing views).
 """
 
 import argparse
@@ -40,6 +39,17 @@ def restore(text, source):
             raise PrelayoutError(f"{source}:{number}: a continued line, which this step does not read")
         lines.append(line)
     return "\n".join(lines) + "\n", changed
+
+
+def check_restored(text, source):
+    """Refuse a netlist in which a device does not say pre_layout=1 exactly once."""
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if words and words[0][0] in "XxMm" and any(model in words for model in DEVICES):
+            settings = SETTING.findall(line)
+            if settings != ["1"]:
+                raise PrelayoutError(f"{source}:{number}: a device with pre_layout {settings or 'missing'}; "
+                                     f"characterise the netlists of make extract (build/netlists)")
 
 
 def main(argv=None):

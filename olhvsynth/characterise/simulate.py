@@ -14,6 +14,8 @@ SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 # ngspice reports trouble on lines like these and still exits with 0
 TROUBLE = re.compile(r"error|warning|fail|abort|not found|cannot|can't|unknown", re.I)
 FINISHED = re.compile(r"^ngspice-\d+ done$", re.M)
+# lines that echo the deck's title, which holds cell and pin names
+TITLE = re.compile(r"^\s*(Circuit:|Reset re-loads circuit)")
 
 
 class SimulationError(Exception):
@@ -44,7 +46,7 @@ def run(job):
     (job.folder / "run.log").write_text(output)
     if done.returncode:
         raise SimulationError(f"{job.folder}: ngspice exited with {done.returncode}; see run.log")
-    trouble = [line.strip() for line in output.splitlines() if TROUBLE.search(line)]
+    trouble = [line.strip() for line in output.splitlines() if TROUBLE.search(line) and not TITLE.match(line)]
     if trouble:
         raise SimulationError(f"{job.folder}: ngspice reported '{trouble[0]}'; see run.log")
     if not FINISHED.search(output):
@@ -52,9 +54,25 @@ def run(job):
     return output
 
 
+def numbered(item):
+    index, job = item
+    return index, run(job)
+
+
 def run_all(jobs, workers):
-    """Outputs in the order of jobs. The first failure stops the run."""
+    """Outputs in the order of jobs. The first failure stops the pool and the run."""
     if workers <= 1:
         return [run(job) for job in jobs]
-    with multiprocessing.Pool(workers) as pool:
-        return pool.map(run, jobs, chunksize=1)
+    outputs = [None] * len(jobs)
+    pool = multiprocessing.Pool(workers)
+    try:
+        for index, output in pool.imap_unordered(numbered, enumerate(jobs)):
+            outputs[index] = output
+    except BaseException:
+        pool.terminate()
+        raise
+    else:
+        pool.close()
+    finally:
+        pool.join()
+    return outputs

@@ -32,24 +32,30 @@ def grid(sizes, fill=None):
     return [[fill] * sizes[1] for _ in range(sizes[0])]
 
 
-def arc_tables(arc, measured, sizes):
-    """measured[(slew, load)] = (rising input edge, falling input edge)."""
-    tables = {name: grid(sizes) for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
-                                             "rise_energy", "fall_energy")}
+def arc_tables(arc, measured, sizes, energy=True):
+    """measured[(slew, load)] = (rising input edge, falling input edge) of the arc's event.
+
+    energy says whether the arc carries its event's energy: an event that switches two outputs
+    gives it to the first of them only, so that it is counted once.
+    """
+    names = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+    names += ["rise_energy", "fall_energy"] if energy else []
+    tables = {name: grid(sizes) for name in names}
+    expected = {True: arc.sense == POSITIVE, False: arc.sense != POSITIVE}
     for slew in range(sizes[0]):
         for load in range(sizes[1]):
             if (slew, load) not in measured:
-                raise TableError(f"{arc.name}: no result at slew {slew}, load {load}")
-            for edge in measured[(slew, load)]:
-                side = "rise" if edge.output_rises else "fall"
-                tables[f"cell_{side}"][slew][load] = edge.delay
-                tables[f"{side}_transition"][slew][load] = edge.transition
-                tables[f"{side}_energy"][slew][load] = edge.energy
-    expected = {True: arc.sense == POSITIVE, False: arc.sense != POSITIVE}
-    for slew, load in measured:
-        rising, falling = measured[(slew, load)]
-        if rising.output_rises != expected[True] or falling.output_rises != expected[False]:
-            raise TableError(f"{arc.name}: the output moved against the arc's sense at slew {slew}, load {load}")
+                raise TableError(f"{arc.output} from {arc.pin}: no result at slew {slew}, load {load}")
+            for input_rises, edge in zip((True, False), measured[(slew, load)]):
+                switch = edge.switches.get(arc.output)
+                if switch is None or switch.rises != expected[input_rises]:
+                    raise TableError(f"{arc.output} from {arc.pin} under {arc.when() or 'no side state'}: the "
+                                     f"output did not move with the arc's sense at slew {slew}, load {load}")
+                side = "rise" if switch.rises else "fall"
+                tables[f"cell_{side}"][slew][load] = switch.delay
+                tables[f"{side}_transition"][slew][load] = switch.transition
+                if energy:
+                    tables[f"{side}_energy"][slew][load] = edge.energy
     return ArcTables(arc.pin, arc.output, arc.when(), arc.verilog_condition(), arc.sense, **tables)
 
 

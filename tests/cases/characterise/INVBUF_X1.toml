@@ -1,0 +1,5 @@
+drive = "X1"
+
+[function]
+Y = "!A"
+Z = "A"

@@ -1,0 +1,4 @@
+drive = "X1"
+
+[function]
+Y = "!A | !A & B"

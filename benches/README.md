@@ -12,10 +12,10 @@ cd build/inv_sizing && PDK=ihp-sg13g2 ngspice -b inv_sizing.sp | tee inv_sizing.
 
 The 15 points take about 7 s on one thread.
 
-`inv_fo4_extracted.sp` is the same bench with every inverter taken from the extracted INV_X1, so the sizing figures can be compared after extraction. It includes `INV_X1.spice` from the run folder:
+`inv_fo4_extracted.sp` is the same bench with every inverter taken from the extracted INV_X1, so the sizing figures can be compared after extraction. It includes `INV_X1.spice` from the run folder. That is Magic's netlist as `signoff extract` writes it, with `pre_layout=0`. The option `-D netlist=` empties the project's own netlist in `signoff/olhv.toml`, which signoff would otherwise copy in its place:
 
 ```
-signoff extract signoff/olhv.toml INV_X1
+signoff extract signoff/olhv.toml -D netlist= INV_X1
 mkdir -p build/inv_fo4
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" benches/inv_fo4_extracted.sp build/extracted/INV_X1.spice build/inv_fo4/
 cd build/inv_fo4 && PDK=ihp-sg13g2 ngspice -b inv_fo4_extracted.sp

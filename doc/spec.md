@@ -148,34 +148,38 @@ DOMCARRY_X1 precharges while CLK is low (`precharge = "!CLK"`) and evaluates whi
 
 The Liberty files `lib/olhv_tt_3p3V_25C.lib`, `lib/olhv_ss_3p0V_125C.lib` and `lib/olhv_ff_3p6V_m40C.lib` come from ngspice runs of each cell's extracted netlist at the three corners, with the kit's `cornerMOShv` models. `make lib` extracts the cells, runs `python -m olhvsynth.characterise` and writes the Verilog models from the tt Liberty, and `make` copies both views into `lib/` and `verilog/`. The sign-off judges the committed copies and compares them with the ones just built.
 
-For every arc, the characteriser writes a `when` arc for each sensitising side state, for unate cells too, and a default arc with the slowest of them. Minimum-delay analysis then sees the fastest state and maximum-delay analysis the slowest. In MAJ3_X1, A to Y is sensitised by B = 1, C = 0 and by B = 0, C = 1, which use different stacks. FA_X1's carry and sum are the same. A side state sensitises an arc when the output differs for the two levels of the switching input, and the arc is positive or negative unate under that state. The default arc takes, entry by entry, the largest delay and the largest transition over the states, and it is non-unate where the states disagree (XOR2_X1). Internal power is written for each side state, with no default group.
+For every arc, the characteriser writes a `when` arc for each sensitising side state, for unate cells too, and a default arc with the slowest of them. Minimum-delay analysis then sees the fastest state and maximum-delay analysis the slowest. In MAJ3_X1, A to Y is sensitised by B = 1, C = 0 and by B = 0, C = 1, which use different stacks. FA_X1's carry and sum are the same. A side state sensitises an arc when the output differs for the two levels of the switching input, and the arc is positive or negative unate under that state. The default arc takes, entry by entry, the largest delay and the largest transition over the states, and it is non-unate where the states disagree (XOR2_X1).
+
+The unit of simulation is an event: one input switching under one state of the other inputs. An event that switches two outputs (the sum and carry of FA_X1 under B != CI) is run once with both outputs loaded, and it gives an arc to each. Its internal energy is written once, under the first of its outputs in port order, so that a tool that adds up the output pins counts it once. There is no default internal power group.
+
+The characteriser refuses a cell with a bidirectional signal pin and a cell with an input that switches no output in any state, before any run.
 
 ### Tables and measurements
 
 | Item | Value |
 |---|---|
-| Table axes | input transition 0.025, 0.1, 0.3, 0.9 and 2.5 ns by output load 0.002, 0.007, 0.02, 0.055 and 0.15 pF |
+| Table axes | input transition 0.025, 0.1, 0.3, 0.9 and 2.5 ns by output load 0.002, 0.007, 0.02, 0.055 and 0.15 pF, every output loaded alike |
 | Delay | from 50% of the input swing to 50% of the output swing |
 | Transition | 20% to 80% of the swing, `slew_derate_from_library` 1 |
-| Input waveform | a straight ramp whose full swing takes the transition over 0.6 |
+| Input waveform | a straight ramp whose full swing takes the transition over 0.6, stated in a comment at the head of each Liberty file |
 | Largest time step | 10 ps in every deck |
 | Load | an ideal capacitor from the output to VSS |
 | Side inputs | held at VDD or VSS by ideal sources |
-| Internal energy | charge from VDD over the edge's window times VDD, less the leakage of the state after the edge over the window, less C V^2 of the load where the output rises |
+| Internal energy | charge from VDD over the edge's window times VDD, less the leakage of the state after the edge over the window, less C V^2 of each load that the edge charges |
 | Pin capacitance | charge that the input source delivers over the edge's window over VDD, at 0.3 ns and 0.02 pF, the largest over the side states; `capacitance` is the larger of rise and fall |
-| Leakage | VDD times the supply current at the operating point of each input state; `cell_leakage_power` is the mean of the states |
+| Leakage | VDD times the supply current at the operating point of each input state; `cell_leakage_power` is the mean of the states, and a cell without inputs has only that |
 | `max_transition` | on every input, the largest transition of the tables (2.5 ns) |
 | `max_capacitance` | on every output, the largest load of the tables (0.15 pF) |
 
 Each run of a deck drives both edges of the switching input: it rises at 0.1 ns and falls one window later. A window lasts the ramp plus 3 ns plus 50 ns for each pF of load, and the output must lie within 1% of the swing from its rail at the end of it, or the run stops. The charges are integrated by the simulator itself on 1 pF capacitors fed by current-controlled sources, with the same steps and formula as the load, so the load's C V^2 cancels. Integrating the saved supply current afterwards differs from it by up to 0.5 fJ at the fastest edges of INV_X1 (3% of its internal energy there). Where that difference comes from was not worked out. The supply current at the last sample of a run rings after the simulator's short final step, so the leakage that comes off the energy is taken from the operating points and not from the end of the window.
 
-One deck holds one arc under one side state, and runs its 25 table points one after the other with `alterparam`. Every deck has one thread and the fixed seed of `template/timing.toml`, runs in a folder of its own under `build/characterise/CORNER/CELL/`, and is one job of a pool that has as many workers as the machine has cores. A run whose output holds an error, a warning or a failure, which does not finish, or whose waveform or leakage line cannot be read stops the characterisation with the deck named.
+One deck holds one event, and runs its 25 table points one after the other with `alterparam`. Every deck has one thread and the fixed seed of `template/timing.toml`, runs in a folder of its own under `build/characterise/CORNER/CELL/`, and is one job of a pool that has as many workers as the machine has cores. A run whose output holds an error, a warning or a failure (apart from the lines that echo the deck's title), which does not finish, or whose waveform or leakage line cannot be read stops the pool and the characterisation, with the deck named. An output that the event should not move must hold within the same 1%.
 
-The limits `max_transition` and `max_capacitance` state the range that the tables cover. A net outside them is a violation in static timing rather than an extrapolation.
+The limits `max_transition` and `max_capacitance` state the range that the tables cover. A net outside them is a violation in static timing rather than an extrapolation. A cell that drives its `max_capacitance` must stay within `max_transition`, so that the next cell's tables cover its input, and `tests/test_lib_views.py` checks that in every committed Liberty (the largest today is XOR2_X1's rise at ss, 2.02 ns).
 
 ### Verilog models
 
-`verilog/NAME.v` holds a continuous assignment of the Liberty function and a specify block. Each path delay is the `cell_rise` and `cell_fall` entry at 0.3 ns and 0.02 pF of the tt Liberty (the middle of both axes), in ns to 1 ps. A side state becomes a conditional path with its `sdf_cond`, and the default arc becomes the `ifnone` path. Icarus Verilog and Yosys's `read_verilog` read the models. Yosys's `read_verilog -specify` refuses `ifnone`, so a flow that reads specify blocks into Yosys needs the conditional paths alone.
+`verilog/NAME.v` holds a continuous assignment of the Liberty function and a specify block. Each path delay is the `cell_rise` and `cell_fall` entry at 0.3 ns and 0.02 pF of the tt Liberty (the middle of both axes), in whole ps under a 1 ps timescale. A side state becomes a conditional path with its `sdf_cond`. The conditional paths cover every state in which the input switches the output, so the default arc of such an input has no path of its own (Yosys's `read_verilog -specify` refuses `ifnone`), and an input without side states has a plain path. Icarus Verilog and Yosys, with and without `-specify`, read every model.
 
 ### Netlist
 
