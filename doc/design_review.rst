@@ -53,10 +53,11 @@ whose part is not built yet names the deliverable that will cover it, which stan
      - high
      - 5 by 5 tables, 2 by 2 constraint tables with at most ten bisection steps, a 10 ps largest step, and a
        50 minute total.
-     - The characterisation of INV_X1, XOR2_X1, MAJ3_X1 and TAP on commit da70ec8 (5 by 5 tables, 10 ps
-       largest step): 129 s on 2 cores (``taskset -c 0-1``, ``--jobs 2``), in ``doc/spec.md`` (Timing views,
-       Sign-off and time), with the estimate for the whole cell list; the whole CI time in ``doc/spec.md``
-       (CI time). The constraint tables come with DFFR_X1 and DOMCARRY_X1.
+     - The characterisation of INV_X1, XOR2_X1, MAJ3_X1 and TAP on commit cfbe908 (5 by 5 tables, 10 ps
+       largest step): 122 s on 2 cores (``taskset -c 6-7``), in ``doc/spec.md`` (Timing views, Sign-off and
+       time), with the estimate of about 8 minutes for the combinational cells of the list (DR52); the
+       whole CI run on a clean clone of cfbe908, 502 s on five cores, in ``doc/spec.md`` (CI time). The
+       constraint tables come with DFFR_X1 and DOMCARRY_X1.
    * - DR5
      - DOMCARRY inputs constrained to the wrong edge
      - With A = B = 1 and C = 0 the node discharges and Y rises; A falling during evaluation leaves Y high while

@@ -216,9 +216,9 @@ The `meas` figures agree within 0.1%, and the hand figures within 8% (fall delay
 
 ### Sign-off and time
 
-In the sign-off run of `make check` on commit da70ec8, logic, liberty, arcs and rebuilt passed for INV_X1, XOR2_X1 and MAJ3_X1 at every corner (256 arc items), and TAP is in Liberty with its area and supply pins.
+In the sign-off run of `make check` on commit cfbe908, logic, liberty, arcs and rebuilt passed for INV_X1, XOR2_X1 and MAJ3_X1 at every corner (256 arc items), and TAP is in Liberty with its area and supply pins.
 
-Characterising INV_X1, XOR2_X1, MAJ3_X1 and TAP at the three corners takes 825 transient runs of two edges each and 42 operating points. On commit da70ec8 it took 129 s with two workers held to two cores (`taskset -c 0-1`, `--jobs 2`) of an 8-core machine, and 40 s with eight workers, and both runs wrote the same Liberty. The 14 cells of the cell list have about 35 combinational arc decks against these 11, and FA_X1 has more devices, so the combinational cells need about 7 to 9 minutes on 2 cores. DOMCARRY_X1's clock arcs and DFFR_X1's constraints come on top, and the plan gives the register 5 minutes of its own.
+Characterising INV_X1, XOR2_X1, MAJ3_X1 and TAP at the three corners takes 33 event decks of 25 runs each, every run with two edges, and 42 operating points. On commit cfbe908 it took 122 s with two workers held to two cores (`taskset -c 6-7`) of an 8-core machine, while the CI run of the CI time section used five others, and on the code of commit da70ec8 it had taken 129 s alone and 40 s with eight workers, the two runs writing the same Liberty. The reviewer's mirror full adder probe (DR52) took 440 s on 2 cores in 18 decks for each corner, which are 12 events now. Scaled deck by deck, the combinational cells of the list (with XNOR2_X1, INV_X4, BUF_X2 and FA_X1) need about 8 minutes on 2 cores, against the plan's 10. DOMCARRY_X1's clock arcs and DFFR_X1's constraints come on top, and the plan gives the register 5 minutes of its own.
 
 ## Routing
 
@@ -346,23 +346,27 @@ The build has a limit of its own, `LIMIT` in `olhvsynth/layout/place.py`, of 1,0
 
 ## CI time
 
-Each step of `make check`, as `bash .ci/run` printed it on a clean clone of commit 1408ee9 with an empty HOME, on an 8-core machine with the run held to five cores (`taskset -c 1-5`):
+Each step of `make check`, as `bash .ci/run` printed it on a clean clone of commit cfbe908 with an empty HOME, on an 8-core machine with the run held to five cores (`taskset -c 0-4`):
 
 | Step | Time | Share of the plan's budget on 2 cores |
 |---|---|---|
-| Virtual environments (uv into `.tools`, pinned packages with their bytecode) | 56 s | 2 min |
-| Regenerate all cells (INV_X1, MAJ3_X1, TAP, XOR2_X1) | 10 s | 1 min |
-| `signoff run signoff/olhv.toml`, with the three faults | 74 s | 20 min |
-| Layout cases: build and `signoff run signoff/cases.toml` (50 cells) | 242 s | part of the sign-off's 20 min |
-| Project tests and studies (305 tests, 2 expected failures) | 52 s | 5 min |
+| Virtual environments (uv into `.tools`, pinned packages with their bytecode) | 36 s | 2 min |
+| Regenerate all cells (INV_X1, MAJ3_X1, TAP, XOR2_X1) | 5 s | 1 min |
+| Extraction (`signoff extract` and the `pre_layout` step) | 2 s | 2 min |
+| Characterisation at three corners and the Verilog models, five workers | 54 s | 10 min |
+| `signoff run signoff/olhv.toml`, with the five faults | 249 s | 20 min |
+| Layout cases: build and `signoff run signoff/cases.toml` (50 cells) | 123 s | part of the sign-off's 20 min |
+| Project tests and studies (496 tests, 2 expected failures) | 33 s | 5 min |
 | Print `signoff/pending` | 0 s | |
-| Whole `make check` | 434 s | 50 min |
+| Whole `make check` | 502 s | 50 min |
+
+The faults took 235 s of the sign-off's 249 s. Most of that is `side_state_fastest`, whose build characterises the library again in signoff's copy, with one worker (`make views` there printed `--jobs 1`). The characterisation on two cores is given in Timing views (122 s). The run on commit 1408ee9, before the timing views, took 434 s on the same machine, with the layout cases at 242 s. Why the cases took half as long here was not looked into.
 
 The layout cases grew from 30 s on commit 50759ae (96 s in all then), because they now build six netlists of the placer benchmark. The run on commit 8e8ba24, with 48 cells, two faults and 243 tests, took 424 s. The largest, C20_FA_MAJ3, needs Metal2 in every placement, so its build tries all eight placements that the placer hands on. Built alone on one core of the same machine at commit a651576, with the router's calls counted by a scratch script that was not kept, two of them routed (with 47 and 61 Metal2 shapes) in 4 to 5 s each, and six stopped after 12 to 18 s each with a net that could not be routed. The cell keeps the one with 47. Whether the other six can be routed at all was not worked out.
 
 The environment step grew from 4 s on commit 8800280, when uv came from the interpreter and nothing was compiled, because `make` now installs its own uv and compiles every package. The same command on commits 38fdcca, f9b6ca8, 56d588f and 8800280 took 97, 102, 105 and 53 s on this machine, and `make check` on clean clones of c7412cb (through `.ci/run`) and cca45b6 (after `make`, so with the environments already made) took 52 and 80 s, so a run can take twice as long as another.
 
-Extraction, characterisation and the block are not built yet, so they take no time here. The specification allows 60 minutes.
+The block is not built yet, so it takes no time here. The specification allows 60 minutes.
 
 ### Library build
 
