@@ -21,20 +21,28 @@ class PrelayoutError(Exception):
     pass
 
 
+def is_device(words):
+    return bool(words) and words[0][0] in "XxMm"
+
+
+def expect(line, number, source, wanted, advice):
+    """Refuse a device line that does not say pre_layout=wanted exactly once."""
+    found = SETTING.findall(line)
+    if found != [wanted]:
+        raise PrelayoutError(f"{source}:{number}: a device with pre_layout {found or 'missing'}; {advice}")
+
+
 def restore(text, source):
     """The netlist text with pre_layout=1 on every device; every device must say pre_layout=0."""
     lines, changed = [], 0
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
-        if words and words[0][0] in "XxMm" and any(model in words for model in DEVICES):
-            settings = SETTING.findall(line)
-            if settings != ["0"]:
-                raise PrelayoutError(f"{source}:{number}: a device with pre_layout {settings or 'missing'}, "
-                                     f"where signoff extract writes pre_layout=0 once")
+        if is_device(words):
+            if not any(model in words for model in DEVICES):
+                raise PrelayoutError(f"{source}:{number}: '{words[0]}' is no sg13_hv device")
+            expect(line, number, source, "0", "signoff extract writes pre_layout=0 once")
             line = SETTING.sub("pre_layout=1", line)
             changed += 1
-        elif words and words[0][0] in "XxMm":
-            raise PrelayoutError(f"{source}:{number}: '{words[0]}' is no sg13_hv device")
         elif line.startswith("+"):
             raise PrelayoutError(f"{source}:{number}: a continued line, which this step does not read")
         lines.append(line)
@@ -45,11 +53,8 @@ def check_restored(text, source):
     """Refuse a netlist in which a device does not say pre_layout=1 exactly once."""
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
-        if words and words[0][0] in "XxMm" and any(model in words for model in DEVICES):
-            settings = SETTING.findall(line)
-            if settings != ["1"]:
-                raise PrelayoutError(f"{source}:{number}: a device with pre_layout {settings or 'missing'}; "
-                                     f"characterise the netlists of make extract (build/netlists)")
+        if is_device(words) and any(model in words for model in DEVICES):
+            expect(line, number, source, "1", "characterise the netlists of make extract (build/netlists)")
 
 
 def main(argv=None):
