@@ -1,7 +1,7 @@
 import pytest
 
 from olhvsynth.characterise import setup
-from olhvsynth.characterise.library import CharacteriseError, characterise
+from olhvsynth.characterise.library import CharacteriseError, characterise, leakage_states
 from olhvsynth.characterise.simulate import SimulationError
 from olhvsynth.views import liberty
 
@@ -71,3 +71,18 @@ def test_a_simulator_that_fails_stops_the_run(settings, rules, tmp_path):
     with pytest.raises(SimulationError, match="cannot start"):
         characterise([FOLDER / "INVBUF_X1.cdl"], settings, FOLDER / "netlists", FOLDER / "lef", tmp_path, 2,
                      ngspice=str(tmp_path / "no_ngspice"), rules=rules)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_leakage_states_keep_their_order(order):
+    values = ["2.4e-13", "1.5e-12"]
+    text = "".join(f"leak_{index} = {values[slot]}\n" for index, slot in enumerate(order))
+    leakage, by_state = leakage_states(text, [{"A": 0}, {"A": 1}], ["A"], "test")
+    assert leakage == [("!A", float(values[order[0]])), ("A", float(values[order[1]]))]
+    assert by_state == {(0,): float(values[order[0]]), (1,): float(values[order[1]])}
+
+
+def test_a_state_of_zero_leakage_passes_and_one_just_below_fails():
+    assert leakage_states("leak_0 = 0\n", [{}], [], "test")[0] == [("", 0.0)]
+    with pytest.raises(CharacteriseError, match="negative"):
+        leakage_states("leak_0 = -1e-21\n", [{}], [], "test")

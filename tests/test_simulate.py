@@ -79,3 +79,12 @@ def test_the_first_failure_stops_the_jobs_still_waiting(tmp_path):
 def test_a_title_that_names_error_is_no_trouble(tmp_path):
     text = f"Circuit: * olhv characterisation: ERROR_X1, A switching\nReset re-loads circuit * ERROR_X1\n{GOOD}"
     assert "ERROR_X1" in run(Job(tmp_path / "run", "* deck\n", fake(tmp_path, text)))
+
+
+def test_a_missing_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(SimulationError, match="PDK_ROOT is not set"):
+        run(Job(tmp_path / "run", "* deck\n", fake(tmp_path, GOOD)))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(SimulationError, match="cannot copy the kit's ngspice start-up file"):
+        run(Job(tmp_path / "run", "* deck\n", fake(tmp_path, GOOD)))

@@ -6,6 +6,7 @@ import sys
 import time
 from pathlib import Path
 
+from ..kit import KitError
 from ..netlist import NetlistError
 from ..rules import RuleError
 from ..views import liberty
@@ -16,7 +17,7 @@ from .setup import SETTINGS, SetupError, load
 from .simulate import SimulationError
 from .tables import TableError
 
-FAILURES = (CharacteriseError, LogicError, MeasureError, NetlistError, RuleError, SetupError, SimulationError,
+FAILURES = (CharacteriseError, KitError, LogicError, MeasureError, NetlistError, RuleError, SetupError, SimulationError,
             TableError)
 
 

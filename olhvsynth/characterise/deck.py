@@ -1,4 +1,4 @@
-"""ngspice decks: one for each arc, which runs every table point with alterparam, and one for leakage."""
+"""ngspice decks: one for each event, which runs every table point with alterparam, and one for leakage."""
 
 import dataclasses
 

@@ -128,19 +128,24 @@ def plan(cell, corner, settings, extracted, runs, ngspice):
     return Plan(cell, corner, inputs, outputs, found, every, jobs, leak)
 
 
+def leakage_states(output, every, inputs, what):
+    """[(Liberty condition, W)] and {input levels: W} from a leakage deck's printed output."""
+    leakage, by_state = [], {}
+    for state, value in zip(every, measure.leakage(output, len(every), what)):
+        if value < 0:
+            raise CharacteriseError(f"{what}: state {state} draws {value:.3g} W from the supply, which is negative")
+        leakage.append((condition(tuple(state.items())), value))
+        by_state[tuple(state[pin] for pin in inputs)] = value
+    return leakage, by_state
+
+
 def gather(one, settings, lef_folder, leak_output):
     cell, corner, inputs = one.cell, one.corner, one.inputs
     sizes = (len(settings.slews), len(settings.loads))
 
     leakage, by_state = [], {}
     if one.leakage_job:
-        values = measure.leakage(leak_output, len(one.states), str(one.leakage_job.folder))
-        for state, value in zip(one.states, values):
-            if value < 0:
-                raise CharacteriseError(f"{cell.name} at {corner.name}: state {state} draws {value:.3g} W "
-                                        f"from the supply, which is negative")
-            leakage.append((condition(tuple(state.items())), value))
-            by_state[tuple(state[pin] for pin in inputs)] = value
+        leakage, by_state = leakage_states(leak_output, one.states, inputs, f"{cell.name} at {corner.name}")
 
     conditional, power, charges = [], [], {}
     for event, job in zip(one.events, one.event_jobs):

@@ -35,7 +35,13 @@ def run(job):
     for stale in job.folder.glob("*.txt"):
         stale.unlink()
     (job.folder / "deck.sp").write_text(job.deck)
-    shutil.copyfile(kit.kit_file(SPICEINIT, "ngspice start-up file"), job.folder / ".spiceinit")
+    try:
+        shutil.copyfile(kit.kit_file(SPICEINIT, "ngspice start-up file"), job.folder / ".spiceinit")
+    except kit.KitError as error:
+        raise SimulationError(str(error)) from None
+    except OSError as error:
+        raise SimulationError(f"{error.filename}: cannot copy the kit's ngspice start-up file "
+                              f"({error.strerror})") from None
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
         done = subprocess.run([job.ngspice, "-b", "deck.sp"], cwd=job.folder, env=environment,

@@ -171,11 +171,11 @@ The characteriser refuses a cell with a bidirectional signal pin and a cell with
 | `max_transition` | on every input, the largest transition of the tables (2.5 ns) |
 | `max_capacitance` | on every output, the largest load of the tables (0.15 pF) |
 
-Each run of a deck drives both edges of the switching input: it rises at 0.1 ns and falls one window later. A window lasts the ramp plus 3 ns plus 50 ns for each pF of load, and the output must lie within 1% of the swing from its rail at the end of it, or the run stops. The charges are integrated by the simulator itself on 1 pF capacitors fed by current-controlled sources, with the same steps and formula as the load, so the load's C V^2 cancels. Integrating the saved supply current afterwards differs from it by up to 0.5 fJ at the fastest edges of INV_X1 (3% of its internal energy there). Where that difference comes from was not worked out. The supply current at the last sample of a run rings after the simulator's short final step, so the leakage that comes off the energy is taken from the operating points and not from the end of the window.
+Each run of a deck drives both edges of the switching input: it rises at 0.1 ns and falls one window later. A window lasts the ramp plus 3 ns plus 50 ns for each pF of load, and the output must lie within 1% of the swing from its rail at the end of it, or the run stops. The charges are integrated by the simulator itself on 1 pF capacitors fed by current-controlled sources, with the same steps and formula as the load, so the load's C V^2 cancels. Integrating the saved supply current afterwards differed from it by up to 0.5 fJ at the fastest edges of INV_X1 at tt (about 4% of its internal energy there), in a comparison on the deck of commit da70ec8 with a scratch script that was not kept. Where that difference comes from was not worked out. The supply current at the last sample of a run rings after the simulator's short final step, so the leakage that comes off the energy is taken from the operating points and not from the end of the window.
 
 One deck holds one event, and runs its 25 table points one after the other with `alterparam`. Every deck has one thread and the fixed seed of `template/timing.toml`, runs in a folder of its own under `build/characterise/CORNER/CELL/`, and is one job of a pool that has as many workers as the machine has cores. A run whose output holds an error, a warning or a failure (apart from the lines that echo the deck's title), which does not finish, or whose waveform or leakage line cannot be read stops the pool and the characterisation, with the deck named. An output that the event should not move must hold within the same 1%.
 
-The limits `max_transition` and `max_capacitance` state the range that the tables cover. A net outside them is a violation in static timing rather than an extrapolation. A cell that drives its `max_capacitance` must stay within `max_transition`, so that the next cell's tables cover its input, and `tests/test_lib_views.py` checks that in every committed Liberty (the largest today is XOR2_X1's rise at ss, 2.02 ns).
+The limits `max_transition` and `max_capacitance` state the range that the tables cover. A net outside them is a violation in static timing rather than an extrapolation. A cell that drives its `max_capacitance` must stay within `max_transition`, so that the next cell's tables cover its input, and `tests/test_lib_views.py` checks that in every committed Liberty (the largest in the Liberty of commit cfbe908 is XOR2_X1's rise at ss, 2.02 ns).
 
 ### Verilog models
 
@@ -196,7 +196,7 @@ The fanout-of-4 bench `benches/fo4_prelayout_split.sp` splits the difference at 
 | extracted without the wiring capacitors | 0 | no | 110.3 | 112.9 | 3.46 |
 | extracted, as the timing views use it | 1 | yes | 197.0 | 197.7 | 6.18 |
 
-`pre_layout=0` takes 1.65 fF (32%) from the input and 54 ps from the rising delay, most of it in the PMOS, whose charge length shrinks by 0.1 um. The wiring capacitors add back 1.06 fF and 33 ps, and the junction areas change nothing. The extracted wiring capacitors on A run from the gate poly over field to the wells and from Y's Metal1 over the poly, so none of them is the overlap or fringe that `pre_layout=0` removes, and the netlist of the timing views counts nothing twice. The extracted INV_X1 is 20% slower than its schematic in this bench, which is the sense that added wiring should give.
+`pre_layout=0` takes 1.65 fF (32%) from the input and 54 ps from the rising delay, most of it in the PMOS, whose charge length shrinks by 0.1 um. The wiring capacitors add back 1.06 fF and 33 ps, and the junction areas change nothing. The extracted wiring capacitance on A is mostly gate poly over field and Y's Metal1 over the poly, which is not the overlap or fringe that `pre_layout=0` removes. Only Magic's Metal1 over the gate is counted twice, 45 aF on INV_X1 (0.7% of its input capacitance), as the review of the characteriser measured by extracting the cell again without that Metal1. The extracted INV_X1 is 20% slower than its schematic in this bench, which is the sense that added wiring should give.
 
 ### Second opinion
 
