@@ -28,7 +28,7 @@ PLACER_CASES := $(patsubst %,tests/cases/placer/%.cdl,C04_AOI22 C10_MAJ3_AOI22 C
 # signoff/cases.toml has no Verilog, Liberty or routed block, so only the drawn checks are run
 CASE_CHECKS := lock,drc,abutment,lvs,pex,lef
 
-.PHONY: all venv cells cases lef extract lib views block block-sim test signoff signoff-cases pending check bench clean distclean requirements
+.PHONY: all venv cells cases lef extract lib views block block-timing block-sim test signoff signoff-cases pending check bench clean distclean requirements
 
 all: lef views
 
@@ -115,9 +115,14 @@ build/block.done: build/cells.done block/olhv_block.v block/olhv_block.sdc block
 	    $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 	    FLOW_HOME=$(FLOW_HOME) WORK_HOME=$(CURDIR)/build/block/flow OLHV_TAP_PITCH=$$pitch NUM_CORES=$(JOBS) \
 	    finish > build/block/flow.log 2>&1 || { tail -40 build/block/flow.log; exit 1; }
-	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.def $(BLOCK_RESULTS)/6_final.v build/block/
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.def $(BLOCK_RESULTS)/6_final.v \
+	    $(BLOCK_RESULTS)/6_final.spef build/block/
 	$(PY) -m olhvsynth.block.taps build/block/6_final.def $(RULES_OPTION)
 	touch $@
+
+# setup and hold of the routed block at ss and ff, with its extracted parasitics
+block-timing: build/block.done
+	$(PY) -m olhvsynth.block.timing build/block --lib-dir lib --sdc block/olhv_block.sdc
 
 # the structural block, or with BLOCK_NETLIST=build/block/6_final.v the routed one, against its
 # behavioural model in Icarus Verilog with the cells' specify delays

@@ -1,19 +1,23 @@
 `timescale 1ns / 1ps
 
-// Combinational logic of the routed block, built from INV_X1, BUF_X2, XOR2_X1 and MAJ3_X1.
-// It computes the parity of a data byte, the CRC-8 (polynomial 0x07, MSB first, no reflection)
-// after that byte is shifted into a given CRC register, and a 4-bit ripple-carry sum.
-// parity_odd is high when the byte holds an odd number of ones, and parity_even is its inverse.
-// The carry out leaves the block through BUF_X2, for the longer wire to the next stage.
+// Logic of the routed block, built from INV_X1, BUF_X2, XOR2_X1, MAJ3_X1, DFFR_X1 and TIELO.
+// It computes the parity of a data byte and a 4-bit ripple-carry sum, shifts one data byte a
+// clock into a CRC-8 register (polynomial 0x07, MSB first, no reflection, cleared to 0x00), and
+// counts the clocks on which count_enable is high in a 4-bit counter. A low rn clears both
+// registers at once. crc_next is the value that the CRC register takes at the next clock.
 module olhv_block (
+    input        clk,
+    input        rn,
     input  [7:0] data,
-    input  [7:0] crc,
+    input        count_enable,
     input  [3:0] a,
     input  [3:0] b,
     input        carry_in,
     output       parity_odd,
     output       parity_even,
+    output [7:0] crc,
     output [7:0] crc_next,
+    output [3:0] count,
     output [3:0] sum,
     output       carry_out
 );
@@ -25,6 +29,9 @@ module olhv_block (
   wire [3:0] half_sum;
   wire [3:1] carry;
   wire       carry_last;
+  wire [3:1] count_carry;
+  wire [3:0] count_next;
+  wire       zero;
 
   // parity tree
   XOR2_X1 u_parity_0 (.A(data[0]), .B(data[1]), .Y(parity_pair[0]));
@@ -83,5 +90,32 @@ module olhv_block (
   XOR2_X1 u_sum_3 (.A(half_sum[3]), .B(carry[3]), .Y(sum[3]));
   MAJ3_X1 u_carry_3 (.A(a[3]), .B(b[3]), .C(carry[3]), .Y(carry_last));
   BUF_X2  u_carry_out (.A(carry_last), .Y(carry_out));
+
+  // CRC register
+  DFFR_X1 u_crc_reg_0 (.D(crc_next[0]), .CLK(clk), .RN(rn), .Q(crc[0]));
+  DFFR_X1 u_crc_reg_1 (.D(crc_next[1]), .CLK(clk), .RN(rn), .Q(crc[1]));
+  DFFR_X1 u_crc_reg_2 (.D(crc_next[2]), .CLK(clk), .RN(rn), .Q(crc[2]));
+  DFFR_X1 u_crc_reg_3 (.D(crc_next[3]), .CLK(clk), .RN(rn), .Q(crc[3]));
+  DFFR_X1 u_crc_reg_4 (.D(crc_next[4]), .CLK(clk), .RN(rn), .Q(crc[4]));
+  DFFR_X1 u_crc_reg_5 (.D(crc_next[5]), .CLK(clk), .RN(rn), .Q(crc[5]));
+  DFFR_X1 u_crc_reg_6 (.D(crc_next[6]), .CLK(clk), .RN(rn), .Q(crc[6]));
+  DFFR_X1 u_crc_reg_7 (.D(crc_next[7]), .CLK(clk), .RN(rn), .Q(crc[7]));
+
+  // counter increment
+  // The library has no AND gate, so each carry is a MAJ3_X1 with one input tied low.
+  TIELO   u_zero (.Y(zero));
+  XOR2_X1 u_count_next_0 (.A(count[0]), .B(count_enable), .Y(count_next[0]));
+  MAJ3_X1 u_count_carry_1 (.A(count[0]), .B(count_enable), .C(zero), .Y(count_carry[1]));
+  XOR2_X1 u_count_next_1 (.A(count[1]), .B(count_carry[1]), .Y(count_next[1]));
+  MAJ3_X1 u_count_carry_2 (.A(count[1]), .B(count_carry[1]), .C(zero), .Y(count_carry[2]));
+  XOR2_X1 u_count_next_2 (.A(count[2]), .B(count_carry[2]), .Y(count_next[2]));
+  MAJ3_X1 u_count_carry_3 (.A(count[2]), .B(count_carry[2]), .C(zero), .Y(count_carry[3]));
+  XOR2_X1 u_count_next_3 (.A(count[3]), .B(count_carry[3]), .Y(count_next[3]));
+
+  // counter register
+  DFFR_X1 u_count_reg_0 (.D(count_next[0]), .CLK(clk), .RN(rn), .Q(count[0]));
+  DFFR_X1 u_count_reg_1 (.D(count_next[1]), .CLK(clk), .RN(rn), .Q(count[1]));
+  DFFR_X1 u_count_reg_2 (.D(count_next[2]), .CLK(clk), .RN(rn), .Q(count[2]));
+  DFFR_X1 u_count_reg_3 (.D(count_next[3]), .CLK(clk), .RN(rn), .Q(count[3]));
 
 endmodule

@@ -1,16 +1,20 @@
 `timescale 1ns / 1ps
 
 // Behavioural model of olhv_block, the reference for its testbench. The CRC shifts the byte in
-// one bit at a time, MSB first, and the sum is a plain addition.
+// one bit at a time, MSB first, the sum is a plain addition and the counter a plain increment.
 module olhv_block_model (
+    input        clk,
+    input        rn,
     input  [7:0] data,
-    input  [7:0] crc,
+    input        count_enable,
     input  [3:0] a,
     input  [3:0] b,
     input        carry_in,
     output       parity_odd,
     output       parity_even,
+    output [7:0] crc,
     output [7:0] crc_next,
+    output [3:0] count,
     output [3:0] sum,
     output       carry_out
 );
@@ -31,9 +35,25 @@ module olhv_block_model (
     end
   endfunction
 
+  reg [7:0] crc_state;
+  reg [3:0] count_state;
+
   assign parity_odd = ^data;
   assign parity_even = ~parity_odd;
-  assign crc_next = crc_update(crc, data);
+  assign crc = crc_state;
+  assign crc_next = crc_update(crc_state, data);
+  assign count = count_state;
   assign {carry_out, sum} = a + b + carry_in;
+
+  // registers
+  always @(posedge clk or negedge rn)
+    if (!rn) begin
+      crc_state <= 8'h00;
+      count_state <= 4'd0;
+    end else begin
+      crc_state <= crc_update(crc_state, data);
+      if (count_enable)
+        count_state <= count_state + 4'd1;
+    end
 
 endmodule

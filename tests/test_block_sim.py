@@ -2,6 +2,8 @@ import re
 import shutil
 import subprocess
 
+import pytest
+
 from conftest import ROOT
 
 
@@ -20,7 +22,8 @@ def test_netlist_matches_model(tmp_path):
     copy_tree(tmp_path)
     run = block_sim(tmp_path)
     assert run.returncode == 0, run.stdout + run.stderr
-    assert run.stdout.splitlines()[-1] == "PASS 65536 vectors"
+    assert run.stdout.splitlines()[-1] == "PASS 65536 vectors 4096 cycles"
+    assert "check value f4" in run.stdout.splitlines()
 
 
 def test_routed_netlist_matches_model(tmp_path):
@@ -30,7 +33,8 @@ def test_routed_netlist_matches_model(tmp_path):
     assert routed.is_file(), f"{routed} is missing; run make block"
     run = block_sim(tmp_path, f"BLOCK_NETLIST={routed}")
     assert run.returncode == 0, run.stdout + run.stderr
-    assert run.stdout.splitlines()[-1] == "PASS 65536 vectors"
+    assert run.stdout.splitlines()[-1] == "PASS 65536 vectors 4096 cycles"
+    assert "check value f4" in run.stdout.splitlines()
 
 
 INSTANCE = re.compile(r"^\s*(\w+)\s+(\w+)\s*\((\s*\..*?)\);", re.M | re.S)
@@ -52,21 +56,95 @@ def test_instances_are_read_with_their_pins():
                                "u_two": ("INV_X1", {"A": "y", "Y": "z"})}
 
 
+def added_buffers_resolved(written, routed):
+    """Faults of a routed netlist against the written one: every written instance must keep its cell and
+    pins, where a pin may reach its written net through buffers that the flow added, and every added
+    instance must be a BUF_X2."""
+    faults = []
+    added = {name: routed[name] for name in routed.keys() - written.keys()}
+    driven_by = {}
+    for name, (cell, pins) in sorted(added.items()):
+        if cell != "BUF_X2":
+            faults.append(f"added {name} is a {cell}")
+        else:
+            driven_by[pins["Y"]] = pins["A"]
+
+    def source(net):
+        seen = set()
+        while net in driven_by and net not in seen:
+            seen.add(net)
+            net = driven_by[net]
+        return net
+
+    for name, (cell, pins) in sorted(written.items()):
+        if name not in routed:
+            faults.append(f"{name} is missing")
+            continue
+        routed_cell, routed_pins = routed[name]
+        if routed_cell != cell:
+            faults.append(f"{name} is a {routed_cell}, written as {cell}")
+        if routed_pins.keys() != pins.keys():
+            faults.append(f"{name} has pins {sorted(routed_pins)}, written as {sorted(pins)}")
+            continue
+        for pin, net in sorted(pins.items()):
+            if source(routed_pins[pin]) != net:
+                faults.append(f"{name}/{pin} is on {routed_pins[pin]}, written on {net}")
+    return faults, sorted(added)
+
+
+def test_added_buffers_are_followed_to_their_source():
+    written = {"u_reg": ("DFFR_X1", {"D": "d", "CLK": "clk", "RN": "rn", "Q": "q"})}
+    routed = {"u_reg": ("DFFR_X1", {"D": "d", "CLK": "clknet_1", "RN": "rn", "Q": "q"}),
+              "clkbuf_0": ("BUF_X2", {"A": "clk", "Y": "clknet_0"}),
+              "clkbuf_1": ("BUF_X2", {"A": "clknet_0", "Y": "clknet_1"})}
+    assert added_buffers_resolved(written, routed) == ([], ["clkbuf_0", "clkbuf_1"])
+
+
+@pytest.mark.parametrize("change, fault", [
+    (lambda routed: routed.update(clkbuf_1=("INV_X1", {"A": "clknet_0", "Y": "clknet_1"})), "added clkbuf_1 is a INV_X1"),
+    (lambda routed: routed.update(u_reg=("DFFR_X1", {"D": "q", "CLK": "clknet_1", "RN": "rn", "Q": "q"})),
+     "u_reg/D is on q, written on d"),
+    (lambda routed: routed.update(clkbuf_0=("BUF_X2", {"A": "rn", "Y": "clknet_0"})), "u_reg/CLK is on clknet_1, written on clk"),
+    (lambda routed: routed.update(u_reg=("XOR2_X1", routed["u_reg"][1])), "u_reg is a XOR2_X1, written as DFFR_X1"),
+    (lambda routed: routed.pop("u_reg"), "u_reg is missing"),
+])
+def test_changed_instances_fail(change, fault):
+    written = {"u_reg": ("DFFR_X1", {"D": "d", "CLK": "clk", "RN": "rn", "Q": "q"})}
+    routed = {"u_reg": ("DFFR_X1", {"D": "d", "CLK": "clknet_1", "RN": "rn", "Q": "q"}),
+              "clkbuf_0": ("BUF_X2", {"A": "clk", "Y": "clknet_0"}),
+              "clkbuf_1": ("BUF_X2", {"A": "clknet_0", "Y": "clknet_1"})}
+    change(routed)
+    assert fault in added_buffers_resolved(written, routed)[0]
+
+
 def test_routed_netlist_keeps_every_instance_as_written():
-    # the flow's repairs may buffer, resize or swap pins; the design turns them off
+    # the clock tree and the resizer add BUF_X2 only; the design turns the other repairs off
     written = instances((ROOT / "block" / "olhv_block.v").read_text())
     routed = ROOT / "build" / "block" / "6_final.v"
     assert routed.is_file(), f"{routed} is missing; run make block"
-    assert len(written) == 41
-    assert instances(routed.read_text()) == written
+    assert len(written) == 61
+    faults, added = added_buffers_resolved(written, instances(routed.read_text()))
+    assert faults == []
+    print("added", added)
+
+
+def patched_block_sim(tmp_path, fault):
+    copy_tree(tmp_path)
+    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults" / fault)], cwd=tmp_path, check=True,
+                   capture_output=True)
+    return block_sim(tmp_path)
 
 
 def test_testbench_fails_on_the_planted_model_bug(tmp_path):
-    copy_tree(tmp_path)
-    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/block_model.patch")], cwd=tmp_path, check=True,
-                   capture_output=True)
-    run = block_sim(tmp_path)
+    run = patched_block_sim(tmp_path, "block_model.patch")
     assert run.returncode != 0
-    # crc_next differs wherever crc ^ data is not zero
-    assert "FAIL 65280 mismatches" in run.stdout
-    assert run.stdout.count("mismatch at vector") == 8
+    # crc_next differs in every vector with nonzero data, and the register drifts off from the first byte
+    assert "FAIL 69385 mismatches" in run.stdout
+    assert run.stdout.count("mismatch in ") == 8
+
+
+def test_testbench_fails_on_the_planted_register_bug(tmp_path):
+    run = patched_block_sim(tmp_path, "block_register_model.patch")
+    assert run.returncode != 0
+    assert "FAIL 3082 mismatches" in run.stdout
+    assert run.stdout.count("mismatch in cycle") == 8
