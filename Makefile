@@ -120,9 +120,11 @@ build/block.done: build/cells.done block/olhv_block.v block/olhv_block.sdc block
 	$(PY) -m olhvsynth.block.taps build/block/6_final.def $(RULES_OPTION)
 	touch $@
 
-# setup and hold of the routed block at ss and ff, with its extracted parasitics
+# setup and hold of the routed block at ss and ff, with its extracted parasitics, and the stages
+# of the worst paths recomputed from the Liberty
 block-timing: build/block.done
 	$(PY) -m olhvsynth.block.timing build/block --lib-dir lib --sdc block/olhv_block.sdc
+	$(PY) -m olhvsynth.block.path_check build/block --lib-dir lib --sdc block/olhv_block.sdc
 
 # the structural block, or with BLOCK_NETLIST=build/block/6_final.v the routed one, against its
 # behavioural model in Icarus Verilog with the cells' specify delays
@@ -168,7 +170,7 @@ pending:
 
 # each step's time goes to the log, for the budget in doc/spec.md
 check:
-	@for step in venv cells extract lib block signoff signoff-cases test pending; do \
+	@for step in venv cells extract lib block block-timing signoff signoff-cases test pending; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$step || exit 1; \
 	    echo "check: $$step took $$(( $$(date +%s) - start )) s"; \

@@ -22,7 +22,4 @@ export SKIP_INCREMENTAL_REPAIR = 1
 export SKIP_CTS_REPAIR_TIMING = 1
 export GPL_TIMING_DRIVEN = 0
 
-# one TIELO drives the three carry cells of the counter, as written
-export SKIP_REPAIR_TIE_FANOUT = 1
-
 export OR_SEED = 1

@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// Logic of the routed block, built from INV_X1, BUF_X2, XOR2_X1, MAJ3_X1, DFFR_X1 and TIELO.
+// Logic of the routed block, built from INV_X1, BUF_X2, XOR2_X1, MAJ3_X1 and DFFR_X1.
 // It computes the parity of a data byte and a 4-bit ripple-carry sum, shifts one data byte a
 // clock into a CRC-8 register (polynomial 0x07, MSB first, no reflection, cleared to 0x00), and
 // counts the clocks on which count_enable is high in a 4-bit counter. A low rn clears both
@@ -31,7 +31,7 @@ module olhv_block (
   wire       carry_last;
   wire [3:1] count_carry;
   wire [3:0] count_next;
-  wire       zero;
+  wire [2:0] count_same;
 
   // parity tree
   XOR2_X1 u_parity_0 (.A(data[0]), .B(data[1]), .Y(parity_pair[0]));
@@ -102,14 +102,19 @@ module olhv_block (
   DFFR_X1 u_crc_reg_7 (.D(crc_next[7]), .CLK(clk), .RN(rn), .Q(crc[7]));
 
   // counter increment
-  // The library has no AND gate, so each carry is a MAJ3_X1 with one input tied low.
-  TIELO   u_zero (.Y(zero));
+  // The library has no AND gate and no tie cell yet. Each carry is count[i] & carry_i, which
+  // MAJ3_X1 gives with the inverse of their XOR as its third input: where the two agree,
+  // the majority is their common value; where they differ, the XOR is 1 and its inverse 0.
+  // That XOR is the next count bit, so each carry costs one INV_X1 besides its MAJ3_X1.
   XOR2_X1 u_count_next_0 (.A(count[0]), .B(count_enable), .Y(count_next[0]));
-  MAJ3_X1 u_count_carry_1 (.A(count[0]), .B(count_enable), .C(zero), .Y(count_carry[1]));
+  INV_X1  u_count_same_0 (.A(count_next[0]), .Y(count_same[0]));
+  MAJ3_X1 u_count_carry_1 (.A(count[0]), .B(count_enable), .C(count_same[0]), .Y(count_carry[1]));
   XOR2_X1 u_count_next_1 (.A(count[1]), .B(count_carry[1]), .Y(count_next[1]));
-  MAJ3_X1 u_count_carry_2 (.A(count[1]), .B(count_carry[1]), .C(zero), .Y(count_carry[2]));
+  INV_X1  u_count_same_1 (.A(count_next[1]), .Y(count_same[1]));
+  MAJ3_X1 u_count_carry_2 (.A(count[1]), .B(count_carry[1]), .C(count_same[1]), .Y(count_carry[2]));
   XOR2_X1 u_count_next_2 (.A(count[2]), .B(count_carry[2]), .Y(count_next[2]));
-  MAJ3_X1 u_count_carry_3 (.A(count[2]), .B(count_carry[2]), .C(zero), .Y(count_carry[3]));
+  INV_X1  u_count_same_2 (.A(count_next[2]), .Y(count_same[2]));
+  MAJ3_X1 u_count_carry_3 (.A(count[2]), .B(count_carry[2]), .C(count_same[2]), .Y(count_carry[3]));
   XOR2_X1 u_count_next_3 (.A(count[3]), .B(count_carry[3]), .Y(count_next[3]));
 
   // counter register

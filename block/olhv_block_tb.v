@@ -7,7 +7,9 @@
 // An X at the compare counts as a mismatch.
 module olhv_block_tb;
 
-  // The longest path is five XOR2_X1 (at most 1.8 ns of specify delay), so 20 ns leaves ample margin.
+  // The longest path runs from a counter bit through the carries: CLK to Q, then 4 XOR2_X1, 3 INV_X1
+  // and 3 MAJ3_X1, at most 3.8 ns of specify delay. The ports reach an output through at most five
+  // XOR2_X1 (1.8 ns). Every compare comes at least 9 ns after the last input or clock edge.
   localparam PERIOD = 20;
   localparam VECTORS = 65536;
   localparam ADDER_STEP = 173;

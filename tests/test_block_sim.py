@@ -122,7 +122,7 @@ def test_routed_netlist_keeps_every_instance_as_written():
     written = instances((ROOT / "block" / "olhv_block.v").read_text())
     routed = ROOT / "build" / "block" / "6_final.v"
     assert routed.is_file(), f"{routed} is missing; run make block"
-    assert len(written) == 61
+    assert len(written) == 63
     faults, added = added_buffers_resolved(written, instances(routed.read_text()))
     assert faults == []
     print("added", added)

@@ -33,14 +33,11 @@ export DONT_USE_CELLS += TAP FILL1 FILL4
 
 # Buffer, clock tree and hold fixing
 # BUF_X2 is the only buffer, so the resizer's hold buffers are BUF_X2 too, and the clock
-# tree takes no INV_X1 pairs.
+# tree takes no INV_X1 pairs. The library has no tie cell yet, so there is no tie fanout to repair.
 export MIN_BUF_CELL_AND_PORTS = BUF_X2 A Y
 export CTS_BUF_LIST ?= BUF_X2
 export CTS_LIB_NAME ?= olhv_tt_3p3V_25C
-
-# Tie cells
-export TIEHI_CELL_AND_PORT = TIEHI Y
-export TIELO_CELL_AND_PORT = TIELO Y
+export SKIP_REPAIR_TIE_FANOUT = 1
 
 # Floorplan
 export PLACE_SITE = olhv_site

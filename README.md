@@ -10,7 +10,7 @@ On a fresh machine, from the repository root:
 
 ```
 make          # builds the library: every cell's GDS into build/gds, the LEF into lef/, Liberty into lib/ and Verilog into verilog/
-make check    # runs the tests: venv, cells, extraction, characterisation, the routed block, signoff run, the layout cases, the project's tests, and the open items
+make check    # runs the tests: venv, cells, extraction, characterisation, the routed block and its timing, signoff run, the layout cases, the project's tests, and the open items
 make bench    # times the placer on the netlists of tests/cases/placer, on one core (not part of make check)
 ```
 
@@ -24,7 +24,7 @@ One cell can be built by hand with `.venv/bin/python -m olhvsynth cells/INV_X1.c
 
 ## Routed block
 
-`make block` places and routes the block of `block/` with OpenROAD-flow-scripts, which must be installed in `FLOW_HOME` (default `/opt/orfs/flow`), on the platform `platform/olhv`, and leaves `6_final.odb`, `.gds`, `.def` and `.v` in `build/block/`. It then checks that every row of the block starts and ends with a TAP and holds no two TAPs further apart than the tap pitch. `make block-sim` runs the block's Icarus Verilog testbench against its behavioural model, and `make block-sim BLOCK_NETLIST=build/block/6_final.v` runs it on the routed netlist. The specification's Routed block section describes the platform and the block.
+`make block` places and routes the block of `block/` with OpenROAD-flow-scripts, which must be installed in `FLOW_HOME` (default `/opt/orfs/flow`), on the platform `platform/olhv`, and leaves `6_final.odb`, `.gds`, `.def`, `.v` and `.spef` in `build/block/`. It then checks that every row of the block starts and ends with a TAP and holds no two TAPs further apart than the tap pitch. `make block-timing` reports the routed block's setup and hold slack at ss and ff with OpenSTA and the routed parasitics, and fails on a negative slack. `make block-sim` runs the block's Icarus Verilog testbench against its behavioural model, and `make block-sim BLOCK_NETLIST=build/block/6_final.v` runs it on the routed netlist. The specification's Routed block section describes the platform and the block.
 
 ## Layer map
 
@@ -47,7 +47,7 @@ The layout cases are judged apart from the library. `make cases` builds every ne
 | `olhvsynth/layout/` | folding, placement, geometry, routing and drawing |
 | `olhvsynth/characterise/` | characterisation: arcs from the cell functions, ngspice decks, runs and measurements, tables |
 | `olhvsynth/views/` | view writers (LEF, Liberty, Verilog) and a Liberty reader |
-| `olhvsynth/block/` | the routed block's tap pitch and tap check |
+| `olhvsynth/block/` | the routed block's tap pitch, tap check and timing |
 | `olhvsynth/studies/` | studies behind the template and the synthesiser's choices |
 | `checks/` | the project's own checks, such as the deliverables against `signoff/pending` |
 | `template/` | the row template's choices and the characterisation settings (`timing.toml`) |

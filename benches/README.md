@@ -131,27 +131,3 @@ cd build/dffr_second_opinion && PDK=ihp-sg13g2 ngspice -b dffr_second_opinion.sp
 ```
 
 The 55 runs take 25 to 30 s on one thread. `tests/test_dffr_second_opinion.py` runs the same deck. It expects each pulse width within 2.5 ps plus 2 % of the Liberty figure, because the characteriser bisects to 1.9 ps and the sweep steps by 2.5 ps, so both lie within one step above the same boundary. It expects the energies within 3 % and the settled delays within 3 %. It also checks that the other pulse widths lie outside each width's bound, and that the other RN edge and the neighbouring slews lie outside each energy's bound, so a swapped pin, level, edge or table point would not pass.
-
-`tie_sizing.sp` is the testbench we used to size TIEHI and TIELO. Each cell is the netlist of `cells/TIEHI.cdl` or `cells/TIELO.cdl` with two widths as parameters: `wh` for the diode-connected device that holds X, and `wo` for the device on X that drives Y. The deck sweeps `wh` over 0.15 and 0.60 um and `wo` over 0.15, 0.30, 0.60 and 1.20 um. The load cells are MAJ3_X1 from `cells/MAJ3_X1.cdl`, with A and B switching together at 25 ps (20 to 80 %), which is the fastest slew of the tables and moves both stacks under C at once. For each point the deck prints:
-
-| Printed | Meaning |
-|---|---|
-| `hi_drop_mv`, `lo_rise_mv` | how far Y moves from its rail with 10 uA drawn from it (operating point) |
-| `hi_x`, `lo_x` | X at the operating point |
-| `or_rise_pct`, `or_fall_pct` | delay of a MAJ3_X1 whose C comes from TIEHI, against one whose C is VDD, with 20 fF on Y, in % |
-| `and_rise_pct`, `and_fall_pct` | the same for C from TIELO against VSS |
-| `hi_1_dip_pct`, `lo_1_peak_pct` | the largest move of the tie output in that run, in % of VDD |
-| `hi_dip_pct`, `hi_peak_pct`, `lo_peak_pct`, `lo_dip_pct` | the same with four MAJ3_X1 on one tie output, for both edges |
-| `hi_up`, `lo_up` | time for Y to come within 10 % of its rail when the operating point starts X and Y at the wrong rails |
-
-The deck is written for tt at 3.3 V and 25 C, and the sed line writes the ss and ff copies:
-
-```
-mkdir -p build/tie_sizing
-cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" benches/tie_sizing.sp build/tie_sizing/
-cd build/tie_sizing && for corner in "tt 3.3 25" "ss 3.0 125" "ff 3.6 -40"; do set -- $corner
-    sed -e "s/mos_tt/mos_$1/" -e "s/vsupply = 3.3/vsupply = $2/" -e "s/temp = 25 tnom/temp = $3 tnom/" tie_sizing.sp > tie_sizing_$1.sp
-    PDK=ihp-sg13g2 ngspice -b tie_sizing_$1.sp > tie_sizing_$1.txt; done
-```
-
-Each corner takes about 28 s on one thread. At ff the operating points with `wh` = 0.60 um print gmin-stepping warnings and then converge.

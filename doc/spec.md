@@ -350,7 +350,7 @@ The inverters are written by `tests/cases/layout/generate.py`. In the CI run on 
 
 ## Routed block
 
-The block shows that the cells place, route and abut in a real flow. `make block` runs OpenROAD-flow-scripts from `$FLOW_HOME` (default `/opt/orfs/flow`) with the platform `platform/olhv` and the design `block/config.mk`, writes the flow's output to `build/block/flow.log`, and copies `6_final.odb`, `.gds`, `.def` and `.v` into `build/block/`. It then checks the taps of the routed DEF. Signoff's check `routed` runs the kit's DRC and LVS on the GDS and checks that the block uses every row cell as now drawn. The flow's own `make lvs` does not work as installed and is not run.
+The block shows that the cells place, route and abut in a real flow. `make block` runs OpenROAD-flow-scripts from `$FLOW_HOME` (default `/opt/orfs/flow`) with the platform `platform/olhv` and the design `block/config.mk`, writes the flow's output to `build/block/flow.log`, and copies `6_final.odb`, `.gds`, `.def`, `.v` and `.spef` into `build/block/`. It then checks the taps of the routed DEF, and `make block-timing` times the routed block at ss and ff (Block timing). Signoff's check `routed` runs the kit's DRC and LVS on the GDS and checks that the block uses every row cell as now drawn. The flow's own `make lvs` does not work as installed and is not run.
 
 ### Platform
 
@@ -367,6 +367,8 @@ The platform reads the kit's files where they lie under `PDK_ROOT` and the flow'
 | Taps | TAP at both ends of every row and between them | Tap policy |
 | Fill | FILL4, then FILL1 | NWell, pSD and ThickGateOx run on through every gap |
 | Buffer | BUF_X2 | the resizer and the clock tree step need one |
+| Clock tree | BUF_X2 only (`CTS_BUF_LIST`), sized from the tt Liberty (`CTS_LIB_NAME`) | the only buffer, and an INV_X1 pair would be weaker than one BUF_X2 |
+| Hold fixing | none; the design turns the repairs after the clock tree and global route off | hold is met without a hold buffer (Block timing) |
 | Tie cells | none yet, so the flow's tie fanout repair is off | the block has no constant |
 | Stream out | the kit's `sg13g2.lyt` and `sg13g2.map` | the kit's GDS layers |
 
@@ -376,28 +378,63 @@ The power grid needs a core of at least about 19.7 um by 4 rows. In the same swe
 
 ### Block
 
-The block holds the logic that the 3.3 V control blocks need, as a structural netlist of our cells (`block/olhv_block.v`). The library has no NAND or NOR, so a synthesis tool could not map general logic onto it, and the flow skips synthesis (`SYNTH_NETLIST_FILES`).
+The block holds the logic that the 3.3 V control blocks need, as a structural netlist of our cells (`block/olhv_block.v`): a parity tree, a CRC-8 register with its update logic, a 4-bit counter with enable and a 4-bit adder. Both registers are clocked from `clk` and cleared from `rn`. The library has no NAND or NOR, so a synthesis tool could not map general logic onto it, and the flow skips synthesis (`SYNTH_NETLIST_FILES`).
 
 | Part | Cells | Function | Cells on the longest path |
 |---|---|---|---|
 | Parity | 7 XOR2_X1, 1 INV_X1 | `parity_odd` is the XOR of the data byte, `parity_even` its inverse | 4 |
-| CRC-8 | 20 XOR2_X1 | `crc_next` is the register after the byte is shifted in, polynomial x^8 + x^2 + x + 1 (0x07), MSB first | 5 |
+| CRC-8 register | 20 XOR2_X1, 8 DFFR_X1 | `crc` is the register, and `crc_next` the value that it takes at the next rising `clk` | CLK to Q and 5 XOR2_X1 |
+| Counter | 4 XOR2_X1, 3 INV_X1, 3 MAJ3_X1, 4 DFFR_X1 | `count` adds 1 at each rising `clk` while `count_enable` is high, and wraps from 15 to 0 | CLK to Q, 4 XOR2_X1, 3 INV_X1 and 3 MAJ3_X1 |
 | Adder | 8 XOR2_X1, 4 MAJ3_X1, 1 BUF_X2 | `sum` and `carry_out` of `a + b + carry_in`, ripple carry, with the carry out buffered for the wire that leaves the block | 5 |
 
-| Port | Direction | Width |
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| `clk` | input | 1 | both registers load on its rising edge |
+| `rn` | input | 1 | low clears both registers at once, without the clock |
+| `data` | input | 8 | byte for the parity and the CRC |
+| `count_enable` | input | 1 | counter counts while high |
+| `a`, `b` | input | 4 each | adder operands |
+| `carry_in` | input | 1 | adder carry |
+| `parity_odd`, `parity_even`, `carry_out` | output | 1 each | |
+| `crc`, `crc_next` | output | 8 each | |
+| `count`, `sum` | output | 4 each | |
+
+The CRC is CRC-8/SMBUS: polynomial x^8 + x^2 + x + 1 (0x07), initial value 0x00, which is also the value after a clear, the data MSB first, no reflection of the input or the result, and no final XOR. Every rising `clk` shifts in the whole byte on `data`. The crc-catalog documentation (constant `CRC_8_SMBUS`), which follows the Catalogue of parametrised CRC algorithms, gives 0xF4 as its check value, the CRC of the nine ASCII bytes "123456789". With an 8-bit register and a whole byte a clock, `crc_next` depends only on `crc ^ data`, so the netlist mixes the eight bits first and builds the polynomial's network on that mix.
+
+The library has no AND gate and no tie cell yet. Each carry of the counter is the AND of a count bit and the carry below it, and MAJ3_X1 gives that AND when its third input is the inverse of the two bits' XOR. Where the two bits agree, the majority is their common value, and where they differ, the third input is 0. That XOR is the next count bit anyway, so each carry costs one INV_X1 besides its MAJ3_X1.
+
+`block/olhv_block.sdc` gives `clk` a period of 10 ns (100 MHz) with 0.2 ns of uncertainty. The ports are taken to come from and go to registers of the same clock outside the block, so the input and output delays are 2 ns, a fifth of the period. `rn` has the same input delay, which times its recovery and removal. Every input is driven by an INV_X1, and every output drives 20 fF.
+
+The core utilisation counts the logic cells only, so the TAPs and endcaps come on top of it (about 19% of the cell area at this size). With the 41 cells of the block before the registers, 60% made the floorplan report 67% and 81% after the taps, and detailed placement stopped with DPL-0036, while 20 to 50% all built and passed. The design configuration asks for 40% core utilisation, a square core with a 4 um margin, a placement density of 0.60 and the router's seed 1. It turns off port buffering, pin swapping, gate cloning and the repairs after the clock tree and global route. The flow therefore keeps every written instance with its connections and only adds buffers. The clock tree step adds BUF_X2 on `clk`, and the resizer's design repair adds a BUF_X2 where a net carries more than its driver's capacitance limit. `tests/test_block_sim.py` follows every pin of the routed netlist back through the added buffers to its written net, and accepts no added cell other than BUF_X2.
+
+`make block-sim` compiles the netlist with the cells' Verilog models, specify delays included (`iverilog -gspecify`), together with the behavioural model `block/olhv_block_model.v` and the testbench `block/olhv_block_tb.v`. The model computes the CRC one bit at a time in a loop, the sum as a plain addition and the count as a plain increment, so it shares no structure with the netlist. The testbench runs three phases and compares every output of the two at each step. An unknown or floating output counts as a mismatch.
+
+| Phase | Inputs | Compare |
 |---|---|---|
-| `data`, `crc` | input | 8 each |
-| `a`, `b` | input | 4 each |
-| `carry_in` | input | 1 |
-| `parity_odd`, `parity_even`, `carry_out` | output | 1 each |
-| `crc_next` | output | 8 |
-| `sum` | output | 4 |
+| Vectors | `rn` low, so both registers stay clear. For each of 65,536 indices, `data` is the index's low byte, `count_enable` its next bit, and `{a, b, carry_in}` the index times 173 modulo 512, so that every adder input is applied 128 times | 20 ns after each vector |
+| Check value | `rn` high, the bytes "123456789", one a clock | before each rising `clk`, and then `crc` against 0xF4 in both the block and the model |
+| Cycles | 4,096 clocks of `data`, `a`, `b` and `carry_in` from `$random` with seed 19, `count_enable` high three clocks in four and `rn` low one clock in 64 | 1 ns before each rising `clk` |
 
-The core utilisation counts the logic cells only, so the TAPs and endcaps come on top of it (about 28% of the cell area at this size). At 60% the floorplan reported 67% and 81% after the taps, and detailed placement stopped with DPL-0036, while 20 to 50% all built and passed. The design configuration asks for 40% core utilisation, a square core with a 4 um margin, a placement density of 0.60 and the router's seed 1. It turns off port buffering, pin swapping, gate cloning and the repairs after the clock tree and global route, so the routed netlist keeps every instance and connection as written. The block has no clock, and `block/olhv_block.sdc` times its ports against a virtual 20 ns clock only so that the flow's reports have paths.
+In the clocked phases the inputs change at the falling edge of a 20 ns clock, 9 ns before each compare. The longest path, from a counter bit through the three carries to its register, has 3.8 ns of specify delay, and the longest to an output 2.4 ns (CLK to Q and five XOR2_X1). The testbench prints the check value and ends with `PASS 65536 vectors 4096 cycles`, or with `FAIL N mismatches` and a non-zero exit. `make block-sim BLOCK_NETLIST=build/block/6_final.v` runs it on the routed netlist. `tests/test_block_sim.py` runs both, and two planted faults change the model in a copy. With `block_model`, which drops the x term of the polynomial, the testbench must report 69,385 mismatches. With `block_register_model`, which makes the counter wrap from 9 to 0, it must report 3,082.
 
-`make block-sim` compiles the netlist with the cells' Verilog models, specify delays included (`iverilog -gspecify`), together with the behavioural model `block/olhv_block_model.v` and the testbench `block/olhv_block_tb.v`. The testbench applies all 65,536 pairs of `data` and `crc`, sets `{a, b, carry_in}` to the vector's index times 173 modulo 512, so that every adder input is applied 128 times, and compares every output 20 ns after each vector, well after the longest path's 1.8 ns of specify delay. An unknown or floating output counts as a mismatch. It ends with `PASS 65536 vectors` or `FAIL N mismatches` and a non-zero exit. `make block-sim BLOCK_NETLIST=build/block/6_final.v` runs the same testbench on the routed netlist. `tests/test_block_sim.py` runs both, and the planted fault `block_model` drops the x term of the model's polynomial, after which the testbench must report 65,280 mismatches (the 256 vectors with `crc` equal to `data` still agree).
+In the run of `make block` in `bash .ci/run` on commit COMMIT_CI, the routed block was 89.96 by 89.96 um with 13 rows and 463 instances: the 63 logic cells, 4 added BUF_X2, 56 TAP, 222 FILL4 and 118 FILL1. The clock tree is one BUF_X2 at the root and one for each half of the 12 registers, and the resizer buffered `rn`, whose 12 RN pins and wire came to more than the 0.15 pF that an INV_X1 may drive. The flow reported 3,398 um2 of cells at 54% utilisation, and its taps stood at most 36.48 um apart, start to start. The detailed router ended with no violation, and signoff's `routed` passed with no DRC violation, the kit's latch-up rules included, and 862 devices matched in LVS. The flow took FLOW_TIME s with five cores (CI time).
 
-In the run on commit 688f6bb, the routed block was 63.91 by 63.91 um with 9 rows and 222 instances: the 41 logic cells, 31 TAP, 106 FILL4 and 44 FILL1. The flow reported 1,600 um2 of cells at 55% utilisation. Its taps stood at most 36.48 um apart, start to start. The detailed router ended with no violation, and signoff's `routed` passed with no DRC violation and 404 devices matched in LVS.
+### Block timing
+
+`make block-timing` runs OpenSTA, the flow's timing engine, on the routed netlist (`6_final.v`) with the parasitics that the flow extracted from the routed database (`6_final.spef`, from OpenRCX with the kit's rules). It reads our Liberty of the corner and the block's constraints, propagates the clock through the routed tree, and reports every endpoint's setup and hold slack at ss and at ff. The flow's own reports use the tt Liberty only. `python -m olhvsynth.block.timing` reads both reports, checks every slack against its required and arrival times, and fails on a missing report, a line that it cannot read, a report without setup or hold paths, a failed STA run or a negative slack (`tests/test_block_timing.py`).
+
+The slacks below are from the run of `make block-timing` in `bash .ci/run` on commit COMMIT_CI. The clock period of 10 ns is met at ss with 2.077 ns to spare.
+
+| Corner | Check | Worst slack | Endpoint |
+|---|---|---|---|
+| ss, 3.0 V, 125 C | setup | 2.077 ns | `crc_next[3]`, from `data[6]` through five XOR2_X1 |
+| ss | hold | 0.976 ns | `u_count_reg_3/D` |
+| ff, 3.6 V, -40 C | setup | 3.981 ns | `crc_next[3]` |
+| ff | hold | 0.323 ns | `u_count_reg_3/D` |
+
+The worst register-to-register path at ss ends at `u_count_reg_3/D` with 4.355 ns of setup slack, through the counter's carries, and the least recovery slack of `rn` at ss is 6.654 ns. No hold buffer was needed at either corner. The least hold slack is the counter's top bit, whose D comes from its own Q through one XOR2_X1.
+
+Signoff does not simulate these figures again, so `python -m olhvsynth.block.path_check` recomputes the worst setup path at ss and the worst hold path at ff stage by stage from the Liberty of the corner. For each cell stage it interpolates the delay and output slew tables at the reported input slew and net capacitance, for each input port the driving INV_X1's delay at the port's load, and for a register endpoint the setup, hold, recovery or removal table. It also adds the stages up against the reported arrival, required time and slack. OpenSTA keeps every timing group between two pins, the `when` arcs and the default alike, and takes the worst, so a stage is compared with the largest candidate arc on a max path and the smallest on a min path. OpenSTA times a stage at the routed net's effective capacitance where we use its total capacitance, which put delays up to 1.5% and slews up to 3.7% below the tables on this block. The check therefore allows 3% on a delay and 6% on a slew, and only the report's rounding on a constraint. The tt Liberty in place of ss or ff moves every delay by 22% or more, and a factor of 2 fails every stage (`tests/test_block_path_check.py`). A swapped rise and fall is caught at BUF_X2 and at the register's Q. At three XOR2_X1 stages of these paths the other edge's delay lies within 3%, and their output slew is the worst over both inputs, so it is held to one side only, and a swap there would not be seen. The test names those stages. MAJ3_X1 is on neither path.
 
 ## Limits of the checks
 
@@ -411,7 +448,7 @@ The router does not route every placement that it is given. Of the eight placeme
 
 Signoff's arcs check passes a default arc that holds the fastest of its side states, although `signoff help models` says that a delay must be that of the slowest state the arc allows. With the planted fault `side_state_fastest`, the table of XOR2_X1's A to Y fall at tt gave 695.2 ps where ngspice gave 695.5 to 987.1 ps over the states, and the item passed. The fault therefore stands open in `signoff/pending` with a reason that starts with 'tool:'. Two checks of our own stand in. The fault `side_state_fastest_picker` plants the same patch and must fail the picker's test, and `tests/test_lib_views.py` checks in every committed Liberty that each default arc is, entry by entry, the largest of its side states, and that the side states are exactly those that the cell's function sensitises.
 
-Signoff's `routed` judges the block's DRC and LVS and that it uses every row cell, and notes that it does not check the block's timing, antennas or density. Those three stay with the flow. Its router's antenna check found no violation in the run above, and its timing report (tt, virtual clock) had 13.71 ns of worst slack, but neither is a sign-off figure. The block's metal density is not checked by anyone yet, and a finished tile would need the flow's metal fill and the kit's density deck.
+Signoff's `routed` judges the block's DRC and LVS and that it uses every row cell, and notes that it does not check the block's timing, antennas or density. The block's setup and hold are our own check at ss and ff (Block timing). The antennas stay with the flow, whose router's antenna check found no violation in the run of Block, but that is not a sign-off figure. The slew and capacitance limits of the Liberty are checked by the flow at tt only, where its final report listed no violator, and nobody checks them at ss or ff yet. The block's metal density is not checked by anyone yet, and a finished tile would need the flow's metal fill and the kit's density deck.
 
 ## Placer benchmark
 
@@ -471,6 +508,7 @@ The build has a limit of its own, `LIMIT` in `olhvsynth/layout/place.py`, of 1,0
 | side_state_fastest | fault | tests/faults/side_state_fastest.patch | the default arc of each pin takes the fastest of its side states; must fail arcs |
 | side_state_fastest_picker | fault | tests/faults/side_state_fastest.patch | the same patch; must fail the picker's test in `tests/test_tables.py` |
 | block_model | fault | tests/faults/block_model.patch | the block's behavioural model drops the x term of the CRC polynomial; the block testbench must fail |
+| block_register_model | fault | tests/faults/block_register_model.patch | the block's behavioural model counts in decades (9 wraps to 0); the block testbench must fail |
 | domcarry_swap | fault | tests/faults/domcarry_swap.patch | CLK and A exchange places in DOMCARRY_X1; must fail logic |
 | fold_rounding | fault | tests/faults/fold_rounding.patch | folding rounds the finger count down and caps the finger width at the row, on INV_X4's PMOS written with ng=1 (7.2 um in three fingers of 2.40 um becomes two of 2.54 um, 29% short); must fail lvs |
 | track_demand | study | doc/studies/track_demand.md | Metal1 track demand of MAJ3_X1, FA_X1 and DFFR_X1, with fingers that fill their rows |
