@@ -108,7 +108,7 @@ RULES ?=
 RULES_OPTION := $(if $(RULES),--rules $(RULES))
 block: build/block.done
 
-build/block.done: build/cells.done block/olhv_block.v block/olhv_block.sdc block/config.mk $(wildcard platform/olhv/* lef/*.lef lib/*.lib olhvsynth/block/*.py)
+build/block.done: build/cells.done block/olhv_block.v block/olhv_block.sdc block/config.mk $(wildcard platform/olhv/* lef/*.lef lib/*.lib) olhvsynth/block/tap_pitch.py olhvsynth/block/taps.py
 	rm -rf build/block
 	mkdir -p build/block
 	pitch=$$($(PY) -m olhvsynth.block.tap_pitch lef/TAP.lef $(RULES_OPTION)) && \

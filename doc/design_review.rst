@@ -978,3 +978,94 @@ The findings are below.
      - low
      - Includes resolve against the run folder, and ``.inc`` and quoted paths are followed.
      - ``tests/test_simulate.py``
+
+Review of the registers in the block
+------------------------------------
+
+The registers in the block (the CRC-8 register and the 4-bit counter, the clock tree of BUF_X2, the timing
+of the routed block at ss and ff and its cross-check against the Liberty) were reviewed on the code of
+commit bbdb37f by one fresh reviewer, who had the plan, the specification and the change and worked in a
+copy. The reviewer ran five flows (one of them on eight cores by mistake, the others on two), planted five
+netlist faults in the counter and the CRC, fed the timing reader and the STA run reports, constraints and
+parasitics that they should refuse, and scaled the SPEF. The counter's carries, the check value, the
+testbench's coverage of wrap, enable and clear in mid-count, hold without hold buffers at another seed and
+utilisation, and the kit's latch-up rules on the routed block were found to hold. Each of the five
+planted faults made the testbench fail (1,636 to 36,757 mismatches). The findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 30 7 30 27
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR76
+     - The STA run passed with a clock that matched nothing
+     - With ``get_ports clock`` in a copy of the constraints, the timing command printed ``timing: pass``.
+       OpenSTA had warned that the port was not found, and no D or RN pin was left in the report.
+     - high
+     - The script runs ``check_setup -verbose``, and any error or warning in the STA log fails. Every output
+       port and every constrained register pin (read from the Liberty) must be timed in both checks.
+     - ``tests/test_block_timing.py`` (a misnamed clock port on the routed block, warnings in the log, an
+       endpoint left out of a check)
+   * - DR77
+     - Nets without parasitics went unnoticed
+     - With the ``*D_NET`` sections of ``clk``, ``rn`` and ``count_carry[3]`` deleted from a copy of the
+       SPEF, the command passed, and the setup slack of ``u_count_reg_3/D`` moved from 4.355 to 4.316 ns.
+     - medium
+     - The script runs ``report_parasitic_annotation``, and a count of unannotated or partially annotated
+       drivers other than 0, or a log without both counts, fails.
+     - ``tests/test_block_timing.py`` (the routed SPEF without ``rn``)
+   * - DR78
+     - The reader accepted a report cut short or of the wrong corner
+     - The ss report cut before its ``clk`` hold group passed with the hold figure taken from an RN pin,
+       the ss report with the ff report appended passed, and one report copied to both corners passed.
+     - medium
+     - The script writes the library's name first and a closing line last, and the reader checks both,
+       refuses a path group that comes twice, and needs the same groups in setup and hold.
+     - ``tests/test_block_timing.py``
+   * - DR79
+     - The routed-netlist test crashed on a dummy load
+     - With a core utilisation of 20% and seed 7, the clock tree step added ``clkload0``, a BUF_X2 without
+       an output, and the test stopped with a KeyError.
+     - medium
+     - A BUF_X2 without an output is accepted as a dummy load only when its input traces back to the clock
+       port, and it is listed.
+     - ``tests/test_block_sim.py`` (a dummy load on the clock and one on a data net)
+   * - DR80
+     - The routed-netlist test accepted a buffer in front of a driver's output
+     - ``u_a/Y`` moved from ``n`` to ``m`` with an added BUF_X2 from ``n`` to ``m`` was accepted, although
+       ``n`` then had no driver and ``m`` two.
+     - low
+     - Only input pins are followed back through added buffers. An output pin must be on its written net, an
+       added buffer must drive a new net, and no net may have two drivers.
+     - ``tests/test_block_sim.py``
+   * - DR81
+     - ``make block-timing`` routed the block again after a change to a timing script
+     - ``build/block.done`` depended on every file of ``olhvsynth/block``, so the new ``path_check.py``
+       made ``make block-timing`` run the whole flow.
+     - low
+     - The routed block depends on the tap pitch and the tap check only.
+     - ``tests/test_block_timing.py`` (the prerequisites of ``build/block.done``)
+   * - DR82
+     - The testbench cannot see a timing violation
+     - Over the 70 clears of the seeded phase, ``rn`` rose at least 10 ns before a rising ``clk``. A small
+       testbench that released ``rn`` 50 ps before ``clk`` (recovery 641 ps) and let D fall 10 ps before it
+       (setup 533 ps) captured cleanly, because Icarus Verilog does not run the models' timing checks.
+     - low
+     - Not changed. The specification states under Limits of the checks that setup, hold, recovery and
+       removal in the block are judged by OpenSTA only.
+     - the timing command's items (DR76 to DR78)
+   * - DR83
+     - Both corners are timed with one nominal extraction
+     - The kit's OpenRCX rules hold one model. With every resistance and capacitance of the SPEF scaled by
+       1.3, the ss setup slack fell from 2.077 to 1.990 ns and the ff hold slack rose from 0.323 to
+       0.328 ns. The platform's clock tree row also said the tree was sized from the tt Liberty, where
+       ``CTS_LIB_NAME`` only names the library that holds the buffer.
+     - low
+     - The specification states the nominal extraction with the scaled figures, and the clock tree row is
+       reworded.
+     - stated limit, no test

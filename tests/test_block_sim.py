@@ -56,16 +56,58 @@ def test_instances_are_read_with_their_pins():
                                "u_two": ("INV_X1", {"A": "y", "Y": "z"})}
 
 
-def added_buffers_resolved(written, routed):
-    """Faults of a routed netlist against the written one: every written instance must keep its cell and
-    pins, where a pin may reach its written net through buffers that the flow added, and every added
-    instance must be a BUF_X2."""
-    faults = []
+CLOCK = re.compile(r"^\s*create_clock\b[^\n]*\[get_ports\s+\{?([^}\]]+)\}?\]", re.M)
+OUTPUT = re.compile(r"^\s*output\s+(?:\[[^\]]*\]\s*)?([\w\s,]+);", re.M)
+
+
+def clock_ports(sdc):
+    return {port for ports in CLOCK.findall(sdc.read_text()) for port in ports.split()}
+
+
+def test_clock_ports_are_read_from_the_constraints():
+    assert clock_ports(ROOT / "block" / "olhv_block.sdc") == {"clk"}
+
+
+def output_pins(cells):
+    """{cell: output pins} from the cell models in verilog/; a cell without a model is left out."""
+    found = {}
+    for cell in cells:
+        model = ROOT / "verilog" / f"{cell}.v"
+        if model.is_file():
+            declared = OUTPUT.findall(model.read_text())
+            found[cell] = {pin.strip() for names in declared for pin in names.split(",")}
+    return found
+
+
+def added_buffers_resolved(written, routed, clocks=None):
+    """Faults of a routed netlist against the written one, and the names of the added instances.
+
+    Every written instance keeps its cell and pins. An output pin stays on its written net, while an
+    input pin may reach its written net through buffers that the flow added. Every added instance
+    is a BUF_X2 whose Y is a new net, or a clock-tree dummy load without Y whose input comes from a
+    clock port. No net has two drivers."""
+    if clocks is None:
+        clocks = clock_ports(ROOT / "block" / "olhv_block.sdc")
+    cells = {cell for cell, _ in [*written.values(), *routed.values()]}
+    outputs = output_pins(cells)
+    faults = [f"{cell} has no model in verilog/" for cell in sorted(cells - outputs.keys())]
+    if faults:
+        return faults, []
+
+    # added buffers
+    written_nets = {net for _, pins in written.values() for net in pins.values()}
     added = {name: routed[name] for name in routed.keys() - written.keys()}
     driven_by = {}
+    dummy_loads = []
     for name, (cell, pins) in sorted(added.items()):
         if cell != "BUF_X2":
             faults.append(f"added {name} is a {cell}")
+        elif pins.keys() == {"A"}:
+            dummy_loads.append(name)
+        elif pins.keys() != {"A", "Y"}:
+            faults.append(f"added {name} has pins {sorted(pins)}")
+        elif pins["Y"] in written_nets:
+            faults.append(f"added {name} drives {pins['Y']}, a net of the written netlist")
         else:
             driven_by[pins["Y"]] = pins["A"]
 
@@ -76,6 +118,13 @@ def added_buffers_resolved(written, routed):
             net = driven_by[net]
         return net
 
+    # The clock tree step can hang a buffer without Y on a clock net to balance its load.
+    for name in dummy_loads:
+        net = added[name][1]["A"]
+        if source(net) not in clocks:
+            faults.append(f"added {name} has no Y and its input {net} comes from no clock port")
+
+    # written instances
     for name, (cell, pins) in sorted(written.items()):
         if name not in routed:
             faults.append(f"{name} is missing")
@@ -87,8 +136,21 @@ def added_buffers_resolved(written, routed):
             faults.append(f"{name} has pins {sorted(routed_pins)}, written as {sorted(pins)}")
             continue
         for pin, net in sorted(pins.items()):
-            if source(routed_pins[pin]) != net:
+            if pin in outputs[cell]:
+                placed = routed_pins[pin]
+            else:
+                placed = source(routed_pins[pin])
+            if placed != net:
                 faults.append(f"{name}/{pin} is on {routed_pins[pin]}, written on {net}")
+
+    # one driver per net
+    drivers = {}
+    for name, (cell, pins) in sorted(routed.items()):
+        for pin in sorted(outputs[cell] & pins.keys()):
+            drivers.setdefault(pins[pin], []).append(f"{name}/{pin}")
+    for net, pins in sorted(drivers.items()):
+        if len(pins) > 1:
+            faults.append(f"{net} has {len(pins)} drivers: {', '.join(pins)}")
     return faults, sorted(added)
 
 
@@ -107,6 +169,14 @@ def test_added_buffers_are_followed_to_their_source():
     (lambda routed: routed.update(clkbuf_0=("BUF_X2", {"A": "rn", "Y": "clknet_0"})), "u_reg/CLK is on clknet_1, written on clk"),
     (lambda routed: routed.update(u_reg=("XOR2_X1", routed["u_reg"][1])), "u_reg is a XOR2_X1, written as DFFR_X1"),
     (lambda routed: routed.pop("u_reg"), "u_reg is missing"),
+    (lambda routed: routed.update(clkload0=("BUF_X2", {"A": "rn"})),
+     "added clkload0 has no Y and its input rn comes from no clock port"),
+    (lambda routed: routed.update(rnbuf=("BUF_X2", {"A": "rn", "Y": "d"})),
+     "added rnbuf drives d, a net of the written netlist"),
+    (lambda routed: routed.update(clkbuf_2=("BUF_X2", {"A": "clk", "Y": "clknet_1"})),
+     "clknet_1 has 2 drivers: clkbuf_1/Y, clkbuf_2/Y"),
+    (lambda routed: routed.update(extra=("NAND2_X1", {"A": "d", "B": "rn", "Y": "x"})),
+     "NAND2_X1 has no model in verilog/"),
 ])
 def test_changed_instances_fail(change, fault):
     written = {"u_reg": ("DFFR_X1", {"D": "d", "CLK": "clk", "RN": "rn", "Q": "q"})}
@@ -115,6 +185,26 @@ def test_changed_instances_fail(change, fault):
               "clkbuf_1": ("BUF_X2", {"A": "clknet_0", "Y": "clknet_1"})}
     change(routed)
     assert fault in added_buffers_resolved(written, routed)[0]
+
+
+def test_clock_dummy_load_is_listed():
+    written = {"u_reg": ("DFFR_X1", {"D": "d", "CLK": "clk", "RN": "rn", "Q": "q"})}
+    routed = {"u_reg": ("DFFR_X1", {"D": "d", "CLK": "clknet_1", "RN": "rn", "Q": "q"}),
+              "clkbuf_0": ("BUF_X2", {"A": "clk", "Y": "clknet_0"}),
+              "clkbuf_1": ("BUF_X2", {"A": "clknet_0", "Y": "clknet_1"}),
+              "clkload0": ("BUF_X2", {"A": "clknet_1"})}
+    assert added_buffers_resolved(written, routed, clocks={"clk"}) == ([], ["clkbuf_0", "clkbuf_1", "clkload0"])
+
+
+def test_buffer_in_front_of_an_output_fails():
+    written = {"u_a": ("XOR2_X1", {"A": "a", "B": "b", "Y": "n"}),
+               "u_b": ("INV_X1", {"A": "n", "Y": "z"})}
+    routed = {"u_a": ("XOR2_X1", {"A": "a", "B": "b", "Y": "m"}),
+              "u_b": ("INV_X1", {"A": "n", "Y": "z"}),
+              "buf": ("BUF_X2", {"A": "n", "Y": "m"})}
+    faults, _ = added_buffers_resolved(written, routed, clocks={"clk"})
+    assert "u_a/Y is on m, written on n" in faults
+    assert "m has 2 drivers: buf/Y, u_a/Y" in faults
 
 
 def test_routed_netlist_keeps_every_instance_as_written():

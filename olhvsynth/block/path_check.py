@@ -553,9 +553,7 @@ def driving_cell(sdc):
 
 def sta_script(netlist, spef, liberty, sdc, report, delay):
     # the design is read as for the slack report, then the worst path of each group is written in full
-    setup = [line for line in timing.sta_script(netlist, spef, liberty, sdc, report).splitlines()
-             if not line.startswith("report_checks")]
-    return "\n".join(setup + [f"report_checks -path_delay {delay} -format full_clock_expanded "
+    return "\n".join(timing.design_lines(netlist, spef, liberty, sdc) + [f"report_checks -path_delay {delay} -format full_clock_expanded "
                               f"-fields {{slew cap input_pins}} -digits 4 > {report}", ""])
 
 
@@ -575,8 +573,11 @@ def run_sta(block, corner, lib_dir, sdc, sta="sta"):
     run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
     log = run.stdout + run.stderr
     (block / f"{name}.log").write_text(log)
-    if run.returncode != 0 or re.search(r"^Error", log, re.M):
+    if run.returncode != 0:
         raise PathError(f"{sta} failed at {corner}: {log.strip()[-400:]}")
+    faults = timing.check_log(log, corner)
+    if faults:
+        raise PathError("; ".join(faults[:10]))
     return report
 
 

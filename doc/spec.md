@@ -367,7 +367,7 @@ The platform reads the kit's files where they lie under `PDK_ROOT` and the flow'
 | Taps | TAP at both ends of every row and between them | Tap policy |
 | Fill | FILL4, then FILL1 | NWell, pSD and ThickGateOx run on through every gap |
 | Buffer | BUF_X2 | the resizer and the clock tree step need one |
-| Clock tree | BUF_X2 only (`CTS_BUF_LIST`), sized from the tt Liberty (`CTS_LIB_NAME`) | the only buffer, and an INV_X1 pair would be weaker than one BUF_X2 |
+| Clock tree | BUF_X2 only (`CTS_BUF_LIST`), taken from the tt Liberty (`CTS_LIB_NAME`, which only names the library that holds it) | the only buffer, and an INV_X1 pair would be weaker than one BUF_X2 |
 | Hold fixing | none; the design turns the repairs after the clock tree and global route off | hold is met without a hold buffer (Block timing) |
 | Tie cells | none yet, so the flow's tie fanout repair is off | the block has no constant |
 | Stream out | the kit's `sg13g2.lyt` and `sg13g2.map` | the kit's GDS layers |
@@ -405,7 +405,7 @@ The library has no AND gate and no tie cell yet. Each carry of the counter is th
 
 `block/olhv_block.sdc` gives `clk` a period of 10 ns (100 MHz) with 0.2 ns of uncertainty. The ports are taken to come from and go to registers of the same clock outside the block, so the input and output delays are 2 ns, a fifth of the period. `rn` has the same input delay, which times its recovery and removal. Every input is driven by an INV_X1, and every output drives 20 fF.
 
-The core utilisation counts the logic cells only, so the TAPs and endcaps come on top of it (about 19% of the cell area at this size). With the 41 cells of the block before the registers, 60% made the floorplan report 67% and 81% after the taps, and detailed placement stopped with DPL-0036, while 20 to 50% all built and passed. The design configuration asks for 40% core utilisation, a square core with a 4 um margin, a placement density of 0.60 and the router's seed 1. It turns off port buffering, pin swapping, gate cloning and the repairs after the clock tree and global route. The flow therefore keeps every written instance with its connections and only adds buffers. The clock tree step adds BUF_X2 on `clk`, and the resizer's design repair adds a BUF_X2 where a net carries more than its driver's capacitance limit. `tests/test_block_sim.py` follows every pin of the routed netlist back through the added buffers to its written net, and accepts no added cell other than BUF_X2.
+The core utilisation counts the logic cells only, so the TAPs and endcaps come on top of it (about 19% of the cell area at this size). With the 41 cells of the block before the registers, 60% made the floorplan report 67% and 81% after the taps, and detailed placement stopped with DPL-0036, while 20 to 50% all built and passed. The design configuration asks for 40% core utilisation, a square core with a 4 um margin, a placement density of 0.60 and the router's seed 1. It turns off port buffering, pin swapping, gate cloning and the repairs after the clock tree and global route. The flow therefore keeps every written instance with its connections and only adds buffers. The clock tree step adds BUF_X2 on `clk`, and may add a BUF_X2 with its output open as a dummy load to balance the tree (one appeared with a core utilisation of 20% and seed 7). The resizer's design repair adds a BUF_X2 where a net carries more than its driver's capacitance limit. `tests/test_block_sim.py` follows every input pin of the routed netlist back through the added buffers to its written net, holds every output pin on its written net, and accepts no added cell other than BUF_X2, and a dummy load only on the clock.
 
 `make block-sim` compiles the netlist with the cells' Verilog models, specify delays included (`iverilog -gspecify`), together with the behavioural model `block/olhv_block_model.v` and the testbench `block/olhv_block_tb.v`. The model computes the CRC one bit at a time in a loop, the sum as a plain addition and the count as a plain increment, so it shares no structure with the netlist. The testbench runs three phases and compares every output of the two at each step. An unknown or floating output counts as a mismatch.
 
@@ -417,13 +417,13 @@ The core utilisation counts the logic cells only, so the TAPs and endcaps come o
 
 In the clocked phases the inputs change at the falling edge of a 20 ns clock, 9 ns before each compare. The longest path, from a counter bit through the three carries to its register, has 3.8 ns of specify delay, and the longest to an output 2.4 ns (CLK to Q and five XOR2_X1). The testbench prints the check value and ends with `PASS 65536 vectors 4096 cycles`, or with `FAIL N mismatches` and a non-zero exit. `make block-sim BLOCK_NETLIST=build/block/6_final.v` runs it on the routed netlist. `tests/test_block_sim.py` runs both, and two planted faults change the model in a copy. With `block_model`, which drops the x term of the polynomial, the testbench must report 69,385 mismatches. With `block_register_model`, which makes the counter wrap from 9 to 0, it must report 3,082.
 
-In the run of `make block` in `bash .ci/run` on commit COMMIT_CI, the routed block was 89.96 by 89.96 um with 13 rows and 463 instances: the 63 logic cells, 4 added BUF_X2, 56 TAP, 222 FILL4 and 118 FILL1. The clock tree is one BUF_X2 at the root and one for each half of the 12 registers, and the resizer buffered `rn`, whose 12 RN pins and wire came to more than the 0.15 pF that an INV_X1 may drive. The flow reported 3,398 um2 of cells at 54% utilisation, and its taps stood at most 36.48 um apart, start to start. The detailed router ended with no violation, and signoff's `routed` passed with no DRC violation, the kit's latch-up rules included, and 862 devices matched in LVS. The flow took FLOW_TIME s with five cores (CI time).
+In the run of `make block` on commit bbdb37f, the routed block was 89.96 by 89.96 um with 13 rows and 463 instances: the 63 logic cells, 4 added BUF_X2, 56 TAP, 222 FILL4 and 118 FILL1. The clock tree is one BUF_X2 at the root and one for each half of the 12 registers, and the resizer buffered `rn`, whose 12 RN pins and wire came to more than the 0.15 pF that an INV_X1 may drive. The flow reported 3,398 um2 of cells at 54% utilisation, and its taps stood at most 36.48 um apart, start to start. The detailed router ended with no violation, and signoff's `routed` passed with no DRC violation, the kit's latch-up rules included, and 862 devices matched in LVS.
 
 ### Block timing
 
-`make block-timing` runs OpenSTA, the flow's timing engine, on the routed netlist (`6_final.v`) with the parasitics that the flow extracted from the routed database (`6_final.spef`, from OpenRCX with the kit's rules). It reads our Liberty of the corner and the block's constraints, propagates the clock through the routed tree, and reports every endpoint's setup and hold slack at ss and at ff. The flow's own reports use the tt Liberty only. `python -m olhvsynth.block.timing` reads both reports, checks every slack against its required and arrival times, and fails on a missing report, a line that it cannot read, a report without setup or hold paths, a failed STA run or a negative slack (`tests/test_block_timing.py`).
+`make block-timing` runs OpenSTA, the flow's timing engine, on the routed netlist (`6_final.v`) with the parasitics that the flow extracted from the routed database (`6_final.spef`, from OpenRCX with the kit's rules). It reads our Liberty of the corner and the block's constraints, propagates the clock through the routed tree, and reports every endpoint's setup and hold slack at ss and at ff. The flow's own reports use the tt Liberty only. The script also runs `check_setup -verbose` and `report_parasitic_annotation`, and writes the library's name before the reports and a closing line after them. `python -m olhvsynth.block.timing` fails on any error or warning in the STA log (a clock port that matches nothing, unclocked register pins or unconstrained endpoints), on a driver without parasitics, on a report of another library, one cut short or with a path group twice or in one check only, on a line that it cannot read, on a slack that is not its required and arrival times' difference, on an output port or a constrained register pin (D and RN of DFFR_X1, read from the Liberty) missing from either check, and on a negative slack (`tests/test_block_timing.py`).
 
-The slacks below are from the run of `make block-timing` in `bash .ci/run` on commit COMMIT_CI. The clock period of 10 ns is met at ss with 2.077 ns to spare.
+The slacks below are from the run of `make block-timing` on commit bbdb37f. The clock period of 10 ns is met at ss with 2.077 ns to spare.
 
 | Corner | Check | Worst slack | Endpoint |
 |---|---|---|---|
@@ -433,6 +433,8 @@ The slacks below are from the run of `make block-timing` in `bash .ci/run` on co
 | ff | hold | 0.323 ns | `u_count_reg_3/D` |
 
 The worst register-to-register path at ss ends at `u_count_reg_3/D` with 4.355 ns of setup slack, through the counter's carries, and the least recovery slack of `rn` at ss is 6.654 ns. No hold buffer was needed at either corner. The least hold slack is the counter's top bit, whose D comes from its own Q through one XOR2_X1.
+
+The kit has one OpenRCX rule file, with one model, so the same nominal parasitics serve both corners, where a sign-off would take the largest RC at ss and the smallest at ff. In the review's run on the code of commit bbdb37f, every resistance and capacitance of the SPEF scaled by 1.3 took the ss setup slack from 2.077 to 1.990 ns and the ff hold slack from 0.323 to 0.328 ns, so the block keeps its margin at either extreme of such a spread.
 
 Signoff does not simulate these figures again, so `python -m olhvsynth.block.path_check` recomputes the worst setup path at ss and the worst hold path at ff stage by stage from the Liberty of the corner. For each cell stage it interpolates the delay and output slew tables at the reported input slew and net capacitance, for each input port the driving INV_X1's delay at the port's load, and for a register endpoint the setup, hold, recovery or removal table. It also adds the stages up against the reported arrival, required time and slack. OpenSTA keeps every timing group between two pins, the `when` arcs and the default alike, and takes the worst, so a stage is compared with the largest candidate arc on a max path and the smallest on a min path. OpenSTA times a stage at the routed net's effective capacitance where we use its total capacitance, which put delays up to 1.5% and slews up to 3.7% below the tables on this block. The check therefore allows 3% on a delay and 6% on a slew, and only the report's rounding on a constraint. The tt Liberty in place of ss or ff moves every delay by 22% or more, and a factor of 2 fails every stage (`tests/test_block_path_check.py`). A swapped rise and fall is caught at BUF_X2 and at the register's Q. At three XOR2_X1 stages of these paths the other edge's delay lies within 3%, and their output slew is the worst over both inputs, so it is held to one side only, and a swap there would not be seen. The test names those stages. MAJ3_X1 is on neither path.
 
@@ -449,6 +451,8 @@ The router does not route every placement that it is given. Of the eight placeme
 Signoff's arcs check passes a default arc that holds the fastest of its side states, although `signoff help models` says that a delay must be that of the slowest state the arc allows. With the planted fault `side_state_fastest`, the table of XOR2_X1's A to Y fall at tt gave 695.2 ps where ngspice gave 695.5 to 987.1 ps over the states, and the item passed. The fault therefore stands open in `signoff/pending` with a reason that starts with 'tool:'. Two checks of our own stand in. The fault `side_state_fastest_picker` plants the same patch and must fail the picker's test, and `tests/test_lib_views.py` checks in every committed Liberty that each default arc is, entry by entry, the largest of its side states, and that the side states are exactly those that the cell's function sensitises.
 
 Signoff's `routed` judges the block's DRC and LVS and that it uses every row cell, and notes that it does not check the block's timing, antennas or density. The block's setup and hold are our own check at ss and ff (Block timing). The antennas stay with the flow, whose router's antenna check found no violation in the run of Block, but that is not a sign-off figure. The slew and capacitance limits of the Liberty are checked by the flow at tt only, where its final report listed no violator, and nobody checks them at ss or ff yet. The block's metal density is not checked by anyone yet, and a finished tile would need the flow's metal fill and the kit's density deck.
+
+The block testbench judges function only. Icarus Verilog does not run the models' `$setuphold`, `$recrem` and `$width` checks, and the seeded phase releases `rn` at least 10 ns before a rising `clk`, so a release 50 ps before the edge would be captured cleanly in simulation although the recovery time is 641 ps. Setup, hold, recovery and removal in the block are judged by OpenSTA only (Block timing).
 
 ## Placer benchmark
 
