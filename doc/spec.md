@@ -417,13 +417,13 @@ The core utilisation counts the logic cells only, so the TAPs and endcaps come o
 
 In the clocked phases the inputs change at the falling edge of a 20 ns clock, 9 ns before each compare. The longest path, from a counter bit through the three carries to its register, has 3.8 ns of specify delay, and the longest to an output 2.4 ns (CLK to Q and five XOR2_X1). The testbench prints the check value and ends with `PASS 65536 vectors 4096 cycles`, or with `FAIL N mismatches` and a non-zero exit. `make block-sim BLOCK_NETLIST=build/block/6_final.v` runs it on the routed netlist. `tests/test_block_sim.py` runs both, and two planted faults change the model in a copy. With `block_model`, which drops the x term of the polynomial, the testbench must report 69,385 mismatches. With `block_register_model`, which makes the counter wrap from 9 to 0, it must report 3,082.
 
-In the run of `make block` on commit bbdb37f, the routed block was 89.96 by 89.96 um with 13 rows and 463 instances: the 63 logic cells, 4 added BUF_X2, 56 TAP, 222 FILL4 and 118 FILL1. The clock tree is one BUF_X2 at the root and one for each half of the 12 registers, and the resizer buffered `rn`, whose 12 RN pins and wire came to more than the 0.15 pF that an INV_X1 may drive. The flow reported 3,398 um2 of cells at 54% utilisation, and its taps stood at most 36.48 um apart, start to start. The detailed router ended with no violation, and signoff's `routed` passed with no DRC violation, the kit's latch-up rules included, and 862 devices matched in LVS.
+In the run of `make block` in `bash .ci/run` on commit 7c0ae17 (CI time), the routed block was 89.96 by 89.96 um with 13 rows and 463 instances: the 63 logic cells, 4 added BUF_X2, 56 TAP, 222 FILL4 and 118 FILL1. The clock tree is one BUF_X2 at the root and one for each half of the 12 registers, and the resizer buffered `rn`, whose 12 RN pins and wire came to more than the 0.15 pF that an INV_X1 may drive. The flow reported 3,398 um2 of cells at 54% utilisation, and its taps stood at most 36.48 um apart, start to start. The detailed router ended with no violation, and signoff's `routed` passed with no DRC violation, the kit's latch-up rules included, and 862 devices matched in LVS.
 
 ### Block timing
 
 `make block-timing` runs OpenSTA, the flow's timing engine, on the routed netlist (`6_final.v`) with the parasitics that the flow extracted from the routed database (`6_final.spef`, from OpenRCX with the kit's rules). It reads our Liberty of the corner and the block's constraints, propagates the clock through the routed tree, and reports every endpoint's setup and hold slack at ss and at ff. The flow's own reports use the tt Liberty only. The script also runs `check_setup -verbose` and `report_parasitic_annotation`, and writes the library's name before the reports and a closing line after them. `python -m olhvsynth.block.timing` fails on any error or warning in the STA log (a clock port that matches nothing, unclocked register pins or unconstrained endpoints), on a driver without parasitics, on a report of another library, one cut short or with a path group twice or in one check only, on a line that it cannot read, on a slack that is not its required and arrival times' difference, on an output port or a constrained register pin (D and RN of DFFR_X1, read from the Liberty) missing from either check, and on a negative slack (`tests/test_block_timing.py`).
 
-The slacks below are from the run of `make block-timing` on commit bbdb37f. The clock period of 10 ns is met at ss with 2.077 ns to spare.
+The slacks below are from the run of `make block-timing` in `bash .ci/run` on commit 7c0ae17, and the same figures came from commit bbdb37f. The clock period of 10 ns is met at ss with 2.077 ns to spare.
 
 | Corner | Check | Worst slack | Endpoint |
 |---|---|---|---|
@@ -541,22 +541,25 @@ The build has a limit of its own, `LIMIT` in `olhvsynth/layout/place.py`, of 1,0
 
 ## CI time
 
-Each step of `make check`, as `bash .ci/run` printed it on a clean clone of commit d7c8ee5 with an empty HOME, on an 8-core machine with the run held to five cores (`taskset -c 2-6`):
+Each step of `make check`, as `bash .ci/run` printed it on a clean clone of commit 7c0ae17 with an empty HOME, on an 8-core machine with the run held to five cores (`taskset -c 0-4`):
 
 | Step | Time | Share of the plan's budget on 2 cores |
 |---|---|---|
-| Virtual environments (uv into `.tools`, pinned packages with their bytecode) | 34 s | 2 min |
-| Regenerate all cells (BUF_X2, DFFR_X1, FILL1, FILL4, INV_X1, MAJ3_X1, TAP, XOR2_X1) | 55 s | 1 min |
+| Virtual environments (uv into `.tools`, pinned packages with their bytecode) | 28 s | 2 min |
+| Regenerate all cells (BUF_X2, DFFR_X1, FILL1, FILL4, INV_X1, MAJ3_X1, TAP, XOR2_X1) | 52 s | 1 min |
 | Extraction (`signoff extract` and the `pre_layout` step) | 2 s | 2 min |
-| Characterisation at three corners and the Verilog models, five workers | 426 s | 10 min, and 5 min for the register |
-| Routed block (`make block`: the flow and the tap check) | 44 s | 8 min |
-| `signoff run signoff/olhv.toml`, with the six faults | 211 s | 20 min |
-| Layout cases: build and `signoff run signoff/cases.toml` (50 cells) | 132 s | part of the sign-off's 20 min |
-| Project tests and studies (660 tests, 2 expected failures) | 80 s | 5 min |
+| Characterisation at three corners and the Verilog models, five workers | 400 s | 10 min, and 5 min for the register |
+| Routed block (`make block`: the flow and the tap check) | 57 s | 8 min |
+| Block timing (`make block-timing`: OpenSTA at ss and ff, twice each) | under 1 s | part of the block's 8 min |
+| `signoff run signoff/olhv.toml`, with the seven faults | 225 s | 20 min |
+| Layout cases: build and `signoff run signoff/cases.toml` (50 cells) | 131 s | part of the sign-off's 20 min |
+| Project tests and studies (762 tests, 2 expected failures) | 102 s | 5 min |
 | Print `signoff/pending` | 0 s | |
-| Whole `make check` | 984 s | 50 min |
+| Whole `make check` | 997 s | 50 min |
 
-The register is most of the characterisation. DFFR_X1 alone, characterised at its three corners on two cores (`taskset -c 0-1 .venv/bin/python -m olhvsynth.characterise cells/DFFR_X1.cdl ... --jobs 2` on commit d7c8ee5, in an empty run folder while the CI run above used five other cores), took 787 s, against the plan's 5 minutes for the register. With the 2 by 2 constraint tables of commit ce45f43 it took 527 s. The 3 by 3 tables were kept because the two-point tables were optimistic for hold and removal (Registers). Most of the time is the constraint trials, so a narrower first bracket than -2 to 2 ns, or a start from the same point of the corner before, would be the next saving. The faults took 155 s of the sign-off's 211 s, less than before the register because the fault copies reuse the kept runs (Registers).
+The register is most of the characterisation. DFFR_X1 alone, characterised at its three corners on two cores (`taskset -c 0-1 .venv/bin/python -m olhvsynth.characterise cells/DFFR_X1.cdl ... --jobs 2` on commit d7c8ee5, in an empty run folder while the CI run of commit d7c8ee5 used five other cores), took 787 s, against the plan's 5 minutes for the register. With the 2 by 2 constraint tables of commit ce45f43 it took 527 s. The 3 by 3 tables were kept because the two-point tables were optimistic for hold and removal (Registers). Most of the time is the constraint trials, so a narrower first bracket than -2 to 2 ns, or a start from the same point of the corner before, would be the next saving. The faults took 174 s of the sign-off's 225 s, less than before the register because the fault copies reuse the kept runs (Registers).
+
+The run on commit d7c8ee5, before the registers in the block, took 984 s, with the block at 44 s and the faults at 155 s of the sign-off's 211 s.
 
 The run on commit 688f6bb, before the register, took 621 s. The faults took 296 s of the sign-off's 316 s. The table of commit cfbe908, before the block, had 502 s in all, with the faults at 235 s of the sign-off's 249 s. Most of the faults' time then was `side_state_fastest`, whose build characterised the library again in signoff's copy, with one worker (`make views` there printed `--jobs 1`). The characterisation on two cores is given in Timing views (122 s). The run on commit 1408ee9, before the timing views, took 434 s on the same machine, with the layout cases at 242 s. Why the cases took half as long here was not looked into.
 
@@ -564,7 +567,7 @@ The layout cases grew from 30 s on commit 50759ae (96 s in all then), because th
 
 The environment step grew from 4 s on commit 8800280, when uv came from the interpreter and nothing was compiled, because `make` now installs its own uv and compiles every package. The same command on commits 38fdcca, f9b6ca8, 56d588f and 8800280 took 97, 102, 105 and 53 s on this machine, and `make check` on clean clones of c7412cb (through `.ci/run`) and cca45b6 (after `make`, so with the environments already made) took 52 and 80 s, so a run can take twice as long as another.
 
-The block took 37 s in the run above (`make block`, the flow from the netlist to the routed GDS with five cores, and the tap check). Held to two cores (`taskset -c 0-1 make block JOBS=2` on commit 688f6bb), it took 45 s, against the plan's 8 minutes, and gave a DEF identical to the five-core run's. Most of that time is the flow's start-up and stream-out, since the block has 222 instances. The specification allows 60 minutes for the whole run.
+The block with its registers took 57 s in the run above (`make block`, the flow from the netlist to the routed GDS with five cores, and the tap check), for 463 instances with the taps and fill. Before the registers, with 222 instances, it took 37 s on five cores in the run on commit 688f6bb, and 45 s held to two cores (`taskset -c 0-1 make block JOBS=2` on the same commit), against the plan's 8 minutes, with a DEF identical to the five-core run's. Most of that time is the flow's start-up and stream-out. The specification allows 60 minutes for the whole run.
 
 ### Library build
 
