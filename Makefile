@@ -28,7 +28,7 @@ PLACER_CASES := $(patsubst %,tests/cases/placer/%.cdl,C04_AOI22 C10_MAJ3_AOI22 C
 # signoff/cases.toml has no Verilog, Liberty or routed block, so only the drawn checks are run
 CASE_CHECKS := lock,drc,abutment,lvs,pex,lef
 
-.PHONY: all venv cells cases lef extract lib views block block-timing block-sim test signoff signoff-cases pending check bench clean distclean requirements
+.PHONY: all venv cells cases lef extract lib views block block-timing rule-change block-sim test signoff signoff-cases pending check bench clean distclean requirements
 
 all: lef views
 
@@ -120,6 +120,27 @@ build/block.done: build/cells.done block/olhv_block.v block/olhv_block.sdc block
 	$(PY) -m olhvsynth.block.taps build/block/6_final.def $(RULES_OPTION)
 	touch $@
 
+# the rule study's brief run: every cell with Act_b grown by a quarter against the hand calculation and
+# clean in the kit's decks run on that table, the control (the kit's layout fails against grown rules),
+# and the block routed again with LU_a shortened by a quarter, whose rows must take more TAPs
+RULE_CHANGE := build/rule_change
+RULE_BLOCK := $(RULE_CHANGE)/block
+rule-change: build/block.done
+	$(PY) -m olhvsynth.studies.rule_change widths $(CELLS:%=cells/%.cdl) --folder $(RULE_CHANGE) --jobs $(JOBS)
+	$(PY) -m olhvsynth.studies.rule_decks library $(RULE_CHANGE)/Act_b.json Act_b $(CELLS) \
+	    --gds-dir $(RULE_CHANGE)/Act_b/gds --folder $(RULE_CHANGE)/decks --jobs $(JOBS)
+	$(PY) -m olhvsynth.studies.rule_decks control --gds-dir build/gds --folder $(RULE_CHANGE)/control
+	rm -rf $(RULE_BLOCK)
+	mkdir -p $(RULE_BLOCK)
+	table=$$($(PY) -m olhvsynth.studies.rule_change table --folder $(RULE_CHANGE)) && \
+	    pitch=$$($(PY) -m olhvsynth.block.tap_pitch lef/TAP.lef --rules $$table) && \
+	    $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	    FLOW_HOME=$(FLOW_HOME) WORK_HOME=$(CURDIR)/$(RULE_BLOCK)/flow OLHV_TAP_PITCH=$$pitch NUM_CORES=$(JOBS) \
+	    finish > $(RULE_BLOCK)/flow.log 2>&1 || { tail -40 $(RULE_BLOCK)/flow.log; exit 1; }
+	$(PY) -m olhvsynth.block.taps $(RULE_BLOCK)/flow/results/olhv/olhv_block/base/6_final.def --rules $(RULE_CHANGE)/LU_a.json
+	$(PY) -m olhvsynth.studies.rule_change taps build/block/6_final.def \
+	    $(RULE_BLOCK)/flow/results/olhv/olhv_block/base/6_final.def --folder $(RULE_CHANGE)
+
 # setup and hold of the routed block at ss and ff, with its extracted parasitics, and the stages
 # of the worst paths recomputed from the Liberty
 block-timing: build/block.done
@@ -170,7 +191,7 @@ pending:
 
 # each step's time goes to the log, for the budget in doc/spec.md
 check:
-	@for step in venv cells extract lib block block-timing signoff signoff-cases test pending; do \
+	@for step in venv cells extract lib block block-timing rule-change signoff signoff-cases test pending; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$step || exit 1; \
 	    echo "check: $$step took $$(( $$(date +%s) - start )) s"; \

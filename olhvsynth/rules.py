@@ -26,6 +26,11 @@ KINDS = {
     "LU_a": MAXIMUM, "LU_b": MAXIMUM,
 }
 
+# Widths drawn about a grid point (a wire, contact or via on its track, a rail on the cell edge), which
+# take an even number of grid steps: a minimum rounds up to one, a maximum down, and an exact width of
+# an odd number of steps cannot be drawn.
+CENTRED = {"M1_a", "Mn_a", "V1_a", "Cnt_a", "M1_e_w"}
+
 
 class RuleError(Exception):
     pass
@@ -88,14 +93,18 @@ class Rules:
             if nm != int(nm) or nm <= 0:
                 raise RuleError(f"{self.path}: rule grid is {value} um, not a whole number of nm")
             return int(nm)
-        steps = nm / self.grid
+        step = 2 * self.grid if key in CENTRED else self.grid
+        steps = nm / step
         if kind == MINIMUM:
-            return math.ceil(round(steps, 6)) * self.grid
+            return math.ceil(round(steps, 6)) * step
         if kind == MAXIMUM:
-            return math.floor(round(steps, 6)) * self.grid
-        if round(steps, 6) != int(round(steps, 6)):
+            return math.floor(round(steps, 6)) * step
+        if round(nm / self.grid, 6) != int(round(nm / self.grid, 6)):
             raise RuleError(f"{self.path}: rule {key} is {value} um, off the {self.grid} nm grid, but must be drawn exactly")
-        return int(round(steps)) * self.grid
+        if round(steps, 6) != int(round(steps, 6)):
+            raise RuleError(f"{self.path}: rule {key} is {value} um, an odd number of {self.grid} nm grid steps, "
+                            f"but is drawn exactly about a grid point")
+        return int(round(steps)) * step
 
     def snap_up(self, nm):
         return -(-nm // self.grid) * self.grid

@@ -1,3 +1,5 @@
+import types
+
 import klayout.db as db
 import pytest
 
@@ -11,7 +13,9 @@ from olhvsynth import synth
 from olhvsynth.layout import draw
 from olhvsynth.layout.place import Placement
 from olhvsynth.netlist import read
+from olhvsynth.rules import Rules
 from olhvsynth.synth import synthesise
+from olhvsynth.template import load
 
 from conftest import CASES, ROOT
 
@@ -343,3 +347,45 @@ def test_no_routable_placement_stops_with_the_first_error(template, monkeypatch)
     cell = type("Cell", (), {"name": "CELL"})
     with pytest.raises(RouteError, match="^CELL: first cannot be routed$"):
         synth.best_routed(cell, [Routed("first", None), Routed("second", None)], template)
+
+
+# contact rows off the Metal1 tracks, for rule values that do not line up with the track pitch
+
+
+def test_a_window_between_tracks_takes_its_point_nearest_a_track(template):
+    # the window from 0.45 to 0.47 um holds no track, and 0.45 um lies 0.03 um above the track at 0.42 um
+    assert contact_rows(300, 620, template) == [450]
+    assert contact_rows(700, 1000, template) == [850]
+
+
+@pytest.mark.parametrize("bottom, top, row", [(500, 850, 700), (400, 750, 550)])
+def test_the_nearer_track_wins_above_or_below(template, bottom, top, row):
+    # 0.65 to 0.70 um lies 0.14 um below the track at 0.84 um; 0.55 to 0.60 um lies 0.13 um above 0.42 um
+    assert contact_rows(bottom, top, template) == [row]
+
+
+def test_a_row_within_the_rails_spacing_is_refused(template):
+    # a wire centre must lie 0.41 um from the rail centre; the window ends at 0.35 um
+    assert contact_rows(100, 500, template) == []
+    assert contact_rows(260, 560, template) == [410]
+
+
+def test_a_narrow_finger_leaves_the_rail_where_its_contact_would_meet_it(table_copy):
+    # Gat_b at 0.135 um puts the NMOS row's bottom at 0.25 um, so a contact on a 0.30 um finger there
+    # would stand at 0.40 um, 0.01 um too close to the rail; the finger moves up by 0.01 um
+    changed = load(Rules(table_copy(Gat_b=0.135)))
+    assert changed.n_bottom == 250
+    finger = types.SimpleNamespace(finger=types.SimpleNamespace(width=300, kind="n"))
+    assert router.finger_span(finger, changed) == (260, 560)
+    assert contact_rows(260, 560, changed) == [410]
+    wide = types.SimpleNamespace(finger=types.SimpleNamespace(width=600, kind="n"))
+    assert router.finger_span(wide, changed) == (250, 850)
+
+
+def test_a_cell_builds_with_its_contacts_off_the_tracks(table_copy):
+    # Gat_c at 0.24 um starts the NMOS row at 0.33 um, so an NMOS contact at the rail side stands at
+    # 0.48 um, between the tracks at 0.42 and 0.84 um
+    changed = load(Rules(table_copy(Gat_c=0.24)))
+    built = synthesise(ROOT / "cells/INV_X1.cdl", changed)
+    rows = {y for points in contacts_by_net(built).values() for _, y in points}
+    assert 480 in rows

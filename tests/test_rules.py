@@ -82,6 +82,26 @@ def test_exact_on_grid_is_kept(table_copy):
     assert Rules(table_copy(Cnt_a=0.17))["Cnt_a"] == 170
 
 
+def test_centred_minimum_takes_an_even_number_of_steps(table_copy):
+    rules = Rules(table_copy(M1_a=0.165, Mn_a=0.2, Act_a=0.165))
+    assert rules["M1_a"] == 170
+    assert rules["Mn_a"] == 200
+    assert rules["Act_a"] == 165
+
+
+def test_centred_maximum_takes_an_even_number_of_steps(table_copy):
+    rules = Rules(table_copy(M1_e_w=0.305, LU_a=20.005))
+    assert rules["M1_e_w"] == 300
+    assert rules["LU_a"] == 20005
+    assert Rules(table_copy(M1_e_w=0.295))["M1_e_w"] == 290
+
+
+@pytest.mark.parametrize("key, value", [("Cnt_a", 0.165), ("V1_a", 0.195)])
+def test_centred_exact_width_of_odd_steps_fails(table_copy, key, value):
+    with pytest.raises(RuleError, match=f"{key} is {value} um, an odd number of 5 nm grid steps"):
+        Rules(table_copy(**{key: value}))[key]
+
+
 def test_negative_value_fails(table_copy):
     with pytest.raises(RuleError, match="Gat_b1 is negative"):
         Rules(table_copy(Gat_b1=-0.25))["Gat_b1"]

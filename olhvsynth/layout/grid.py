@@ -55,16 +55,17 @@ def via_fits(y, template):
     return y - half >= clear and y + half <= template.height - clear
 
 
-def build(template, width, columns, contacts):
+def build(template, width, columns, contacts, rows=()):
     """The grid over `columns` (x positions of gates and diffusion nodes) and the Metal2 tracks.
 
     `contacts` holds the (x, y) points where a contact may be drawn, whose pads set the reach there.
+    The rows are the Metal1 tracks between the rails and any contact rows off them.
     """
     rules = template.rules
     wire, cap, landing = half_sizes(rules)
     tracks_x = set(template.metal2_tracks(width))
     xs = sorted(set(columns) | tracks_x)
-    ys = template.metal1_tracks()[1:-1]
+    ys = sorted(set(template.metal1_tracks()[1:-1]) | set(rows))
     edge = rules.snap_up(rules["M1_b"] // 2)
 
     tracks, vias, usable, reach, shapes = set(), set(), set(), {}, {}
@@ -86,10 +87,11 @@ def build(template, width, columns, contacts):
 
     conflicts = {}
     space = rules["M1_b"]
+    tallest = max(half_y for _, half_y in reach.values())
     for i, j in sorted(usable):
         near = []
         for k, l in sorted(usable):
-            if (k, l) == (i, j) or abs(l - j) > 1:
+            if (k, l) == (i, j) or abs(ys[l] - ys[j]) - 2 * tallest >= space:
                 continue
             gap_x = abs(xs[k] - xs[i]) - reach[i, j][0] - reach[k, l][0]
             gap_y = abs(ys[l] - ys[j]) - reach[i, j][1] - reach[k, l][1]
@@ -97,13 +99,13 @@ def build(template, width, columns, contacts):
                 near.append((METAL1, k, l))
         conflicts[METAL1, i, j] = tuple(near)
 
-    # Metal2 runs only on its tracks, which keep the spacing, so only the next row up or down can clash
+    # Metal2 runs only on its tracks, which keep the spacing, so only rows of the same track can clash
     metal2_half = rules["V1_a"] // 2 + rules["Mn_a"] // 2
     for i in sorted(tracks):
         for j in range(len(ys)):
             near = []
-            for l in (j - 1, j + 1):
-                if 0 <= l < len(ys) and abs(ys[l] - ys[j]) - 2 * metal2_half < rules["Mn_b"]:
+            for l in range(len(ys)):
+                if l != j and abs(ys[l] - ys[j]) - 2 * metal2_half < rules["Mn_b"]:
                     near.append((METAL2, i, l))
             conflicts[METAL2, i, j] = tuple(near)
     return Grid(xs, ys, tracks, vias, usable, reach, conflicts, shapes, space)

@@ -12,12 +12,26 @@ from .pathfinder import METAL1, METAL2
 ROW_STEP = 20
 
 
+def rail_clearance(template):
+    """The least distance from a rail's centre to a Metal1 row, for a wire that keeps M1_b from the rail."""
+    rules = template.rules
+    return template.rail_width // 2 + rules["M1_b"] + rules["M1_a"] // 2
+
+
 def finger_span(side, template):
-    """The y range of a finger's diffusion: narrow fingers sit at the rail side of their row."""
+    """The y range of a finger's diffusion: narrow fingers sit at the rail side of their row, unless a
+    contact there would bring its Metal1 within M1_b of the rail, in which case the finger moves away
+    from the rail just far enough."""
+    rules = template.rules
     width = side.finger.width
+    reach = rules["Cnt_a"] // 2 + rules["Cnt_c"]
+    held = max(width, landing(rules))
     if side.finger.kind == "n":
-        return template.n_bottom, template.n_bottom + width
-    return template.p_top - width, template.p_top
+        bottom = min(max(template.n_bottom, rules.snap_up(rail_clearance(template) + reach - held)), template.n_top - width)
+        return bottom, bottom + width
+    top = max(min(template.p_top, rules.snap_down(template.height - rail_clearance(template) - reach + held)),
+              template.p_bottom + width)
+    return top - width, top
 
 
 def node_span(kind, around, template):
@@ -44,19 +58,35 @@ def meeting(span, neighbour, node_x, clear_x):
     return clear_x
 
 
+def rows_between(low, high, template):
+    """Metal1 rows whose contact centre may lie from low to high: the track rows there, or else the one
+    point of that window nearest to a track row, so that no window depends on the rule values lining up
+    with the track pitch. An empty list means that the window is empty or lies within a rail's spacing."""
+    rules = template.rules
+    tracks = template.metal1_tracks()[1:-1]
+    on_tracks = [y for y in tracks if low <= y <= high]
+    if on_tracks:
+        return on_tracks
+    low, high = rules.snap_up(low), rules.snap_down(high)
+    clear = rail_clearance(template)
+    low, high = max(low, clear), min(high, template.height - clear)
+    if low > high:
+        return []
+    return [min((min(max(y, low), high) for y in tracks), key=lambda y: (min(abs(y - track) for track in tracks), y))]
+
+
 def gate_rows(template):
     """Metal1 rows in the N to P gap where a gate contact keeps Cnt_e from both diffusions."""
     rules = template.rules
     half = rules["Cnt_a"] // 2
-    return [y for y in template.metal1_tracks()
-            if y - half >= template.n_top + rules["Cnt_e"] and y + half <= template.p_bottom - rules["Cnt_e"]]
+    return rows_between(template.n_top + rules["Cnt_e"] + half, template.p_bottom - rules["Cnt_e"] - half, template)
 
 
 def contact_rows(bottom, top, template):
     """Metal1 rows where a contact keeps Cnt_c inside the diffusion span."""
     rules = template.rules
     reach = rules["Cnt_a"] // 2 + rules["Cnt_c"]
-    return [y for y in template.metal1_tracks()[1:-1] if y - reach >= bottom and y + reach <= top]
+    return rows_between(bottom + reach, top - reach, template)
 
 
 def diffusion(shapes, placement, template):
@@ -131,12 +161,16 @@ def nets_to_route(found, grid, cell, template):
         for (what, _), group in found[name]:
             usable = group_nodes(group, grid)
             if what == "pin":
-                rows = len(grid.ys)
+                # a pin covers whole track rows, whatever contact rows lie between them
+                index_y = {y: j for j, y in enumerate(grid.ys)}
+
+                def covered(node):
+                    return [index_y.get(grid.ys[node[2]] + step * template.track_pitch) for step in range(template.pin_rows)]
+
                 usable = [(node, extra) for node, extra in usable
-                          if node[2] + template.pin_rows <= rows
-                          and all((node[1], node[2] + step) in grid.usable for step in range(template.pin_rows))]
+                          if all(j is not None and (node[1], j) in grid.usable for j in covered(node))]
                 for node, _ in usable:
-                    pins[node] = tuple((METAL1, node[1], node[2] + step) for step in range(1, template.pin_rows))
+                    pins[node] = tuple((METAL1, node[1], j) for j in covered(node)[1:])
                 pin_group = len(groups)
             if not usable:
                 raise RouteError(f"{cell.name}: net {name}: a terminal at x = {group[0][0] / 1000:g} um lies in the cell's side margin")
@@ -159,7 +193,8 @@ def route(cell, placement, template, width, ties=()):
     found = terminals(cell, placement, template, width, nodes)
     columns = {x for groups in found.values() for _, group in groups for x, _, _ in group}
     contacts = {(x, y) for groups in found.values() for (what, _), group in groups if what != "pin" for x, y, _ in group}
-    grid = routing.build(template, width, columns, contacts)
+    rows = {y for _, y in contacts}
+    grid = routing.build(template, width, columns, contacts, rows)
     nets = nets_to_route(found, grid, cell, template)
     try:
         trees = pathfinder.route(grid, nets)
