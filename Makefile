@@ -28,7 +28,7 @@ PLACER_CASES := $(patsubst %,tests/cases/placer/%.cdl,C04_AOI22 C10_MAJ3_AOI22 C
 # signoff/cases.toml has no Verilog, Liberty or routed block, so only the drawn checks are run
 CASE_CHECKS := lock,drc,abutment,lvs,pex,lef
 
-.PHONY: all venv cells cases lef extract lib views block block-timing rule-change block-sim test signoff signoff-cases pending check bench clean distclean requirements
+.PHONY: all venv cells cases lef extract lib views block block-timing rule-change rule-sweep block-sim test signoff signoff-cases pending check bench clean distclean requirements
 
 all: lef views
 
@@ -140,6 +140,12 @@ rule-change: build/block.done
 	$(PY) -m olhvsynth.block.taps $(RULE_BLOCK)/flow/results/olhv/olhv_block/base/6_final.def --rules $(RULE_CHANGE)/LU_a.json
 	$(PY) -m olhvsynth.studies.rule_change taps build/block/6_final.def \
 	    $(RULE_BLOCK)/flow/results/olhv/olhv_block/base/6_final.def --folder $(RULE_CHANGE)
+
+# every rule the synthesiser reads, grown by a third and shrunk by a quarter: the library and the layout
+# cases built with each copy, and the library run through the kit's decks on it; outside make check
+rule-sweep: $(VENV_DONE)
+	$(PY) -m olhvsynth.studies.rule_sweep --cells $(CELLS:%=cells/%.cdl) --cases $(LAYOUT_CASES) $(PLACER_CASES) \
+	    --folder build/rule_sweep --jobs $(JOBS)
 
 # setup and hold of the routed block at ss and ff, with its extracted parasitics, and the stages
 # of the worst paths recomputed from the Liberty

@@ -23,6 +23,17 @@ def order_limit(text):
     return limit
 
 
+def changed_rules(rules, template):
+    """For a layout that cannot be placed or routed with a changed rule table: the rules that differ from
+    the kit's and the template's fixed row, which together are what the layout could not fit."""
+    changes = rules.changed()
+    if not changes:
+        return ""
+    named = ", ".join(f"{key} at {value:g} (the kit's {kit:g})" for key, value, kit in changes)
+    return (f", with the rule table's {named}, in the template's row of {template.tracks} Metal1 tracks "
+            f"and a {template.nmos_row / 1000:g} um NMOS row")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="olhvsynth", description="Build olhv row cells from CDL netlists.")
     parser.add_argument("netlists", nargs="+", help="cells/NAME.cdl")
@@ -37,8 +48,15 @@ def main(argv=None):
     try:
         rules = Rules(arguments.rules)
         template = load(rules, arguments.template) if arguments.template else load(rules)
+    except (RuleError, TemplateError, ValueError) as error:
+        print(f"olhvsynth: {error}", file=sys.stderr)
+        return 1
+    try:
         built = [synthesise(path, template, arguments.placer_limit) for path in arguments.netlists]
-    except (RuleError, TemplateError, NetlistError, LayoutError, ValueError) as error:
+    except LayoutError as error:
+        print(f"olhvsynth: {error}{changed_rules(rules, template)}", file=sys.stderr)
+        return 1
+    except (RuleError, TemplateError, NetlistError, ValueError) as error:
         print(f"olhvsynth: {error}", file=sys.stderr)
         return 1
 

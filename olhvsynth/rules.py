@@ -106,6 +106,12 @@ class Rules:
                             f"but is drawn exactly about a grid point")
         return int(round(steps)) * step
 
+    def changed(self):
+        """(key, value, kit value) in um of every key the synthesiser reads that differs from the kit's table."""
+        kit = Rules()
+        return [(key, self.raw[key], kit.raw[key]) for key in KINDS
+                if key in self.raw and key in kit.raw and self.raw[key] != kit.raw[key]]
+
     def snap_up(self, nm):
         return -(-nm // self.grid) * self.grid
 

@@ -262,7 +262,8 @@ def test_drivers_without_parasitics_fail(tmp_path):
 
 def test_timing_scripts_do_not_route_the_block_again():
     run = subprocess.run(["make", "-pn", "build/block.done"], capture_output=True, text=True, cwd=ROOT)
-    rule = [line for line in run.stdout.splitlines() if line.startswith("build/block.done:")]
+    # make also prints target-specific variables as "target: NAME := value"
+    rule = [line for line in run.stdout.splitlines() if line.startswith("build/block.done:") and "=" not in line]
     assert len(rule) == 1, run.stderr
     prerequisites = rule[0].split(":", 1)[1].split()
     assert "olhvsynth/block/taps.py" in prerequisites

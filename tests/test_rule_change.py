@@ -116,3 +116,11 @@ def test_a_garbled_def_fails(tmp_path):
     path.write_text(DEF.format(count=1, components="- t0 TAP + PLACED 4320 5880 N ;\n"))
     assert rule_change.main(["taps", str(path), str(path), "--tap-lef", str(ROOT / "lef" / "TAP.lef"),
                              "--folder", str(tmp_path)]) == 1
+
+
+def test_a_cell_that_cannot_be_built_fails_with_its_name(tmp_path, capsys):
+    netlist = tmp_path / "NOSET_X1.cdl"
+    netlist.write_text((ROOT / "cells" / "INV_X1.cdl").read_text().replace("INV_X1", "NOSET_X1"))
+    assert rule_change.main(["widths", str(netlist), "--folder", str(tmp_path / "study")]) == 1
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and error[0].startswith(f"rule_change: {netlist} with the kit table: ")

@@ -10,7 +10,9 @@ from pathlib import Path
 from .. import kit
 from ..block import taps
 from ..block.tap_pitch import PitchError, lef_width
+from ..layout.geometry import LayoutError
 from ..layout.place import joins, margin
+from ..netlist import NetlistError
 from ..rules import RuleError, Rules
 from ..synth import synthesise
 from ..template import TemplateError, load
@@ -51,8 +53,11 @@ def changed_table(key, factor, folder):
 
 def width(netlist, table, folder=None):
     """A cell's Width, built with the rule table (None for the kit's), and its GDS and LEF in folder if given."""
-    template = load(Rules(table) if table else Rules())
-    built = synthesise(netlist, template)
+    try:
+        template = load(Rules(table) if table else Rules())
+        built = synthesise(netlist, template)
+    except (RuleError, TemplateError, NetlistError, LayoutError, ValueError) as error:
+        raise StudyError(f"{netlist} with {table or 'the kit table'}: {error}") from None
     if folder:
         for kind in ("gds", "lef"):
             (Path(folder) / kind).mkdir(parents=True, exist_ok=True)

@@ -15,7 +15,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import kit
-from ..rules import RuleError, Rules, kit_table
+from ..rules import KINDS, RuleError, Rules, kit_table
 
 DECKS = "ihp-sg13g2/libs.tech/klayout/tech/drc"
 MAIN_DECK = f"{DECKS}/ihp-sg13g2.drc"
@@ -28,6 +28,8 @@ MAIN_SWITCHES = {
     "thr": "1", "threads": "1", "run_mode": "deep", "no_recommended": "false", "no_beol": "true",
     "no_offgrid": "true", "no_angle": "true", "no_pin": "true", "no_forbidden": "true",
 }
+# the main deck's back end (Metal1 to Metal5 and the vias), as signoff runs it apart from the front end
+BACK_SWITCHES = {"thr": "1", "threads": "1", "run_mode": "flat", "no_recommended": "false", "no_feol": "true"}
 EXTRA_SWITCHES = {"thr": "1", "threads": "1", "run_mode": "flat", "no_recommended": "false"}
 
 # log lines
@@ -39,13 +41,58 @@ LOADED_DEFAULT = "Loaded default DRC rules values from "
 LOADED_TECH = "Loaded TECH DRC rules values from "
 FALLBACK = "The following rules values were missing in tech json and default values were used:"
 
-# The extra deck writes these values as numbers. Each prefix must pick out the one line that
-# holds the rule's value, and the value itself follows it.
+# The extra deck writes these values as numbers. Each entry is the whole text of a line, bar its
+# indent, with {} wherever the value stands, and must match exactly one line of the kit's deck.
+# A key with several lines has all of them changed together.
+PLACE = "{}"
+ENDCAP = "enclosed(Metal1_outside_EdgeSeal, projection, whole_edges, one_side_allowed, two_opposite_sides_allowed)"
 EXTRA_LINES = {
-    "Gat_b1": r"GP_mosHV_Gat_b1 = GP_mosHV\.ext_space\(",
-    "NW_c1": r"\s*PActHV_ana\.ext_outside\(SVaricap_or_schottky_nbl1\)\.ext_enclosed\(NWell, ",
-    "TGO_c": r"\s*a = Gate\.ext_enclosed\(ThickGateOx, ",
-    "pSD_i1": r"\s*PGate\.ext_enclosed\(pSDHV_Nsram, ",
+    "Act_c": ("GatPoly.ext_enclosed(Act_Nsram, {}.um, metric: projection)",),
+    "Act_d": ('Activ_Act_d = Activ.ext_with_area([["<", {}.um2]])',),
+    "Gat_a3": ("a = Activ.ext_not(nmosHV).ext_interacting(nmosHV).ext_space({}.um, metric: projection, "
+               "consider_touch_points: false, polygon_output: true)",),
+    "Gat_a4": ("b = Activ.ext_not(pmosHV).ext_interacting(pmosHV).ext_space({}.um, metric: projection, "
+               "consider_touch_points: false, polygon_output: true)",),
+    "Gat_b1": ("GP_mosHV_Gat_b1 = GP_mosHV.ext_space({}.um, consider_intersecting_edges: false, "
+               "polygon_output: true)",),
+    "Gat_c": ("[ Activ.ext_enclosed(GP_Nsram, {}.um),",),
+    "Gat_e": ('GatPoly_Gat_e = GatPoly.ext_with_area([["<", {}.um2]])',),
+    # the deck takes a contact for a square only at this size, and for a bar above its area
+    "Cnt_a": ('Cont_SQ = Cont.ext_rectangles(true, false, [["==", {}.um]], [["==", {}.um]], nil)',
+              'ContBar = Cont.ext_with_area([[">", ({}*{}).um2]])'),
+    "Cnt_f": ("Cont_Act.ext_not(SVaricap).ext_separation(GP_Nsram, {}.um)",),
+    "M1_c1": (f"(({ENDCAP} < {{}}.um))))",),
+    "M1_d": ('Metal1_outside_EdgeSeal.ext_with_area([["<", {}.um2]])',),
+    # V1.c1 checks only vias of this size
+    "V1_a": ('x = V1_Nsram_outside_EdgeSeal.ext_rectangles(false, false, [["==", {}.um]], [["==", {}.um]], nil)',),
+    "V1_c": (f"(if_any(enclosed(Metal1_outside_EdgeSeal) < {{}}.um, {ENDCAP} < 0.05.um))))",),
+    "V1_c1": (f"(if_any(enclosed(Metal1_outside_EdgeSeal) < 0.01.um, {ENDCAP} < {{}}.um))))",),
+    "Mn_c": tuple(f"Via{n - 1}.ext_outside(EdgeSeal).ext_enclosed(Metal{n}_outside_EdgeSeal, {{}}.um, max_angle: 180)"
+                  for n in range(2, 6)),
+    "Mn_d": tuple(f'Metal{n}_outside_EdgeSeal.ext_with_area([["<", {{}}.um2]])' for n in range(2, 6)),
+    "NW_c1": ("PActHV_ana.ext_outside(SVaricap_or_schottky_nbl1).ext_enclosed(NWell, {}.um, "
+              "consider_overlaps_as_errors: true)",),
+    "NW_d1": ("NWell.ext_separation(NActHV_ana, {}.um)",),
+    "NW_e1": ("NAct_NWellHV_ana.ext_outside(SVaricap.ext_or(schottky_nbl1, schottky_nw1, scr1)).ext_enclosed(NWell, "
+              "{}.um, consider_overlaps_as_errors: true)",),
+    "pSD_a": ("pSD_pSD_a = pSD.ext_width({}.um)",),
+    "pSD_b": ("pSD.ext_space({}.um)",),
+    "pSD_c": ("Act_NWell.ext_enclosed(pSD_c_tmp1, {}.um)",),
+    "pSD_d1": ("pSD.ext_separation(NAct_NWell, {}.um, consider_intersecting_edges: false)",),
+    "pSD_i1": ("PGate.ext_enclosed(pSDHV_Nsram, {}.um)",),
+    "pSD_j1": ("pSD_Nsram.ext_separation(NGate_outside_SVaricap.inside(ThickGateOx), {}.um)",),
+    "TGO_a": ("Activ.ext_enclosed(ThickGateOx, {}.um)",),
+    "TGO_c": ("a = Gate.ext_enclosed(ThickGateOx, {}.um, include_min_angle: false, polygon_output: true)",),
+    # The deck grows the ties in 0.1 um steps and rounds the count to the nearest, so a value more
+    # than 0.05 um past a step is checked as the next step up (19.96 as 20).
+    "LU_a": ("x = all_ntie.ext_enlarge_inside(NWell, {}.um, 0.1.um)",),
+}
+
+# Checks that hold the value but cannot see the edge that our rows draw to it, found by growing
+# each value far past the cells' own margin
+BLIND = {
+    "pSD_i1": "pSD.i1 takes only pSD shapes wholly inside ThickGateOx, and the row's pSD crosses its edge",
+    "TGO_c": "TGO.c keeps only errors over Activ, so it misses ThickGateOx across the gate's width",
 }
 
 # Rules that the kit's layout meets exactly, grown: Act.b fails at 0.215 in DFFR_X1 and XOR2_X1,
@@ -72,11 +119,31 @@ class Run:
     deck: str
     cell: str
     violations: dict
-    values: dict            # what the deck read: the table its log names, or the changed deck line's value
+    values: dict            # what the deck read: the table its log names, or the changed deck lines' value
     log: Path
     report: Path
     seconds: float
-    line: Line | None = None
+    lines: tuple = ()
+
+
+@dataclasses.dataclass(frozen=True)
+class DeckChange:
+    """Where the kit's decks take one rule value from."""
+    key: str
+    table: str | None       # the main deck's include that reads it from the rule table
+    switch: str | None      # the main deck's switch that leaves that include out
+    lines: tuple = ()       # lines of the extra deck that hold it as a number
+    blind: str | None = None
+
+    @property
+    def from_table(self):
+        """The study's main deck run reads the value from the table."""
+        return self.table is not None and any(switches.get(self.switch) != "true"
+                                              for switches in (MAIN_SWITCHES, BACK_SWITCHES))
+
+    @property
+    def unchecked(self):
+        return not self.from_table and not self.lines
 
 
 def rule_name(key):
@@ -207,7 +274,7 @@ def run_klayout(deck, gds, cell, folder, name, switches):
     return log.read_text(errors="replace"), report, log, seconds
 
 
-def main_deck(gds, cell, table, folder, default=None):
+def main_deck(gds, cell, table, folder, default=None, back=False):
     """The main deck on gds with every rule value from table.
 
     The deck skips drc_json when it names the same file as drc_json_default, and then warns
@@ -221,16 +288,51 @@ def main_deck(gds, cell, table, folder, default=None):
     shutil.copyfile(table, tech)
     default = Path(default).resolve() if default else table
 
-    name = f"{cell}.main.{table.stem}"
-    switches = dict(MAIN_SWITCHES, drc_json_default=default, drc_json=tech)
+    name = f"{cell}.{'back' if back else 'main'}.{table.stem}"
+    switches = dict(BACK_SWITCHES if back else MAIN_SWITCHES, drc_json_default=default, drc_json=tech)
     text, report, log, seconds = run_klayout(kit.kit_file(MAIN_DECK, "main DRC deck"), gds, cell, folder,
                                              name, switches)
     if lines_after(text, MAIN_START) != [str(Path(gds).resolve())]:
         raise DeckError(f"{log}: the main deck did not report running on {gds}")
+    enabled = "BEOL enabled: true" if back else "FEOL enabled: true"
+    if enabled not in text:
+        raise DeckError(f"{log}: the main deck does not say '{enabled}'")
     loaded = check_main_log(text, table, tech)
     if tech.read_bytes() != loaded.read_bytes():
         raise DeckError(f"{tech} no longer matches {loaded}")
-    return Run("main", cell, violations(report), read_table(loaded), log, report, seconds)
+    return Run("back" if back else "main", cell, violations(report), read_table(loaded), log, report, seconds)
+
+
+# where each rule is checked
+
+def table_reads():
+    """{key: (include, switch)} for every rule value that the main deck's includes read from the table."""
+    main = kit.kit_file(MAIN_DECK, "main DRC deck")
+    if not main.is_file():
+        raise DeckError(f"{main}: no such deck")
+    reads = {}
+    for include in re.findall(r"^# %include (\S+)", main.read_text(), re.M):
+        text = (main.parent / include).read_text()
+        keys = re.findall(r"drc_rules\[\s*['\"](\w+)['\"]\s*\]", text)
+
+        # a key built at run time would be missed here, so the deck must name each one
+        if len(keys) != text.count("drc_rules["):
+            raise DeckError(f"{include} reads the rule table by a key that is not written out")
+        if not keys:
+            continue
+        guard = re.search(r"^if TABLES\.include\?\('\w+'\) \|\| ([A-Z]+)$", text, re.M)
+        if not guard:
+            raise DeckError(f"{include} reads the rule table outside a FEOL or BEOL block")
+        for key in keys:
+            reads.setdefault(key, (include, f"no_{guard.group(1).lower()}"))
+    return reads
+
+
+def deck_changes(key, reads=None):
+    if key not in KINDS or key == "grid":
+        raise DeckError(f"{key} is not a rule that the synthesiser reads")
+    include, switch = (reads if reads is not None else table_reads()).get(key, (None, None))
+    return DeckChange(key, include, switch, EXTRA_LINES.get(key, ()), BLIND.get(key))
 
 
 # extra deck copies
@@ -249,31 +351,50 @@ def change_line(text, pattern, replacement):
     return "".join(lines), Line(index + 1, before.rstrip("\n"), lines[index].rstrip("\n"))
 
 
-def extra_line_pattern(key, value):
+def line_pattern(template, value=None):
+    """The whole line of template with value in each place, or with a group for each place."""
+    number = r"([0-9][0-9.e+-]*)" if value is None else re.escape(number_text(value))
+    return r"^([ \t]*)" + number.join(re.escape(part) for part in template.split(PLACE)) + r"[ \t]*$"
+
+
+def extra_templates(key):
     if key not in EXTRA_LINES:
         raise DeckError(f"no known line of the extra deck holds {key} (known: {', '.join(EXTRA_LINES)})")
-    return rf"^({EXTRA_LINES[key]})({re.escape(number_text(value))})(\.um\b)"
+    return EXTRA_LINES[key]
+
+
+def edit_extra(text, key, old, new):
+    """The extra deck's text with every line of key changed from old to new, those lines, and the value
+    that the changed lines hold."""
+    lines, found = [], set()
+    for template in extra_templates(key):
+        filled = template.replace(PLACE, number_text(new))
+        text, line = change_line(text, line_pattern(template, old), lambda match: match.group(1) + filled)
+        lines.append(line)
+        found.update(float(number) for number in re.match(line_pattern(template), line.after).groups()[1:])
+    if len(found) != 1:
+        raise DeckError(f"the changed lines of {key} hold {sorted(found)}, not one value")
+    return text, tuple(lines), found.pop()
 
 
 def changed_extra_deck(key, old, new, folder):
     source = kit.kit_file(EXTRA_DECK, "extra DRC deck")
-    text, line = change_line(source.read_text(), extra_line_pattern(key, old), rf"\g<1>{number_text(new)}\g<3>")
+    text, lines, value = edit_extra(source.read_text(), key, old, new)
     path = Path(folder) / f"sg13g2_maximal.{key}_{new}.drc"
     path.write_text(text)
-    value = float(re.match(extra_line_pattern(key, new), line.after).group(2))
-    return path, line, value
+    return path, lines, value
 
 
 def extra_deck(gds, cell, key, old, new, folder):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    deck, line, value = changed_extra_deck(key, old, new, folder)
+    deck, lines, value = changed_extra_deck(key, old, new, folder)
     name = f"{cell}.extra.{key}_{new}"
     text, report, log, seconds = run_klayout(deck, gds, cell, folder, name, EXTRA_SWITCHES)
     if lines_after(text, EXTRA_START) != [str(Path(gds).resolve())]:
         raise DeckError(f"{log}: the extra deck did not report running on {gds}")
     check_extra_log(text)
-    return Run("extra", cell, violations(report), {key: value}, log, report, seconds, line)
+    return Run("extra", cell, violations(report), {key: value}, log, report, seconds, lines)
 
 
 # layouts
@@ -351,8 +472,9 @@ def judge(run, key, value, grown):
         changes, expected = table_changes(run.values), ({key: (kit_value, value)} if grown else {})
         if changes != expected:
             return f"the loaded table differs from the kit's in {changes or 'nothing'}, expected {expected or 'nothing'}"
-    if run.line and grown == (run.line.before == run.line.after):
-        return f"line {run.line.number} of the extra deck {'did not change' if grown else 'changed'}"
+    wrong = [str(line.number) for line in run.lines if grown == (line.before == line.after)]
+    if wrong:
+        return f"line {', '.join(wrong)} of the extra deck {'did not change' if grown else 'changed'}"
     if grown and not run.violations.get(rule_name(key)):
         return f"no {rule_name(key)} violation with {key} grown to {value}"
     if not grown and run.violations:
@@ -384,18 +506,23 @@ def control(gds_dir, folder, default=None, entries=CONTROL):
 
 def library_cell(gds_dir, cell, table, key, folder):
     """One cell of a library built with a changed table, between two of its TAPs, under the main deck run
-    on that table and the extra deck as the kit gives it; both must be clean."""
+    on that table and the extra deck, edited to the table's value where it writes the rule as a number;
+    both must be clean."""
     value = read_table(table)[key]
     outcomes = []
     try:
+        change = deck_changes(key)
         gds, top = between_taps(gds_dir, cell, folder / cell)
-        run = main_deck(gds, top, table, folder / cell)
-        problem = judge_clean(run, key, value)
-        outcomes.append(Outcome("main", key, value, cell, True, run, problem))
-        text, report, log, seconds = run_klayout(kit.kit_file(EXTRA_DECK, "extra DRC deck"), gds, top,
-                                                 (folder / cell).resolve(), f"{top}.extra", EXTRA_SWITCHES)
-        check_extra_log(text)
-        run = Run("extra", top, violations(report), {key: value}, log, report, seconds)
+        for back in (False, True):
+            run = main_deck(gds, top, table, folder / cell, back=back)
+            outcomes.append(Outcome(run.deck, key, value, cell, True, run, judge_clean(run, key, value)))
+        if change.lines:
+            run = extra_deck(gds, top, key, kit_values()[key], value, folder / cell)
+        else:
+            text, report, log, seconds = run_klayout(kit.kit_file(EXTRA_DECK, "extra DRC deck"), gds, top,
+                                                     (folder / cell).resolve(), f"{top}.extra", EXTRA_SWITCHES)
+            check_extra_log(text)
+            run = Run("extra", top, violations(report), {key: value}, log, report, seconds)
         outcomes.append(Outcome("extra", key, value, cell, True, run, judge_clean(run, key, value)))
     except (DeckError, RuleError, kit.KitError, OSError, RuntimeError) as error:
         outcomes.append(Outcome("main", key, value, cell, True, None, str(error)))
@@ -433,13 +560,21 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     if options.command == "library":
+        try:
+            change = deck_changes(options.key)
+        except DeckError as error:
+            parser.error(str(error))
+        if change.unchecked:
+            where = f"only {change.table}, which {change.switch}=true leaves out" if change.table else "no deck"
+            print(f"note: no deck run here checks {options.key}: {where}")
+        if change.blind:
+            print(f"note: {change.blind}")
         outcomes = library(options.gds_dir, options.cells, options.table, options.key, options.folder, options.jobs)
     else:
         outcomes = control(options.gds_dir, options.folder)
     for outcome in outcomes:
         print(outcome.describe())
-        if outcome.run and outcome.run.line:
-            line = outcome.run.line
+        for line in outcome.run.lines if outcome.run else ():
             print(f"      line {line.number}: {line.before.strip()}")
             print(f"      now: {line.after.strip()}")
     failed = [outcome for outcome in outcomes if not outcome.passed]
