@@ -1069,3 +1069,55 @@ planted faults made the testbench fail (1,636 to 36,757 mismatches). The finding
      - The specification states the nominal extraction with the scaled figures, and the clock tree row is
        reworded.
      - stated limit, no test
+
+Review of the rule study
+------------------------
+
+The first part of the rule study (commit ad95dbf) moves contacts off the Metal1 tracks where a window holds
+none, lifts a narrow finger away from the rail, takes widths drawn about a grid point onto even steps, and
+adds the study's brief run, the kit's decks on a changed table and the control. One fresh reviewer, who had
+the plan, the specification and the change, worked in a copy: built cells and layout cases with Gat_c at
+0.24 um, Gat_b at 0.135 um and Cnt_c at 0.09 and 0.05 um, ran them through the kit's decks on the changed
+tables, also with the Metal1 rules switched on, injected a Metal1 space error, wrote three netlists of its
+own with breaks in one row only, a step in width at a break and 0.15 um fingers, and compared kit-table
+builds with the committed GDS. The kit-table builds were unchanged, the changed-table builds had no
+violation and no short in 12 layouts, the distance-based conflict search drops no pair that the spacing
+check would flag, and all four of its netlists matched the hand calculation. A second helper then mapped
+every rule key to the decks that check it. The findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 30 7 30 27
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR84
+     - The study's decks never ran the Metal1, Via1 and Metal2 rules
+     - A 0.16 by 0.60 um Metal1 bar 0.10 um from the output wire of INV_X1 built with Gat_c at 0.24 um
+       passed ``rule_decks library``, because the main deck ran with ``no_beol=true`` as signoff's front-end
+       run does. M1_a, M1_b, M1_e_w, V1_b, Mn_a and Mn_b were then checked by no deck of the study.
+     - medium
+     - The study runs the main deck a second time for the back end (``no_feol=true``), as signoff does,
+       and each run must log that its part is enabled.
+     - ``tests/test_rule_decks.py`` (a Metal1 bar 0.16 um from the input pad fails M1.b in the back-end
+       run; every key is read by a run or changed in a deck line)
+   * - DR85
+     - A cell that could not be built ended the widths run in a traceback
+     - A netlist without its settings file gave a ``_RemoteTraceback`` from the worker instead of one
+       ``rule_change:`` line.
+     - low
+     - Netlist, placement and routing errors are caught and name the cell and the table.
+     - ``tests/test_rule_change.py``
+   * - DR86
+     - Two checks of the extra deck cannot see the edge that the template draws to the rule
+     - With pSD_i1 and TGO_c grown far past the cells' margins, DFFR_X1 and XOR2_X1 stayed clean. pSD.i1
+       looks only at pSD shapes wholly inside ThickGateOx, which the row's pSD crosses, and TGO.c keeps only
+       errors over Activ, so it misses the ThickGateOx edge across the gate's width.
+     - low
+     - Not changed. The study prints a note for both keys, and their sweep runs are listed as not judged
+       by a deck.
+     - the notes of ``rule_decks library``

@@ -389,3 +389,12 @@ def test_a_cell_builds_with_its_contacts_off_the_tracks(table_copy):
     built = synthesise(ROOT / "cells/INV_X1.cdl", changed)
     rows = {y for points in contacts_by_net(built).values() for _, y in points}
     assert 480 in rows
+
+
+def test_a_track_within_a_rails_spacing_is_left_out(table_copy):
+    # M1_b at 0.24 um keeps a wire's centre 0.47 um from a rail's centre, so the tracks at 0.42 and
+    # 5.46 um are closed and a contact window from 0.42 um takes the tracks above
+    changed = load(Rules(table_copy(M1_b=0.24)))
+    assert router.open_tracks(changed)[0] == 840 and router.open_tracks(changed)[-1] == 5040
+    assert contact_rows(270, 1830, changed) == [840, 1260, 1680]
+    assert contact_rows(270, 700, changed) == [550]

@@ -65,7 +65,10 @@ def build(template, width, columns, contacts, rows=()):
     wire, cap, landing = half_sizes(rules)
     tracks_x = set(template.metal2_tracks(width))
     xs = sorted(set(columns) | tracks_x)
-    ys = sorted(set(template.metal1_tracks()[1:-1]) | set(rows))
+    # a track row too close to a rail for a wire's M1_b is left out
+    clear = template.rail_width // 2 + rules["M1_b"] + rules["M1_a"] // 2
+    tracks = [y for y in template.metal1_tracks()[1:-1] if clear <= y <= template.height - clear]
+    ys = sorted(set(tracks) | set(rows))
     edge = rules.snap_up(rules["M1_b"] // 2)
 
     tracks, vias, usable, reach, shapes = set(), set(), set(), {}, {}

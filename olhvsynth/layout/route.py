@@ -58,12 +58,18 @@ def meeting(span, neighbour, node_x, clear_x):
     return clear_x
 
 
+def open_tracks(template):
+    """The Metal1 track rows between the rails where a wire keeps M1_b from both rails."""
+    clear = rail_clearance(template)
+    return [y for y in template.metal1_tracks()[1:-1] if clear <= y <= template.height - clear]
+
+
 def rows_between(low, high, template):
     """Metal1 rows whose contact centre may lie from low to high: the track rows there, or else the one
     point of that window nearest to a track row, so that no window depends on the rule values lining up
     with the track pitch. An empty list means that the window is empty or lies within a rail's spacing."""
     rules = template.rules
-    tracks = template.metal1_tracks()[1:-1]
+    tracks = open_tracks(template)
     on_tracks = [y for y in tracks if low <= y <= high]
     if on_tracks:
         return on_tracks

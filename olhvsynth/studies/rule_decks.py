@@ -401,13 +401,20 @@ def extra_deck(gds, cell, key, old, new, folder):
 
 def between_taps(gds_dir, cell, folder):
     """The cell with a TAP on each side, as sign-off checks a row cell. Returns the file and top cell."""
+    return row_of(gds_dir, [cell], folder, f"{cell}_TAPS")
+
+
+def row_of(gds_dir, cells, folder, name):
+    """One row of the cells in turn with a TAP before, between and after them, so that every cell stands
+    between two TAPs as in between_taps. Returns the file and top cell."""
     gds_dir = Path(gds_dir)
     boundary = kit.layer_map()["boundary"]
     layout = db.Layout()
     layout.dbu = 0.001
-    top = layout.create_cell(f"{cell}_TAPS")
+    top = layout.create_cell(name)
+    row_name = name
     parts = {}
-    for name in (TAP, cell):
+    for name in [TAP] + [cell for cell in cells if cell != TAP]:
         path = gds_dir / f"{name}.gds"
         if not path.is_file():
             raise DeckError(f"{path}: no such layout")
@@ -415,24 +422,24 @@ def between_taps(gds_dir, cell, folder):
         source.read(str(path))
         if abs(source.dbu - layout.dbu) > 1e-12:
             raise DeckError(f"{path}: database unit {source.dbu}, expected {layout.dbu}")
-        cells = [item for item in source.top_cells() if item.name == name]
-        if not cells:
+        tops = [item for item in source.top_cells() if item.name == name]
+        if not tops:
             raise DeckError(f"{path}: no top cell {name}")
-        outline = db.Region(cells[0].begin_shapes_rec(source.layer(*boundary))).bbox()
+        outline = db.Region(tops[0].begin_shapes_rec(source.layer(*boundary))).bbox()
         if outline.empty():
             raise DeckError(f"{path}: {name} has no outline on {boundary}")
         part = layout.create_cell(name)
-        part.copy_tree(cells[0])
+        part.copy_tree(tops[0])
         parts[name] = (part, outline)
 
     x = 0
-    for name in (TAP, cell, TAP):
+    for name in [TAP] + [piece for cell in cells for piece in (cell, TAP)]:
         part, outline = parts[name]
         top.insert(db.CellInstArray(part.cell_index(), db.Trans(x - outline.left, -outline.bottom)))
         x += outline.width()
     top.flatten(-1, True)
 
-    path = Path(folder).resolve() / f"{cell}_TAPS.gds"
+    path = Path(folder).resolve() / f"{row_name}.gds"
     path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))
     return path, top.name
@@ -508,11 +515,20 @@ def library_cell(gds_dir, cell, table, key, folder):
     """One cell of a library built with a changed table, between two of its TAPs, under the main deck run
     on that table and the extra deck, edited to the table's value where it writes the rule as a number;
     both must be clean."""
+    return judged(lambda: between_taps(gds_dir, cell, folder / cell), cell, table, key, folder)
+
+
+def library_row(gds_dir, cells, table, key, folder):
+    """The same for all the cells at once, in one row with a TAP between every two."""
+    return judged(lambda: row_of(gds_dir, cells, folder / "ROW", "ROW"), "ROW", table, key, folder)
+
+
+def judged(layout, cell, table, key, folder):
     value = read_table(table)[key]
     outcomes = []
     try:
         change = deck_changes(key)
-        gds, top = between_taps(gds_dir, cell, folder / cell)
+        gds, top = layout()
         for back in (False, True):
             run = main_deck(gds, top, table, folder / cell, back=back)
             outcomes.append(Outcome(run.deck, key, value, cell, True, run, judge_clean(run, key, value)))

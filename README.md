@@ -24,7 +24,7 @@ One cell can be built by hand with `.venv/bin/python -m olhvsynth cells/INV_X1.c
 
 ## Routed block
 
-`make block` places and routes the block of `block/` with OpenROAD-flow-scripts, which must be installed in `FLOW_HOME` (default `/opt/orfs/flow`), on the platform `platform/olhv`, and leaves `6_final.odb`, `.gds`, `.def`, `.v` and `.spef` in `build/block/`. It then checks that every row of the block starts and ends with a TAP and holds no two TAPs further apart than the tap pitch. `make block-timing` reports the routed block's setup and hold slack at ss and ff with OpenSTA and the routed parasitics, and fails on a negative slack. `make rule-change` regenerates the library and the block from copies of the kit's rule table with one value changed, and runs the kit's DRC decks on those copies (doc/studies/rule_change.md). `make block-sim` runs the block's Icarus Verilog testbench against its behavioural model, and `make block-sim BLOCK_NETLIST=build/block/6_final.v` runs it on the routed netlist. The specification's Routed block section describes the platform and the block.
+`make block` places and routes the block of `block/` with OpenROAD-flow-scripts, which must be installed in `FLOW_HOME` (default `/opt/orfs/flow`), on the platform `platform/olhv`, and leaves `6_final.odb`, `.gds`, `.def`, `.v` and `.spef` in `build/block/`. It then checks that every row of the block starts and ends with a TAP and holds no two TAPs further apart than the tap pitch. `make block-timing` reports the routed block's setup and hold slack at ss and ff with OpenSTA and the routed parasitics, and fails on a negative slack. `make rule-change` regenerates the library and the block from copies of the kit's rule table with one value changed, and runs the kit's DRC decks on those copies. `make rule-sweep`, which is not part of `make check`, does the same for every rule that the synthesiser reads, grown and shrunk (doc/studies/rule_change.md). `make block-sim` runs the block's Icarus Verilog testbench against its behavioural model, and `make block-sim BLOCK_NETLIST=build/block/6_final.v` runs it on the routed netlist. The specification's Routed block section describes the platform and the block.
 
 ## Layer map
 
