@@ -115,7 +115,10 @@ def build(rules, row, pins, taps, tech_lef):
 
     # the flipped row below mirrors the gate end caps, so half a poly space is ours
     end = rules.snap_up(rules["Gat_b"] // 2) + rules["Gat_c"]
-    gap = rules["NW_d1"] + rules["NW_c1"]
+    # NWell encloses the PMOS diffusion by NW_c1 and a TAP's N+ tie, on the same row, by NW_e1, and keeps
+    # NW_d1 from N+ diffusion and NW_f1 from the TAP's P+ tie below
+    enclosure = max(rules["NW_c1"], rules["NW_e1"])
+    gap = max(rules["NW_d1"], rules["NW_f1"]) + enclosure
     budget = height - 2 * end - gap
     nmos_row = round(row["nmos_row"] * 1000)
     if nmos_row % grid:
@@ -137,7 +140,7 @@ def build(rules, row, pins, taps, tech_lef):
         nmos_length=rules[row["nmos_length"]], pmos_length=rules[row["pmos_length"]],
         end=end, gap=gap, budget=budget,
         n_bottom=n_bottom, n_top=n_top, p_bottom=p_bottom, p_top=p_top,
-        nwell_bottom=p_bottom - rules["NW_c1"], nwell_top=height + rules["NW_c1"] - end,
+        nwell_bottom=p_bottom - enclosure, nwell_top=height + enclosure - end,
         psd_bottom=psd_bottom, psd_top=height + rules["pSD_i1"] - end,
         tgo_bottom=-(rules["TGO_c"] - end), tgo_top=height + rules["TGO_c"] - end,
         metal2_offset=round(pins["metal2_offset"] * 1000), pin_rows=pins["rows"], tap=taps["cell"],

@@ -398,3 +398,32 @@ def test_a_track_within_a_rails_spacing_is_left_out(table_copy):
     assert router.open_tracks(changed)[0] == 840 and router.open_tracks(changed)[-1] == 5040
     assert contact_rows(270, 1830, changed) == [840, 1260, 1680]
     assert contact_rows(270, 700, changed) == [550]
+
+
+def test_metal2_keeps_its_via_enclosure_when_mn_a_shrinks(table_copy):
+    assert routing.metal2_half(Rules()) == 100
+    assert routing.metal2_half(Rules(table_copy(Mn_a=0.15))) == 100
+    assert routing.metal2_half(Rules(table_copy(Mn_c=0.01))) == 105
+    assert routing.metal2_half(Rules(table_copy(Mn_a=0.24))) == 120
+
+
+def test_vias_on_neighbouring_tracks_clash_only_past_v1_b(table_copy, template):
+    def neighbours_held(rules_template):
+        grid = routing.build(rules_template, 1440, [480, 960], set())
+        first, second = sorted(grid.tracks)[:2]
+        return (METAL2, second, 3) in grid.conflicts[METAL2, first, 3]
+
+    # the tracks are 0.48 um apart, so two 0.19 um vias side by side leave 0.29 um
+    assert not neighbours_held(template)
+    assert not neighbours_held(load(Rules(table_copy(V1_b=0.29))))
+    assert neighbours_held(load(Rules(table_copy(V1_b=0.295))))
+
+
+@pytest.mark.parametrize("psd_b", [0.31, 0.415])
+def test_the_tap_window_keeps_psd_b_across_it(table_copy, psd_b):
+    changed = load(Rules(table_copy(pSD_b=psd_b)))
+    shapes = Shapes()
+    draw.implant(shapes, changed, 1920, holes=[(810, changed.p_bottom, 1110, changed.p_top)])
+    region = shapes.region("pSD").merged()
+    assert region.space_check(round(psd_b * 1000)).is_empty()
+    assert not region.space_check(round(psd_b * 1000) + 60).is_empty()

@@ -304,3 +304,16 @@ def test_the_back_end_run_sees_a_metal1_space(tmp_path):
     by_deck = {outcome.deck: outcome for outcome in outcomes}
     assert by_deck["main"].passed
     assert not by_deck["back"].passed and by_deck["back"].run.violations.get("M1.b")
+
+
+def test_a_row_puts_a_tap_before_between_and_after_the_cells(tmp_path):
+    import klayout.db as db
+
+    path, top = rule_decks.row_of(GDS, ["INV_X1", "XOR2_X1"], tmp_path, "ROW")
+    layout = db.Layout()
+    layout.read(str(path))
+    boundary = layout.layer(*kit.layer_map()["boundary"])
+    # TAP 1.92 + INV_X1 1.44 + TAP 1.92 + XOR2_X1 5.28 + TAP 1.92 um
+    assert db.Region(layout.cell(top).begin_shapes_rec(boundary)).bbox().width() == 12480
+    with pytest.raises(DeckError, match="no such layout"):
+        rule_decks.row_of(GDS, ["INV_X1", "NOCELL"], tmp_path, "ROW")

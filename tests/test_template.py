@@ -74,3 +74,15 @@ def test_psd_edge_just_past_its_rules_fails(table_copy):
     assert load(Rules(table_copy(pSD_j1=0.84))).psd_bottom == 3070 - 400
     with pytest.raises(TemplateError, match="pSD edge"):
         load(Rules(table_copy(pSD_j1=0.845)))
+
+
+def test_nwell_keeps_the_tap_tie_enclosure_when_nw_c1_shrinks(table_copy):
+    from olhvsynth.rules import Rules
+    from olhvsynth.template import load
+
+    kit = load(Rules())
+    shrunk = load(Rules(table_copy(NW_c1=0.465)))
+    assert shrunk.p_bottom - shrunk.nwell_bottom == 620 == kit.p_bottom - kit.nwell_bottom
+    assert shrunk.gap == kit.gap == 1240
+    wider = load(Rules(table_copy(NW_f1=0.70)))
+    assert wider.gap == 1320

@@ -16,7 +16,8 @@ def frame(shapes, template, width):
 def implant(shapes, template, width, holes=(), name="TAP"):
     """pSD over the PMOS band, with a window around each N+ tie (left, bottom, right, top) in the NWell.
 
-    A window ends pSD_d1 past its tie, and the pSD left at the band's edges must be at least pSD_a.
+    A window ends pSD_d1 past its tie, or wider where pSD_b needs it, and the pSD left at the band's edges
+    must be at least pSD_a.
     A window through the whole band would meet the window of a mirrored TAP in the next row and
     leave slivers where the two are offset, so a row that cannot close the window stops the build.
     """
@@ -29,7 +30,9 @@ def implant(shapes, template, width, holes=(), name="TAP"):
         if min(edges) < rules["pSD_a"]:
             raise ValueError(f"{name}: the pSD window round the N+ tie leaves {min(edges)} nm of pSD at the band's edge, "
                              f"below pSD_a ({rules['pSD_a']} nm)")
-        band -= db.Region(db.Box(left - spacing, low, right + spacing, high))
+        # the pSD either side of the window keeps pSD_b across it
+        side = max(spacing, rules.snap_up(-(-(rules["pSD_b"] - (right - left)) // 2)))
+        band -= db.Region(db.Box(left - side, low, right + side, high))
     for polygon in band.merged().each():
         for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
             box = piece.bbox()

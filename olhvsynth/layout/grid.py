@@ -40,6 +40,11 @@ def half_sizes(rules):
     return wire, cap, landing
 
 
+def metal2_half(rules):
+    """Half the width of Metal2 on a track: Mn_a, or wider where Via1 needs Mn_c on its sides."""
+    return max(rules["Mn_a"] // 2, rules["V1_a"] // 2 + rules["Mn_c"])
+
+
 def pad_is_upright(y, template):
     """A contact pad stands upright unless its end caps would come within M1_b of a rail."""
     rules = template.rules
@@ -102,13 +107,18 @@ def build(template, width, columns, contacts, rows=()):
                 near.append((METAL1, k, l))
         conflicts[METAL1, i, j] = tuple(near)
 
-    # Metal2 runs only on its tracks, which keep the spacing, so only rows of the same track can clash
-    metal2_half = rules["V1_a"] // 2 + rules["Mn_a"] // 2
-    for i in sorted(tracks):
+    # Metal2 runs only on its tracks, which keep Mn_b, so only rows of the same track can clash, unless
+    # two Via1 on neighbouring tracks would come closer than V1_b; then a node holds its neighbours too
+    reach2 = rules["V1_a"] // 2 + metal2_half(rules)
+    columns = sorted(tracks)
+    for i in columns:
         for j in range(len(ys)):
             near = []
             for l in range(len(ys)):
-                if l != j and abs(ys[l] - ys[j]) - 2 * metal2_half < rules["Mn_b"]:
+                if l != j and abs(ys[l] - ys[j]) - 2 * reach2 < rules["Mn_b"]:
                     near.append((METAL2, i, l))
+            for k in columns:
+                if k != i and abs(xs[k] - xs[i]) - rules["V1_a"] < rules["V1_b"]:
+                    near += [(METAL2, k, l) for l in range(len(ys)) if abs(ys[l] - ys[j]) - rules["V1_a"] < rules["V1_b"]]
             conflicts[METAL2, i, j] = tuple(near)
     return Grid(xs, ys, tracks, vias, usable, reach, conflicts, shapes, space)

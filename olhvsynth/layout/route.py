@@ -226,7 +226,7 @@ def draw_tree(shapes, tree, net, groups, grid, template):
     wire = rules["M1_a"] // 2
     via = rules["V1_a"] // 2
     landing_x, landing_y = via + rules["V1_c1"], via + rules["V1_c"]
-    metal2 = rules["Mn_a"] // 2
+    metal2 = routing.metal2_half(rules)
     end2 = via + metal2
 
     def place(node):

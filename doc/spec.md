@@ -320,7 +320,7 @@ Characterising INV_X1, XOR2_X1, MAJ3_X1 and TAP at the three corners takes 33 ev
 
 ## Routing
 
-The router works on a grid of the Metal1 rows (y = 0.42 to 5.46 um, the rows between the rails) and of columns at every gate centre, every contacted source or drain node and every Metal2 track. A diffusion or gate contact whose window holds no track row gets a row of its own, at the point of its window nearest a track, which the grid holds as well (with the kit's values every window holds a track). Pins cover whole track rows only. A node of the grid holds Metal1 of one net. Horizontal Metal1 runs along the rows, vertical Metal1 along any column, and Metal2 runs vertically on the Metal2 tracks only, joined to Metal1 by a Via1 where its landing keeps `M1_b` from the rails. GatPoly is not routed: each column's line joins its NMOS and PMOS gates and carries one gate contact in the gap.
+The router works on a grid of the Metal1 rows (y = 0.42 to 5.46 um, the rows between the rails) and of columns at every gate centre, every contacted source or drain node and every Metal2 track. A track row whose wire would come within `M1_b` of a rail is left out. A diffusion or gate contact whose window holds no open track row gets a row of its own, at the point of its window nearest a track, which the grid holds as well (with the kit's values every track is open and every window holds one). Pins cover whole track rows only. A node of the grid holds Metal1 of one net. Horizontal Metal1 runs along the rows, vertical Metal1 along any column, and Metal2 runs vertically on the Metal2 tracks only, joined to Metal1 by a Via1 where its landing keeps `M1_b` from the rails. GatPoly is not routed: each column's line joins its NMOS and PMOS gates and carries one gate contact in the gap.
 
 Each net has terminal groups, and a group is joined through any one of its nodes: the contact rows of a source or drain node, the two gate contact rows of a column, for VDD and VSS the row next to their rail, where a strap to the rail lands, and for every signal port its pin, which may stand on any Metal2 track over any two rows where a Via1 fits. Routing the pins with the nets lets a crowded cell trade a pin position against a track. The router is a negotiated-congestion (PathFinder) router with A* search. Every pass rips up and reroutes each net in a fixed order (VSS and VDD first, then the nets with most terminals, then by name). A node costs its wire length in nm, a Metal2 step four times its length and a Via1 8 um of Metal1, so Metal2 is taken only where Metal1 cannot get through. A node costs more for each other net that holds it or a node within spacing of it, and more again for each pass in which it stayed contested (the constants are given below). Two nets clash at a pair of nodes when the shapes that they draw there (a wire, a contact pad, a Via1 landing or a pin) would come closer than `M1_b`, or on Metal2 closer than `Mn_b`. A cell whose nets still clash after the last pass, or a net that cannot reach one of its terminals, stops the build with the cell and the net named, in the form "CELL: net NET cannot be routed, which stays too close to net OTHER at x = X um, y = Y um".
 
