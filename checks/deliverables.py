@@ -84,7 +84,18 @@ def is_built(deliverable, root, cells, fault_names):
         return present and deliverable.name in cells
     if deliverable.kind == "fault":
         return deliverable.name in fault_names
+    if deliverable.kind == "study" and present:
+        return not open_misses((root / deliverable.evidence).read_text())
     return present
+
+
+def open_misses(text):
+    """Rows of a study's Listed misses table: a study that still lists a miss is not finished."""
+    found = re.search(r"^## Listed misses\n(.*?)(?=^## |\Z)", text, re.M | re.S)
+    if not found:
+        return []
+    rows = [line for line in found.group(1).splitlines() if line.startswith("|")]
+    return rows[2:]
 
 
 def compare(deliverables, pending, built):

@@ -1,6 +1,6 @@
 import pytest
 
-from checks.deliverables import Deliverable, DeliverableError, check, compare, read_pending, read_table
+from checks.deliverables import Deliverable, DeliverableError, check, compare, open_misses, read_pending, read_table
 
 from conftest import ROOT
 
@@ -95,3 +95,10 @@ def test_a_figure_without_a_pending_row_is_reported(tmp_path):
 def test_a_figure_whose_evidence_is_missing_is_reported(tmp_path):
     project(tmp_path, "| speed | figure | gone.py | fast enough |\n", "project:figure:speed not met yet\n")
     assert check(tmp_path)[2] == ["project:figure:speed names gone.py, which does not exist"]
+
+
+def test_a_study_that_lists_misses_is_not_built():
+    table = "## Listed misses\n\n| Change | What happens |\n|---|---|\n| Gat_c 0.24 um | DFFR_X1 stops |\n\n## Next\n"
+    assert open_misses(table) == ["| Gat_c 0.24 um | DFFR_X1 stops |"]
+    assert open_misses(table.replace("| Gat_c 0.24 um | DFFR_X1 stops |\n", "")) == []
+    assert open_misses("## Brief run\n\n| Cell | Width |\n|---|---|\n| INV_X1 | 1.34 |\n") == []
