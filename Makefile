@@ -120,7 +120,7 @@ build/block.done: build/cells.done block/olhv_block.v block/olhv_block.sdc block
 	$(PY) -m olhvsynth.block.taps build/block/6_final.def $(RULES_OPTION)
 	touch $@
 
-# the rule study's brief run: every cell with Act_b grown by a quarter against the hand calculation and
+# the rule study's run in make check: every cell with Act_b grown by a quarter against the hand calculation and
 # clean in the kit's decks run on that table, the control (the kit's layout fails against grown rules),
 # and the block routed again with LU_a shortened by a quarter, whose rows must take more TAPs
 RULE_CHANGE := build/rule_change

@@ -1075,14 +1075,14 @@ Review of the rule study
 
 The first part of the rule study (commit ad95dbf) moves contacts off the Metal1 tracks where a window holds
 none, lifts a narrow finger away from the rail, takes widths drawn about a grid point onto even steps, and
-adds the study's brief run, the kit's decks on a changed table and the control. One fresh reviewer, who had
+adds the study's run in ``make check``, the kit's decks on a changed table and the control. One fresh reviewer, who had
 the plan, the specification and the change, worked in a copy: built cells and layout cases with Gat_c at
 0.24 um, Gat_b at 0.135 um and Cnt_c at 0.09 and 0.05 um, ran them through the kit's decks on the changed
 tables, also with the Metal1 rules switched on, injected a Metal1 space error, wrote three netlists of its
 own with breaks in one row only, a step in width at a break and 0.15 um fingers, and compared kit-table
 builds with the committed GDS. The kit-table builds were unchanged, the changed-table builds had no
 violation and no short in 12 layouts, the distance-based conflict search drops no pair that the spacing
-check would flag, and all four of its netlists matched the hand calculation. A second helper then mapped
+check would flag, and all four of its netlists matched the hand calculation. A second review then mapped
 every rule key to the decks that check it. The findings are below.
 
 .. list-table::

@@ -19,7 +19,7 @@ from ..template import TemplateError, load
 
 ROOT = Path(__file__).resolve().parents[2]
 
-# the brief run: a minimum grown and a maximum shortened, each by a quarter
+# the run in make check: a minimum grown and a maximum shortened, each by a quarter
 GROWN = ("Act_b", 1.25)
 SHORTENED = ("LU_a", 0.75)
 

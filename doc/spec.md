@@ -559,7 +559,7 @@ Each step of `make check`, as `bash .ci/run` printed it on a clean clone of comm
 
 The register is most of the characterisation. DFFR_X1 alone, characterised at its three corners on two cores (`taskset -c 0-1 .venv/bin/python -m olhvsynth.characterise cells/DFFR_X1.cdl ... --jobs 2` on commit d7c8ee5, in an empty run folder while the CI run of commit d7c8ee5 used five other cores), took 787 s, against the plan's 5 minutes for the register. With the 2 by 2 constraint tables of commit ce45f43 it took 527 s. The 3 by 3 tables were kept because the two-point tables were optimistic for hold and removal (Registers). Most of the time is the constraint trials, so a narrower first bracket than -2 to 2 ns, or a start from the same point of the corner before, would be the next saving. The faults took 174 s of the sign-off's 225 s, less than before the register because the fault copies reuse the kept runs (Registers).
 
-The run on commit 8e5383f, which added the rule study's brief run (`make rule-change`, 248 s: the library built twice, 24 deck runs, the control and the block routed again), took 1,281 s in all on the same five cores, with the characterisation at 431 s and the sign-off at 192 s.
+The run on commit 8e5383f, which added the rule study's run (`make rule-change`, 248 s: the library built twice, 24 deck runs, the control and the block routed again), took 1,281 s in all on the same five cores, with the characterisation at 431 s and the sign-off at 192 s.
 
 The run on commit d7c8ee5, before the registers in the block, took 984 s, with the block at 44 s and the faults at 155 s of the sign-off's 211 s.
 

@@ -2,7 +2,7 @@
 
 The library is drawn from the kit's rule table, so a changed rule value should move every cell by itself, with no hand edit. This study changes one value in a copy of the table, builds the library again with `--rules COPY`, and checks the result two ways: the widths against a hand calculation, and the layouts against the kit's own DRC decks run on that same copy.
 
-## Brief run
+## Run in make check
 
 `make rule-change` runs in `make check`. It grows one minimum and shortens one maximum, each by a quarter.
 
@@ -40,7 +40,7 @@ MAJ3_X1 gave one Gat.b1 violation in that copy and none in the kit's deck. The e
 
 ## Following every rule
 
-`make rule-sweep` (not part of `make check`) changes each of the 45 rules that the synthesiser reads, one at a time, by a third up and a quarter down. The new value is taken outward onto the rule's own step, which is two grid steps for a width drawn about a grid point and one for any other length, so that every change is at least a quarter. An area is only scaled. Each of the 90 copies builds the eight cells and the 48 layout cases (`tests/cases/layout` and the six placer netlists), each netlist on its own so that one stop leaves the others built. The cells that were built are then placed in one row with a TAP before, between and after them and run through the same three decks as in the brief run. The layout cases are built but not run through the decks.
+`make rule-sweep` (not part of `make check`) changes each of the 45 rules that the synthesiser reads, one at a time, by a third up and a quarter down. The new value is taken outward onto the rule's own step, which is two grid steps for a width drawn about a grid point and one for any other length, so that every change is at least a quarter. An area is only scaled. Each of the 90 copies builds the eight cells and the 48 layout cases (`tests/cases/layout` and the six placer netlists), each netlist on its own so that one stop leaves the others built. The cells that were built are then placed in one row with a TAP before, between and after them and run through the same three decks as in the run in `make check`. The layout cases are built but not run through the decks.
 
 A build from a changed table must succeed, or stop with an error that names the rule. A stop in placement or routing now adds the rules that differ from the kit's and the template's fixed row, for example "DFFR_X1: net CP cannot be routed, which stays too close to net MB at x = 10.32 um, y = 1.26 um, with the rule table's Gat_c at 0.24 (the kit's 0.18), in the template's row of 14 Metal1 tracks and a 1.56 um NMOS row". The first tries and the sweep led to these changes in the synthesiser. With the kit's table none of them moves a shape.
 
