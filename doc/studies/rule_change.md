@@ -31,12 +31,12 @@ LU_a (latch-up distance, a maximum) shortens from 20 to 15 um. The TAP pitch is 
 
 ## Control
 
-A deck that never read the changed value would pass every layout, so the study also checks that the kit's layout fails against a grown rule that it meets exactly (`python -m olhvsynth.studies.rule_decks control`). DFFR_X1 meets Act_b exactly at its breaks. With Act_b grown by one grid step (0.215 um) the main deck reported 6 Act.b violations on the kit-built DFFR_X1, and none at the kit's 0.21 um. Gat_b1 (the space of 3.3 V gates) is written as a number in the extra deck, so the study edits a copy of that deck by command and shows the changed line:
+A deck that never read the changed value would pass every layout, so the study also checks that the kit's layout fails against a grown rule that it meets exactly (`python -m olhvsynth.studies.rule_decks control`). DFFR_X1 meets Act_b exactly at its breaks. In the run of `make rule-change` on commit 979b15c, with Act_b grown by one grid step (0.215 um), the main deck reported 6 Act.b violations on the kit-built DFFR_X1, and none at the kit's 0.21 um. Gat_b1 (the space of 3.3 V gates) is written as a number in the extra deck, so the study edits a copy of that deck by command and shows the changed line:
 
     line 1731: GP_mosHV_Gat_b1 = GP_mosHV.ext_space(0.25.um, consider_intersecting_edges: false, polygon_output: true)
     now:       GP_mosHV_Gat_b1 = GP_mosHV.ext_space(0.3.um, consider_intersecting_edges: false, polygon_output: true)
 
-MAJ3_X1 gave one Gat.b1 violation in that copy and none in the kit's deck. The extra deck lines of NW_c1, TGO_c and pSD_i1 are also known to the study, but only Gat_b1 has been run. `tests/test_rule_decks.py` checks that the control fails when the grown value is not loaded, which is the case when `drc_json_default` is left at the kit's table.
+MAJ3_X1 gave one Gat.b1 violation in that copy and none in the kit's deck. The study knows the extra deck's lines of 28 of the 45 keys, and the sweep below runs each of them in a changed copy. `tests/test_rule_decks.py` checks that the control fails when the grown value is not loaded, which is the case when `drc_json_default` is left at the kit's table.
 
 ## Following every rule
 
