@@ -395,7 +395,7 @@ def test_a_track_within_a_rails_spacing_is_left_out(table_copy):
     # M1_b at 0.24 um keeps a wire's centre 0.47 um from a rail's centre, so the tracks at 0.42 and
     # 5.46 um are closed and a contact window from 0.42 um takes the tracks above
     changed = load(Rules(table_copy(M1_b=0.24)))
-    assert router.open_tracks(changed)[0] == 840 and router.open_tracks(changed)[-1] == 5040
+    assert routing.open_tracks(changed)[0] == 840 and routing.open_tracks(changed)[-1] == 5040
     assert contact_rows(270, 1830, changed) == [840, 1260, 1680]
     assert contact_rows(270, 700, changed) == [550]
 
@@ -427,3 +427,10 @@ def test_the_tap_window_keeps_psd_b_across_it(table_copy, psd_b):
     region = shapes.region("pSD").merged()
     assert region.space_check(round(psd_b * 1000)).is_empty()
     assert not region.space_check(round(psd_b * 1000) + 60).is_empty()
+
+
+def test_a_row_with_every_track_closed_holds_no_contact(table_copy):
+    # M1_b at 2.8 um keeps a wire's centre 3.03 um from each rail, more than half the 5.88 um row
+    closed = load(Rules(table_copy(M1_b=2.8)))
+    assert routing.open_tracks(closed) == []
+    assert contact_rows(270, 1830, closed) == []

@@ -40,6 +40,18 @@ def half_sizes(rules):
     return wire, cap, landing
 
 
+def rail_clearance(template):
+    """The least distance from a rail's centre to a Metal1 row, for a wire that keeps M1_b from the rail."""
+    rules = template.rules
+    return template.rail_width // 2 + rules["M1_b"] + rules["M1_a"] // 2
+
+
+def open_tracks(template):
+    """The Metal1 track rows between the rails where a wire keeps M1_b from both rails."""
+    clear = rail_clearance(template)
+    return [y for y in template.metal1_tracks()[1:-1] if clear <= y <= template.height - clear]
+
+
 def metal2_half(rules):
     """Half the width of Metal2 on a track: Mn_a, or wider where Via1 needs Mn_c on its sides."""
     return max(rules["Mn_a"] // 2, rules["V1_a"] // 2 + rules["Mn_c"])
@@ -71,9 +83,7 @@ def build(template, width, columns, contacts, rows=()):
     tracks_x = set(template.metal2_tracks(width))
     xs = sorted(set(columns) | tracks_x)
     # a track row too close to a rail for a wire's M1_b is left out
-    clear = template.rail_width // 2 + rules["M1_b"] + rules["M1_a"] // 2
-    tracks = [y for y in template.metal1_tracks()[1:-1] if clear <= y <= template.height - clear]
-    ys = sorted(set(tracks) | set(rows))
+    ys = sorted(set(open_tracks(template)) | set(rows))
     edge = rules.snap_up(rules["M1_b"] // 2)
 
     tracks, vias, usable, reach, shapes = set(), set(), set(), {}, {}

@@ -12,12 +12,6 @@ from .pathfinder import METAL1, METAL2
 ROW_STEP = 20
 
 
-def rail_clearance(template):
-    """The least distance from a rail's centre to a Metal1 row, for a wire that keeps M1_b from the rail."""
-    rules = template.rules
-    return template.rail_width // 2 + rules["M1_b"] + rules["M1_a"] // 2
-
-
 def finger_span(side, template):
     """The y range of a finger's diffusion: narrow fingers sit at the rail side of their row, unless a
     contact there would bring its Metal1 within M1_b of the rail, in which case the finger moves away
@@ -27,9 +21,9 @@ def finger_span(side, template):
     reach = rules["Cnt_a"] // 2 + rules["Cnt_c"]
     held = max(width, landing(rules))
     if side.finger.kind == "n":
-        bottom = min(max(template.n_bottom, rules.snap_up(rail_clearance(template) + reach - held)), template.n_top - width)
+        bottom = min(max(template.n_bottom, rules.snap_up(routing.rail_clearance(template) + reach - held)), template.n_top - width)
         return bottom, bottom + width
-    top = max(min(template.p_top, rules.snap_down(template.height - rail_clearance(template) - reach + held)),
+    top = max(min(template.p_top, rules.snap_down(template.height - routing.rail_clearance(template) - reach + held)),
               template.p_bottom + width)
     return top - width, top
 
@@ -58,25 +52,19 @@ def meeting(span, neighbour, node_x, clear_x):
     return clear_x
 
 
-def open_tracks(template):
-    """The Metal1 track rows between the rails where a wire keeps M1_b from both rails."""
-    clear = rail_clearance(template)
-    return [y for y in template.metal1_tracks()[1:-1] if clear <= y <= template.height - clear]
-
-
 def rows_between(low, high, template):
     """Metal1 rows whose contact centre may lie from low to high: the track rows there, or else the one
     point of that window nearest to a track row, so that no window depends on the rule values lining up
     with the track pitch. An empty list means that the window is empty or lies within a rail's spacing."""
     rules = template.rules
-    tracks = open_tracks(template)
+    tracks = routing.open_tracks(template)
     on_tracks = [y for y in tracks if low <= y <= high]
     if on_tracks:
         return on_tracks
     low, high = rules.snap_up(low), rules.snap_down(high)
-    clear = rail_clearance(template)
+    clear = routing.rail_clearance(template)
     low, high = max(low, clear), min(high, template.height - clear)
-    if low > high:
+    if low > high or not tracks:
         return []
     return [min((min(max(y, low), high) for y in tracks), key=lambda y: (min(abs(y - track) for track in tracks), y))]
 
