@@ -436,7 +436,7 @@ The worst register-to-register path at ss ends at `u_count_reg_3/D` with 4.355 n
 
 The kit has one OpenRCX rule file, with one model, so the same nominal parasitics serve both corners, where a sign-off would take the largest RC at ss and the smallest at ff. In the review's run on the code of commit bbdb37f, every resistance and capacitance of the SPEF scaled by 1.3 took the ss setup slack from 2.077 to 1.990 ns and the ff hold slack from 0.323 to 0.328 ns, so the block keeps its margin at either extreme of such a spread.
 
-Signoff does not simulate these figures again, so `python -m olhvsynth.block.path_check` recomputes the worst setup path at ss and the worst hold path at ff stage by stage from the Liberty of the corner. For each cell stage it interpolates the delay and output slew tables at the reported input slew and net capacitance, for each input port the driving INV_X1's delay at the port's load, and for a register endpoint the setup, hold, recovery or removal table. It also adds the stages up against the reported arrival, required time and slack. OpenSTA keeps every timing group between two pins, the `when` arcs and the default alike, and takes the worst, so a stage is compared with the largest candidate arc on a max path and the smallest on a min path. OpenSTA times a stage at the routed net's effective capacitance where we use its total capacitance, which put delays up to 1.5% and slews up to 3.7% below the tables on this block. The check therefore allows 3% on a delay and 6% on a slew, and only the report's rounding on a constraint. The tt Liberty in place of ss or ff moves every delay by 22% or more, and a factor of 2 fails every stage (`tests/test_block_path_check.py`). A swapped rise and fall is caught at BUF_X2 and at the register's Q. At three XOR2_X1 stages of these paths the other edge's delay lies within 3%, and their output slew is the worst over both inputs, so it is held to one side only, and a swap there would not be seen. The test names those stages. MAJ3_X1 is on neither path.
+Signoff does not simulate these figures again, so `python -m olhvsynth.block.path_check` recomputes the worst setup path at ss and the worst hold path at ff stage by stage from the Liberty of the corner. For each cell stage it interpolates the delay and output slew tables at the reported input slew and net capacitance, for each input port the driving INV_X1's delay at the port's load, and for a register endpoint the setup, hold, recovery or removal table. It also adds the stages up against the reported arrival, required time and slack. OpenSTA keeps every timing group between two pins, the `when` arcs and the default alike, and takes the worst, so a stage is compared with the largest candidate arc on a max path and the smallest on a min path. OpenSTA times a stage at the routed net's effective capacitance where we use its total capacitance, which put delays up to 1.5% and slews up to 3.7% below the tables on the routed block of commit bbdb37f (`python -m olhvsynth.block.path_check build/block`). In the run of `make block-timing` in `bash .ci/run` on commit 7c0ae17, the largest difference was 61% of its limit, a slew at ss. The check therefore allows 3% on a delay and 6% on a slew, and only the report's rounding on a constraint. The tt Liberty in place of ss or ff moves every delay by 22% or more, and a factor of 2 fails every stage (`tests/test_block_path_check.py`). A swapped rise and fall is caught at BUF_X2 and at the register's Q. At three XOR2_X1 stages of these paths the other edge's delay lies within 3%, and their output slew is the worst over both inputs, so it is held to one side only, and a swap there would not be seen. The test names those stages. MAJ3_X1 is on neither path.
 
 ## Limits of the checks
 
