@@ -40,6 +40,7 @@ let count = 17
 let high_start = 0.225e-9
 let low_start = 0.190e-9
 let clear_start = 0.150e-9
+let clear_high_start = 0.185e-9
 
 * RN energy at 0.3 ns slew, CLK low: D high, then CLK rises, CLK falls, RN falls and RN rises,
 * each edge starting 4.5 ns after the one before
@@ -182,8 +183,9 @@ repeat $&count
   destroy all
 end
 
-* RN low: D = 1 stored at 1 ns, CLK low from 2.5 ns, the pulse starts at 4 ns. Q must fall
-* through half swing within 1.1 settled RN to Q delays and lie within 1 % of VDD of 0 at the end.
+* RN low with CLK low: D = 1 stored at 1 ns, CLK low from 2.5 ns, the pulse starts at 4 ns. Q must
+* fall through half swing within 1.1 settled RN to Q delays of the same set-up and lie within 1 % of
+* VDD of 0 at the end.
 alterparam d_start = 3.3
 alterparam d_edge = 100n
 alterparam clk_2 = 2.5n
@@ -216,14 +218,57 @@ repeat $&count
   meas tran final find v(q) at=$&stop
   let pass = (dip le 0.5 * supply) & (abs(final) le 0.01 * supply)
   if before lt 0.9 * supply
-    echo "RN low trial $index broken: Q was not 1 before the pulse"
+    echo "RN low, CLK low trial $index broken: Q was not 1 before the pulse"
     set broken = 1
   end
   if pass eq 0
     set clear_failed = $index
   end
   let picoseconds = width * 1e12
-  echo "RN low $&picoseconds ps: passes $&pass"
+  echo "RN low, CLK low $&picoseconds ps: passes $&pass"
+  let next = $index + 1
+  set index = "$&next"
+  destroy all
+end
+
+* RN low with CLK high: the same, but CLK stays high from 1 ns. The master's transmission gate is
+* closed, so MP8 alone pulls M high, and a short pulse leaves Q set.
+alterparam clk_2 = 101n
+alterparam rn_2 = 6.0208333n
+reset
+tran 1p 10.2n 0 10p
+meas tran ref_launch when v(rn)=1.65 fall=1
+meas tran ref_arrive when v(q)=1.65 fall=1
+let rn_q_ref_clk_high = (ref_arrive - ref_launch) * 1e9
+print rn_q_ref_clk_high
+set rn_q_ref_clk_high = "$&rn_q_ref_clk_high"
+destroy all
+
+set clear_high_failed = -1
+set index = 0
+repeat $&count
+  let width = clear_high_start + $index * step
+  let rn_2 = 4e-9 + fast / 2 + width
+  alterparam rn_2 = $&rn_2
+  reset
+  let stop = 4e-9 + fast + width + 4e-9
+  let span = stop + 0.1e-9
+  tran 1p $&span 0 10p
+  meas tran launch when v(rn)=1.65 fall=1
+  let deadline = launch + 1.1e-9 * $rn_q_ref_clk_high
+  meas tran before find v(q) at=4n
+  meas tran dip min v(q) from=$&launch to=$&deadline
+  meas tran final find v(q) at=$&stop
+  let pass = (dip le 0.5 * supply) & (abs(final) le 0.01 * supply)
+  if before lt 0.9 * supply
+    echo "RN low, CLK high trial $index broken: Q was not 1 before the pulse"
+    set broken = 1
+  end
+  if pass eq 0
+    set clear_high_failed = $index
+  end
+  let picoseconds = width * 1e12
+  echo "RN low, CLK high $&picoseconds ps: passes $&pass"
   let next = $index + 1
   set index = "$&next"
   destroy all
@@ -244,11 +289,26 @@ if $broken eq 0
   else
     echo "CLK low: no boundary inside the sweep"
   end
-  if ($clear_failed ge 0) & ($clear_failed lt count - 1)
-    let rn_min_pulse_width_low = (clear_start + ($clear_failed + 1) * step) * 1e9
-    print rn_min_pulse_width_low
+  let clear_low_found = ($clear_failed ge 0) & ($clear_failed lt count - 1)
+  let clear_high_found = ($clear_high_failed ge 0) & ($clear_high_failed lt count - 1)
+  if clear_low_found
+    let rn_min_pulse_width_low_clk_low = (clear_start + ($clear_failed + 1) * step) * 1e9
+    print rn_min_pulse_width_low_clk_low
   else
-    echo "RN low: no boundary inside the sweep"
+    echo "RN low, CLK low: no boundary inside the sweep"
+  end
+  if clear_high_found
+    let rn_min_pulse_width_low_clk_high = (clear_high_start + ($clear_high_failed + 1) * step) * 1e9
+    print rn_min_pulse_width_low_clk_high
+  else
+    echo "RN low, CLK high: no boundary inside the sweep"
+  end
+  * a clear pulse must work at either clock level, so the Liberty's figure is the larger
+  if clear_low_found & clear_high_found
+    let low_level = rn_min_pulse_width_low_clk_low
+    let high_level = rn_min_pulse_width_low_clk_high
+    let rn_min_pulse_width_low = low_level * (low_level ge high_level) + high_level * (high_level gt low_level)
+    print rn_min_pulse_width_low
   end
 end
 quit

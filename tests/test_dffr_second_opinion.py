@@ -20,6 +20,8 @@ PULSES = {
     "clk_min_pulse_width_low": ("CLK", "min_pulse_width_low"),
     "rn_min_pulse_width_low": ("RN", "min_pulse_width_low"),
 }
+# RN's width is the larger of the sweeps with CLK held low and held high
+CLEAR_LEVELS = ["rn_min_pulse_width_low_clk_low", "rn_min_pulse_width_low_clk_high"]
 
 # the energy point: RN slew (ns) and the load on Q (pF)
 SLEW, LOAD = 0.3, 0.02
@@ -27,8 +29,10 @@ ENERGY_SHARE = 0.03
 # the settled delays that the pulse trials are judged against, from the tables at the fastest slew
 DELAY_SHARE = 0.03
 REFERENCES = {"clk_q_ref": ("CLK", "cell_rise"), "rn_q_ref": ("RN", "cell_fall")}
+# the clear delay with CLK high, which the Liberty's slower-of-both RN to Q must cover
+CLEAR_HIGH_REFERENCE = "rn_q_ref_clk_high"
 
-NAMES = [*PULSES, "rn_fall_energy", "rn_rise_energy", *REFERENCES]
+NAMES = [*PULSES, *CLEAR_LEVELS, "rn_fall_energy", "rn_rise_energy", *REFERENCES, CLEAR_HIGH_REFERENCE]
 
 
 # ngspice
@@ -101,19 +105,49 @@ def off_by(value, reference):
 
 # comparisons
 
-@pytest.mark.parametrize("name", PULSES)
+def tolerance(reference):
+    return STEP + PULSE_SHARE * reference
+
+
+CLEAR_WITH_CLK_LOW_ONLY = pytest.mark.xfail(
+    strict=True, reason="known miss: the characteriser bisects RN's pulse with CLK low only, and the sweep with CLK "
+                        "high needs about 0.208 ns at tt against the Liberty's 0.168 ns")
+
+
+@pytest.mark.parametrize("name", [pytest.param(name, marks=CLEAR_WITH_CLK_LOW_ONLY)
+                                  if name == "rn_min_pulse_width_low" else name for name in PULSES])
 def test_pulse_width(measured, liberty, name):
     widths, _, _ = liberty
     value, reference = measured[name], widths[name]
-    tolerance = STEP + PULSE_SHARE * reference
-    assert abs(value - reference) <= tolerance, \
+    assert abs(value - reference) <= tolerance(reference), \
         f"{name}: the deck's sweep gives {value:.5g} ns, the Liberty holds {reference:.5g} ns"
 
-    # the other pulse figures must be told apart, or a swapped pin or level would pass
-    for other, rival in widths.items():
-        if other != name:
-            assert abs(rival - value) > tolerance, f"{name}: the Liberty's {other} ({rival:.5g} ns) is within " \
-                                                   f"{tolerance * 1000:.2g} ps"
+
+@pytest.mark.parametrize("level", [pytest.param(level, marks=CLEAR_WITH_CLK_LOW_ONLY)
+                                   if level.endswith("clk_high") else level for level in CLEAR_LEVELS])
+def test_rn_pulse_of_the_liberty_clears_at_either_clock_level(measured, liberty, level):
+    widths, _, _ = liberty
+    value, reference = measured[level], widths["rn_min_pulse_width_low"]
+    assert value <= reference + tolerance(reference), \
+        f"{level}: the deck's sweep needs {value:.5g} ns, the Liberty's RN pulse is {reference:.5g} ns"
+
+
+# the other pulse figures must be told apart, or a swapped pin or level would pass
+RIVALS = [(name, other) for name in PULSES for other in PULSES if other != name]
+SAME_AT_TT = pytest.mark.xfail(
+    strict=True, reason="known miss: RN low with CLK high needs about 0.208 ns at tt and CLK low 0.210 ns, so a swap "
+                        "of these two lies within the bench's tolerance at tt")
+
+
+@pytest.mark.parametrize("name, other", [pytest.param(*pair, marks=SAME_AT_TT)
+                                         if pair == ("rn_min_pulse_width_low", "clk_min_pulse_width_low") else pair
+                                         for pair in RIVALS])
+def test_pulse_widths_are_told_apart(measured, liberty, name, other):
+    widths, _, _ = liberty
+    value, rival = measured[name], widths[other]
+    bound = tolerance(widths[name])
+    assert abs(rival - value) > bound, f"{name}: the Liberty's {other} ({rival:.5g} ns) is within " \
+                                       f"{bound * 1000:.2g} ps of the deck's {value:.5g} ns"
 
 
 @pytest.mark.parametrize("name", ["rn_rise_energy", "rn_fall_energy"])
@@ -142,3 +176,11 @@ def test_reference_delay(measured, liberty, name):
     value, reference = measured[name], delays[name]
     assert off_by(value, reference) <= DELAY_SHARE, \
         f"{name}: the deck measures {value:.5g} ns, the Liberty holds {reference:.5g} ns at 0.025 ns and {LOAD} pF"
+
+
+def test_clear_delay_with_clk_high_is_covered(measured, liberty):
+    _, _, delays = liberty
+    value, reference = measured[CLEAR_HIGH_REFERENCE], delays["rn_q_ref"]
+    assert value <= reference * (1 + DELAY_SHARE), \
+        f"{CLEAR_HIGH_REFERENCE}: the deck measures {value:.5g} ns with CLK high, more than the Liberty's RN to Q " \
+        f"{reference:.5g} ns at 0.025 ns and {LOAD} pF"
