@@ -109,13 +109,7 @@ def tolerance(reference):
     return STEP + PULSE_SHARE * reference
 
 
-CLEAR_WITH_CLK_LOW_ONLY = pytest.mark.xfail(
-    strict=True, reason="known miss: the characteriser bisects RN's pulse with CLK low only, and the sweep with CLK "
-                        "high needs about 0.208 ns at tt against the Liberty's 0.168 ns")
-
-
-@pytest.mark.parametrize("name", [pytest.param(name, marks=CLEAR_WITH_CLK_LOW_ONLY)
-                                  if name == "rn_min_pulse_width_low" else name for name in PULSES])
+@pytest.mark.parametrize("name", PULSES)
 def test_pulse_width(measured, liberty, name):
     widths, _, _ = liberty
     value, reference = measured[name], widths[name]
@@ -123,8 +117,7 @@ def test_pulse_width(measured, liberty, name):
         f"{name}: the deck's sweep gives {value:.5g} ns, the Liberty holds {reference:.5g} ns"
 
 
-@pytest.mark.parametrize("level", [pytest.param(level, marks=CLEAR_WITH_CLK_LOW_ONLY)
-                                   if level.endswith("clk_high") else level for level in CLEAR_LEVELS])
+@pytest.mark.parametrize("level", CLEAR_LEVELS)
 def test_rn_pulse_of_the_liberty_clears_at_either_clock_level(measured, liberty, level):
     widths, _, _ = liberty
     value, reference = measured[level], widths["rn_min_pulse_width_low"]
@@ -134,13 +127,13 @@ def test_rn_pulse_of_the_liberty_clears_at_either_clock_level(measured, liberty,
 
 # the other pulse figures must be told apart, or a swapped pin or level would pass
 RIVALS = [(name, other) for name in PULSES for other in PULSES if other != name]
-SAME_AT_TT = pytest.mark.xfail(
+SAME_AT_TT = {("rn_min_pulse_width_low", "clk_min_pulse_width_low"), ("clk_min_pulse_width_low", "rn_min_pulse_width_low")}
+SAME_AT_TT_MISS = pytest.mark.xfail(
     strict=True, reason="known miss: RN low with CLK high needs about 0.208 ns at tt and CLK low 0.210 ns, so a swap "
                         "of these two lies within the bench's tolerance at tt")
 
 
-@pytest.mark.parametrize("name, other", [pytest.param(*pair, marks=SAME_AT_TT)
-                                         if pair == ("rn_min_pulse_width_low", "clk_min_pulse_width_low") else pair
+@pytest.mark.parametrize("name, other", [pytest.param(*pair, marks=SAME_AT_TT_MISS) if pair in SAME_AT_TT else pair
                                          for pair in RIVALS])
 def test_pulse_widths_are_told_apart(measured, liberty, name, other):
     widths, _, _ = liberty

@@ -25,7 +25,7 @@ module DFFR_X1 (D, CLK, RN, Q);
 `ifndef YOSYS
     $width(posedge CLK, 244);
     $width(negedge CLK, 210);
-    $width(negedge RN, 168);
+    $width(negedge RN, 208);
 `endif
   endspecify
 endmodule

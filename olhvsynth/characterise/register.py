@@ -128,7 +128,7 @@ def history_waves(pins, settings, levels, output):
 class Task:
     """One constraint search of one table point, run whole by one worker."""
     name: str
-    kind: str             # setup, hold, recovery, removal, clock_high, clock_low, clear_low
+    kind: str             # setup, hold, recovery, removal, or one of PULSES
     rises: bool           # the constrained edge: data rising for setup and hold
     ramps: tuple          # ns: (constrained pin, related pin), or (pulse, pulse)
     bracket: tuple
@@ -201,12 +201,13 @@ def trial(kind, rises, time, ramps, pins, settings, reference):
         expect = Expect(columns[pins.clock], at, True, related, output, 0, 1, reference,
                         at - time - related / 2)
         last = at + related / 2
-    elif kind == "clear_low":
+    elif kind in CLEAR_PULSES:
         if not pins.clear:
             raise RegisterError("a clear pulse of a register without a clear")
         at = 4.0 + related / 2
         waves[pins.data] = Wave(1)
-        waves[pins.clock] = Wave(0, clock_history)
+        # the clock stores the 1 and then stays at the trial's level through the pulse
+        waves[pins.clock] = Wave(0, clock_history[:1] if CLEAR_PULSES[kind] else clock_history)
         waves[pins.clear] = Wave(inactive, ((at, related), (at + time, related)))
         expect = Expect(columns[pins.clear], at, inactive == 0, related, output, 1, 0, reference,
                         at - related / 2)
@@ -404,7 +405,9 @@ def delay_tables(plan, settings):
     if pins.clear:
         decks = [measured["clear_clock0"], measured["clear_clock1"]]
         falls = [len(clear_steps(0)) - 2, len(clear_steps(1)) - 2]
-        delay = larger(*(table_of(deck, sizes, index, "delay", output) for deck, index in zip(decks, falls)))
+        # by clock level, for the clear pulse trials
+        clear_fall = [table_of(deck, sizes, index, "delay", output) for deck, index in zip(decks, falls)]
+        delay = larger(*clear_fall)
         transition = larger(*(table_of(deck, sizes, index, "transition", output) for deck, index in zip(decks, falls)))
         energy = larger(*(table_of(deck, sizes, index, "energy") for deck, index in zip(decks, falls)))
         rise_energy = larger(*(table_of(deck, sizes, index + 1, "energy") for deck, index in zip(decks, falls)))
@@ -416,7 +419,9 @@ def delay_tables(plan, settings):
         capacitance[pins.clear] = pin_capacitance(charges, vdd)
         pin_power[pins.clear] = (column(rise_energy, load), None) if pins.active == 0 else \
             (None, column(rise_energy, load))
-    return {"arcs": arcs, "capacitance": capacitance, "pin_power": pin_power}
+    else:
+        clear_fall = []
+    return {"arcs": arcs, "capacitance": capacitance, "pin_power": pin_power, "clear_fall": clear_fall}
 
 
 # constraint searches
@@ -432,14 +437,16 @@ class Constraint:
 
 TABLE_KINDS = [("setup", True), ("setup", False), ("hold", True), ("hold", False), ("recovery", True),
                ("removal", True)]
-PULSES = ["clock_high", "clock_low", "clear_low"]
+# a clear pulse is searched with the clock held at each level, and the longer one is stated
+CLEAR_PULSES = {"clear_clock_low": 0, "clear_clock_high": 1}
+PULSES = ["clock_high", "clock_low", *CLEAR_PULSES]
 
 
 def reference(plan, settings, kind, rises, slew):
     """The settled delay of the switch that a trial expects, from the delay tables."""
     clock, load = plan.timing["arcs"][0], settings.constraints.load
-    if kind == "clear_low":
-        return plan.timing["arcs"][1].cell_fall[slew][load]
+    if kind in CLEAR_PULSES:
+        return plan.timing["clear_fall"][CLEAR_PULSES[kind]][slew][load]
     captured = {"setup": rises, "hold": not rises}.get(kind, True)
     return (clock.cell_rise if captured else clock.cell_fall)[slew][load]
 
@@ -495,7 +502,7 @@ def phase_tasks(plan, settings, phase, found, ngspice):
             tasks.append(((kind, rises, point), task(plan, settings, kind, rises, point, bracket, steps, ngspice)))
     if phase == 0:
         for kind in PULSES:
-            if kind == "clear_low" and not plan.pins.clear:
+            if kind in CLEAR_PULSES and not plan.pins.clear:
                 continue
             tasks.append(((kind, True, None), task(plan, settings, kind, True, None, constraints.pulse_bracket,
                                                    constraints.first_steps, ngspice)))
@@ -518,5 +525,6 @@ def constraint_groups(plan, settings, found):
     widths = {pins.clock: {"high": found[("clock_high", True, None)].value,
                            "low": found[("clock_low", True, None)].value}}
     if pins.clear:
-        widths[pins.clear] = {"low" if pins.active == 0 else "high": found[("clear_low", True, None)].value}
+        widths[pins.clear] = {"low" if pins.active == 0 else "high":
+                              max(found[(kind, True, None)].value for kind in CLEAR_PULSES)}
     return groups, widths

@@ -527,7 +527,6 @@ The build has a limit of its own, `LIMIT` in `olhvsynth/layout/place.py`, of 1,0
 | datasheet | view | doc/datasheet.md | datasheet with layout pictures |
 | block | view | platform/olhv | placed and routed block of every row cell |
 | register_constraint_interpolation | figure | olhvsynth/characterise/register.py | hold and removal interpolated between the constraint tables' slew points are no more optimistic than one bisection step (at tt, CLK at 0.9 ns, they are up to 28 ps) |
-| rn_pulse_clock_high | figure | olhvsynth/characterise/register.py | RN's `min_pulse_width_low` clears Q with CLK high as well as with CLK low |
 | domcarry_evaluate_drop | bench | benches/domcarry_evaluate_drop.sp | A falls in mid-evaluation and the cell fails as the constraints predict |
 | domcarry_charge_sharing | bench | benches/domcarry_charge_sharing.sp | C rises during evaluation after a cycle that emptied the node below it |
 | domcarry_leakage | bench | benches/domcarry_leakage.sp | CLK stopped high, at the corners and at ff, 3.6 V, 125 C |
