@@ -978,6 +978,12 @@ The findings are below.
      - low
      - Includes resolve against the run folder, and ``.inc`` and quoted paths are followed.
      - ``tests/test_simulate.py``
+   * - DR87
+     - RN's pulse width was searched with CLK low only
+     - At tt with CLK high, the second-opinion sweep needed 0.210 ns against the Liberty's 0.168 ns.
+     - high
+     - Searched at both clock levels, the longer kept.
+     - ``tests/test_dffr_second_opinion.py``, ``tests/test_register_search.py``
 
 Review of the registers in the block
 ------------------------------------

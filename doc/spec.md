@@ -246,7 +246,7 @@ A register's settings give its state function in Liberty's terms (`cells/DFFR_X1
 | RN to Q (`clear`) | RN falls with CLK held low and then held high, and the slower of the two is kept entry by entry |
 | Setup and hold of D (`setup_rising`, `hold_rising`) | a search for each D edge, 3 by 3 tables at 0.025, 0.3 and 2.5 ns of D slew and CLK slew |
 | Recovery and removal of RN | the same search with RN rising against CLK rising |
-| `min_pulse_width_high` and `_low` of CLK, `_low` of RN | the same search on the width of a pulse with 0.025 ns edges |
+| `min_pulse_width_high` and `_low` of CLK, `_low` of RN | the same search on the width of a pulse with 0.025 ns edges; RN's pulse is searched with CLK held low and with CLK held high, each judged against the RN to Q delay at that clock level, and the longer is kept |
 | Pin capacitance and energy of D, CLK and RN | from the same decks, as for the logic cells |
 | Leakage | 12 states of D, CLK, RN and the stored Q; a short transient stores each state, and the operating point starts from its last voltages, with Q checked to still hold |
 
@@ -263,7 +263,15 @@ At tt, in the run on commit d7c8ee5, the tables give (ns, rows by D or RN slew 0
 | Recovery | 0.223, 0.173, -0.027; 0.260, 0.204, 0.010; 0.641, 0.560, 0.360 |
 | Removal | -0.180, -0.130, 0.064; -0.217, -0.167, 0.020; -0.530, -0.480, -0.317 |
 
-The least pulse widths at tt are 0.244 ns for CLK high, 0.210 ns for CLK low and 0.168 ns for RN low. Removal is negative, as the plan's review expected (SQ2).
+Removal is negative, as the plan's review expected (SQ2). In the run of `make` on commit c8fde35, the least pulse widths at tt are 0.244 ns for CLK high, 0.210 ns for CLK low and 0.208 ns for RN low.
+
+The clear pulse needs longer with CLK high at every corner. The master's transmission gate is closed then, so MP8 alone pulls M high, and the pulse must last until M has flipped and MB and S have followed. After a shorter pulse the master's feedback pulls M back to 0, and Q, which had fallen part way, returns to 1. In the same run, the two searches of RN's pulse gave:
+
+| Corner | RN low, CLK low (ns) | RN low, CLK high (ns) |
+|---|---|---|
+| tt | 0.168 | 0.208 |
+| ss | 0.257 | 0.320 |
+| ff | 0.119 | 0.153 |
 
 As a hand check of the search, `benches/dffr_setup_sweep.py` writes the characteriser's own setup trial (D rising, both slews 0.025 ns, tt) at fixed D to CLK times and times CLK to Q with ngspice's `meas`. The limit is 1.1 times the table's 534.3 ps, 587.7 ps. The sweep gave 588.2 ps at 194 ps and 585.1 ps at 196 ps, so the boundary lies between them, and the Liberty states 195.3 ps. The figures come from `.venv/bin/python benches/dffr_setup_sweep.py 186 204 2` after `make lib` on commit ce45f43.
 
