@@ -132,4 +132,4 @@ cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" benches/dffr_second_opini
 cd build/dffr_second_opinion && PDK=ihp-sg13g2 ngspice -b dffr_second_opinion.sp | tee dffr_second_opinion.txt
 ```
 
-The 73 runs took 40 s on one thread of an otherwise idle machine, on commit c8fde35. `tests/test_dffr_second_opinion.py` runs the same deck. It expects each pulse width within 2.5 ps plus 2 % of the Liberty figure, because the characteriser bisects to 1.9 ps and the sweep steps by 2.5 ps, so both lie within one step above the same boundary. It expects the energies within 3 % and the settled delays within 3 %. It expects the Liberty's RN figure to be no shorter than either sweep's boundary less the same bound. It also checks that the other pulse widths lie outside each width's bound, and that the other RN edge and the neighbouring slews lie outside each energy's bound, so a swapped pin, level, edge or table point would not pass. The one exception is RN low against CLK low. At tt the RN sweep with CLK high and the CLK low sweep end 2.5 ps apart, so a swap of those two figures lies within the bound, and the test lists that pair as a known miss.
+The 73 runs took 40 s on one thread of an otherwise idle machine, on commit c8fde35. `tests/test_dffr_second_opinion.py` runs the same deck. It expects each pulse width within 2.5 ps plus 2 % of the Liberty figure, because the characteriser bisects to 1.9 ps and the sweep steps by 2.5 ps, so both lie within one step above the same boundary. It expects the energies within 3 % and the settled delays within 3 %. It expects the Liberty's RN figure to be no shorter than either sweep's boundary less the same bound. It also checks that the other pulse widths lie outside each width's bound, and that the other RN edge and the neighbouring slews lie outside each energy's bound, so a swapped pin, level, edge or table point would not pass. The one exception is RN low against CLK low. At tt the RN sweep with CLK high and the CLK low sweep both end at 0.210 ns, and the Liberty's figures lie 1.9 ps apart, so a swap of those two lies within the bound, and the test lists that pair as a known miss.
