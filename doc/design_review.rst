@@ -980,7 +980,7 @@ The findings are below.
      - ``tests/test_simulate.py``
    * - DR87
      - RN's pulse width was searched with CLK low only
-     - At tt with CLK high, the second-opinion sweep needed 0.210 ns against the Liberty's 0.168 ns.
+     - At tt with CLK high, the second-opinion sweep needed 0.210 ns against the Liberty's 0.168 ns (commit 30bc907).
      - high
      - Searched at both clock levels, the longer kept.
      - ``tests/test_dffr_second_opinion.py``, ``tests/test_register_search.py``

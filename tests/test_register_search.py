@@ -103,6 +103,6 @@ def test_the_clock_holds_its_level_through_the_clear_pulse(settings, kind, clock
     assert waves["D"].start == 1 and not waves["D"].edges
     assert clock.level(1.0 + ramp) == 1
     assert clock.level(start) == clock_at_pulse == clock.level(stop)
-    assert all(not start - ramp <= middle <= end + ramp for middle, _ in clock.edges)
+    assert all(middle < start - ramp for middle, _ in clock.edges)
     assert waves["RN"].level(start + 0.01) == 0 and waves["RN"].level(end + ramp) == 1
     assert (expect.before, expect.after) == (1, 0)

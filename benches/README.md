@@ -111,7 +111,7 @@ The pulse trials follow the characteriser's own trials (`trial` in `olhvsynth/ch
 | RN low, CLK low | CLK stores D = 1 at 1 ns and falls at 2.5 ns | RN falling at 4 ns, CLK low | 0 |
 | RN low, CLK high | CLK stores D = 1 at 1 ns and stays high | RN falling at 4 ns, CLK high | 0 |
 
-A trial passes as in `olhvsynth/characterise/capture.py`. Q must cross half swing within 1.1 times the settled delay after the launching edge's 50 % point, and 4 ns after the pulse has ended it must lie within 1 % of VDD of its new level. The settled delays come from the same trial with a 2 ns pulse, which is the top of the characteriser's bracket, so each RN sweep is judged against the clear delay at its own clock level. The CLK delay and the RN delay with CLK low agree with the Liberty's `cell_rise` from CLK and `cell_fall` from RN at 0.025 ns and 0.02 pF within 0.1 %, and the RN delay with CLK high is 1 % shorter. A trial in which Q does not hold its stored level (within 10 % of VDD) when the pulse begins is reported as broken. Instead of bisecting, the deck steps each width over 17 values 2.5 ps apart around the Liberty figure. The figure is the least width that passes with every wider one. A clear must work at either clock level, so the RN figure is the larger of its two sweeps. With CLK high the master's transmission gate is closed, so MP8 alone pulls the master node M high, and the pulse must last until M has flipped and MB and S have followed. After a shorter pulse the master's feedback pulls M back to 0, and Q, which had fallen part way, returns to 1. If all widths pass or the widest fails, the boundary lies outside the sweep and the deck prints a note instead of the figure, so the sweep must be moved when the Liberty figure moves by more than about 8 %.
+A trial passes as in `olhvsynth/characterise/capture.py`. Q must cross half swing within 1.1 times the settled delay after the launching edge's 50 % point, and 4 ns after the pulse has ended it must lie within 1 % of VDD of its new level. The settled delays come from the same trial with a 2 ns pulse, which is the top of the characteriser's bracket, so each RN sweep is judged against the clear delay at its own clock level. The CLK delay and the RN delay with CLK low agree with the Liberty's `cell_rise` from CLK and `cell_fall` from RN at 0.025 ns and 0.02 pF within 0.1 %, and the RN delay with CLK high is 1.2 % shorter (0.2618 against 0.2649 ns in the run on commit c8fde35). A trial in which Q does not hold its stored level (within 10 % of VDD) when the pulse begins is reported as broken. Instead of bisecting, the deck steps each width over 17 values 2.5 ps apart around the Liberty figure. The figure is the least width that passes with every wider one. A clear must work at either clock level, so the RN figure is the larger of its two sweeps. With CLK high the master's transmission gate is closed, so MP8 alone pulls the master node M high, and the pulse must last until M has flipped and MB and S have followed. After a shorter pulse the master's feedback pulls M back to 0, and Q, which had fallen part way, returns to 1. If all widths pass or the widest fails, the boundary lies outside the sweep and the deck prints a note instead of the figure, so the sweep must be moved when the Liberty figure moves by more than about 8 %.
 
 The energy of an RN edge is the charge that VDD delivers from the start of the edge to the start of the next one 4.5 ns later, times 3.3 V, at a slew of 0.3 ns. As in the characteriser's clear decks, D is high and CLK stores 1 first, with CLK then held low in one run and high in the other. The larger of the two runs is taken for each edge. Neither edge charges the load (Q falls or holds), so no C V² is subtracted. The characteriser also subtracts the leakage of the state after the edge, but at about 7 pW over 4.5 ns this is 3e-8 pJ, so the deck leaves it out. RN rising changes no output, so its energy is the `rise_power` of pin RN. RN falling clears Q, so its energy is the `fall_power` of pin Q related to RN, at 0.3 ns and 0.02 pF.
 
@@ -132,4 +132,4 @@ cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" benches/dffr_second_opini
 cd build/dffr_second_opinion && PDK=ihp-sg13g2 ngspice -b dffr_second_opinion.sp | tee dffr_second_opinion.txt
 ```
 
-The 73 runs took 40 s on one thread of an otherwise idle machine, on commit c8fde35. `tests/test_dffr_second_opinion.py` runs the same deck. It expects each pulse width within 2.5 ps plus 2 % of the Liberty figure, because the characteriser bisects to 1.9 ps and the sweep steps by 2.5 ps, so both lie within one step above the same boundary. It expects the energies within 3 % and the settled delays within 3 %. It expects the Liberty's RN figure to be no shorter than either sweep's boundary less the same bound. It also checks that the other pulse widths lie outside each width's bound, and that the other RN edge and the neighbouring slews lie outside each energy's bound, so a swapped pin, level, edge or table point would not pass. The one exception is RN low against CLK low. At tt the RN sweep with CLK high and the CLK low sweep both end at 0.210 ns, and the Liberty's figures lie 1.9 ps apart, so a swap of those two lies within the bound, and the test lists that pair as a known miss.
+The 73 runs took 40 s on one thread of an otherwise idle machine, on commit c8fde35. `tests/test_dffr_second_opinion.py` runs the same deck. It expects each pulse width within 2.5 ps plus 2 % of the Liberty figure, because the characteriser bisects to 1.9 ps and the sweep steps by 2.5 ps, so both lie within one step above the same boundary. It expects the energies within 3 % and the settled delays within 3 %. It expects the Liberty's RN figure to be no shorter than either sweep's boundary less the same bound. It also checks that the other pulse widths lie outside each width's bound, and that the other RN edge and the neighbouring slews lie outside each energy's bound, so a swapped pin, level, edge or table point would not pass. The one exception is RN low against CLK low. At tt, in the run on commit c8fde35, the RN sweep with CLK high and the CLK low sweep both ended at 0.210 ns, and the Liberty's figures of that commit lie 1.9 ps apart, so a swap of those two lies within the bound, and the test lists that pair as a known miss.
